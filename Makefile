@@ -1,0 +1,43 @@
+# Burst driver build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON ?= python3
+BUILD := build
+SEQUENCER := $(BUILD)/sequencer
+SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
+
+.PHONY: all sequencer saves test
+
+all: sequencer saves
+
+# Burst sequencer
+sequencer: $(BUILD)/burst_sequencer.spice
+
+$(SEQUENCER)/burst_sequencer.json: $(SEQUENCER_RTL) rtl/synth.tcl
+	@mkdir -p $(SEQUENCER)
+	@echo "synthesising the burst sequencer"
+	TMPDIR=/tmp SEQUENCER_BUILD=$(SEQUENCER) yosys -q -l $(SEQUENCER)/synth.log -c rtl/synth.tcl
+	@grep -E "cells$$|Chip area" $(SEQUENCER)/stat.txt
+
+$(BUILD)/burst_sequencer.spice: $(SEQUENCER)/burst_sequencer.json rtl/to_spice.py
+	$(PYTHON) rtl/to_spice.py $< $@
+
+# Node lists for the stress measure
+saves: $(BUILD)/save/drive.spice $(BUILD)/save/burst.spice
+
+$(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
+	$(PYTHON) -m measure.savelist $< $@
+
+$(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice
+
+# Extracted standard cells, which carry the junction areas that the kit's cell SPICE lacks
+$(BUILD)/extracted/cells.done: $(BUILD)/burst_sequencer.spice signoff/burst_driver.toml
+	signoff extract signoff/burst_driver.toml $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u)
+	touch $@
+
+# Tests of the project's own code
+test:
+	$(PYTHON) -m pytest -v tests

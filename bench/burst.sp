@@ -1,0 +1,42 @@
+Whole burst from sleep
+.include ../circuit/burst_driver.spice
+.include ../build/burst_sequencer.spice
+
+* supplies at the pins
+Vdda vdda_src 0 {vdd}
+Rdda vdda_src vdda 0.1
+Vddd vddd_src 0 {vddd}
+Rddd vddd_src vddd 0.1
+
+* 52 MHz clock through 50 ohm
+Vclk clk_src 0 pulse(0 {vddd} 0 100p 100p 9.515n 19.231n)
+Rclk clk_src clk 50
+
+* reset, then a burst requested just after a clock edge
+Vrst rst_src 0 pwl(0 0 20n 0 20.1n {vddd})
+Rrst rst_src rst_n 50
+Ven en_src 0 pwl(0 0 135.1n 0 135.2n {vddd} 585n {vddd} 585.1n 0)
+Ren en_src burst_en 50
+
+* 0 dBm available from 100 ohm differential
+Vsp src_p 0 dc 0 sin(0 0.447 1.75g 0 0 0)
+Vsn src_n 0 dc 0 sin(0 0.447 1.75g 0 0 180)
+Rsp src_p rfin_p 50
+Rsn src_n rfin_n 50
+
+Xdut vdda vddd 0 rfin_p rfin_n rfout_p rfout_n clk rst_n burst_en ready burst_driver
+
+* load
+Rlp rfout_p 0 50
+Rln rfout_n 0 50
+CLr ready 0 5f
+
+* node list for the stress measure
+.include ../build/save/burst.spice
+
+.control
+set num_threads=1
+set filetype=binary
+tran 10p 1000n 0 10p
+write waves.raw
+.endc

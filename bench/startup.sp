@@ -1,0 +1,99 @@
+Reference start-up
+.csparam supply_level={vdd}
+.csparam enable_level={vddd}
+
+* supplies
+Vsupply supply 0 PWL(0 {vdd})
+Rsupply supply vdda 0.1
+
+* enable
+Venable enable_source 0 PWL(0 0)
+Renable enable_source en 1k
+
+* reference
+Xreference vdda 0 en iref_pre iref_bias ref_beta
+
+* load
+Xbias vdda 0 en iref_pre iref_bias vdda vdda vb_pre vg_c vcas bias_replica
+
+* measure
+.control
+set num_threads=1
+let high = enable_level
+let rail = supply_level
+save en vdda i(vsupply) @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[id]
+
+* wake from sleep, re-enable after gaps of 2, 5, 10, 20 and 50 ns, then sleep
+echo "startup: wake and re-enable"
+alter @venable[pwl] = [ 0 0 20n 0 20.1n $&high 320n $&high 320.1n 0 322.1n 0 322.2n $&high 622.2n $&high 622.3n 0 627.3n 0 627.4n $&high 927.4n $&high 927.5n 0 937.5n 0 937.6n $&high 1237.6n $&high 1237.7n 0 1257.7n 0 1257.8n $&high 1557.8n $&high 1557.9n 0 1607.9n 0 1608n $&high 1908n $&high 1908.1n 0 ]
+tran 50p 2208n 0 50p
+let output = @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id]
+let supply_current = -i(vsupply)
+
+* read the settled load current of the first wake
+let late = (time ge 300n) * (time le 320n)
+let final = mean(late * output) / mean(late)
+let earlier = (time ge 260n) * (time le 270n)
+let drift = abs(mean(earlier * output) / mean(earlier) - final)
+let iref_ua = 1e6 * final
+
+* A missing or drifting final current is replaced by 1 A, so every case
+* then reads the whole record and fails the row.
+if (final lt 5u) or (drift gt 0.01 * final)
+  echo "startup: no settled current after the first wake"
+  let final = 1
+end
+let bias = @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[id]
+let iref_bias_ua = 1e6 * mean(late * bias) / mean(late)
+let burst_ua = 1e6 * mean(late * supply_current) / mean(late)
+let asleep = (time ge 2150n) * (time le 2208n)
+let sleep_ua = 1e6 * mean(asleep * supply_current) / mean(asleep)
+print iref_ua iref_bias_ua burst_ua sleep_ua
+set reference = "$&final"
+
+* time each wake to the last sample outside 5% of final
+foreach edge 20.05n 322.15n 627.35n 937.55n 1257.75n 1608.05n
+  let start = $edge
+  let window = (time ge start) * (time le start + 300n)
+  let outside = window * (abs(output - final) gt 0.05 * final)
+  let time_ns = 1e9 * abs(vecmax(outside * (time - start)))
+  echo "startup: enable at $edge s"
+  print time_ns
+end
+
+* start from every node at 0 with the supply up
+echo "startup: zero state"
+alter @venable[pwl] = [ 0 0 0.1n $&high ]
+tran 50p 400n 0 50p uic
+let output = @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id]
+let final = $reference
+let window = time ge 0.05n
+let outside = window * (abs(output - final) gt 0.05 * final)
+let time_ns = 1e9 * abs(vecmax(outside * (time - 0.05n)))
+print time_ns
+
+* ramp the supply over 1 us with enable high
+echo "startup: supply ramp, enable high"
+alter @vsupply[pwl] = [ 0 0 1u $&rail ]
+alter @venable[pwl] = [ 0 0 1u $&high ]
+tran 100p 1400n 0 100p uic
+let output = @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id]
+let final = $reference
+let window = time ge 1u
+let outside = window * (abs(output - final) gt 0.05 * final)
+let time_ns = 1e9 * abs(vecmax(outside * (time - 1u)))
+print time_ns
+
+* ramp the supply again with enable rising at a third of it
+echo "startup: supply ramp, enable rising during it"
+let third = high / 3
+alter @venable[pwl] = [ 0 0 333n 0 333.1n $&third 1u $&high ]
+tran 100p 1400n 0 100p uic
+let output = @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id]
+let final = $reference
+let window = time ge 1u
+let outside = window * (abs(output - final) gt 0.05 * final)
+let time_ns = 1e9 * abs(vecmax(outside * (time - 1u)))
+print time_ns
+.endc
+.end

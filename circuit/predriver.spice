@@ -1,0 +1,37 @@
+* Cascoded pre-driver
+.subckt predriver VDDA VSS EN_DRV INP INN VB_PRE VG_C GP GN
+
+* input termination
+XRT INP INN VSS sky130_fd_pr__res_high_po W=10 L=1.77   ; 100 ohm differential
+
+* input coupling and bias
+XCIP INP XP sky130_fd_pr__cap_mim_m3_1 W=16 L=16   ; ten times the input gate
+XCIN INN XN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XRBP VB_PRE XP VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRBN VB_PRE XN VSS sky130_fd_pr__res_high_po W=0.35 L=10
+
+* input pair
+XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9   ; 1.2 mA class A gives 0.7 V at the output gates
+XM1N CN XN FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+
+* cascodes
+XM2P TP VDDA CP VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+XM2N TN VDDA CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+
+* footer
+XM3 FOOT EN_DRV VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9   ; under 40 mV at 2.5 mA
+
+* drain tanks
+XLTP VDDA TP ind_q8 l=14n   ; resonates the output gates through the coupling capacitors
+XLTN VDDA TN ind_q8 l=14n
+
+* output coupling
+XCCP_1 TP GP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCP_2 TP GP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCN_1 TN GN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCCN_2 TN GN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* output gate bias
+XRGP VG_C GP VSS sky130_fd_pr__res_high_po W=0.35 L=2.8   ; 3 kohm, a 14 ns pole inside the swing loop
+XRGN VG_C GN VSS sky130_fd_pr__res_high_po W=0.35 L=2.8
+.ends predriver

@@ -1,0 +1,321 @@
+# Bench measurements
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, ns, say
+from . import raw, stress
+from .cycles import (POINTS_PER_CYCLE, READ_CYCLES, Trace, check_settled, crossings, dbm, grid, phasors,
+                     reference_shift, settled_power, whole_cycles_before)
+
+ABSORBED_LIMIT = 1e-9
+ENABLE_SWING_V = 0.5
+WAKE_BAND_DB = 1.0
+SETTLE_BAND_DB = 0.1
+NOISE_FLOOR_DB = 0.001
+QUIET_FLOOR_V = 1e-12
+
+
+def figure(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"the figure {name} came out as {value}, which is no measurement")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def folder(options):
+    where = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or give --dir")
+    where = Path(where)
+    if not where.is_dir():
+        raise MeasureError(f"the run folder {where} is missing")
+    return where
+
+
+def load(options):
+    return raw.read(folder(options) / options.raw)
+
+
+def names(text):
+    return [name.strip().lower() for name in text.split(",") if name.strip()]
+
+
+def pair(text, option):
+    found = names(text)
+    if len(found) != 2:
+        raise MeasureError(f"{option} takes two names separated by a comma, not '{text}'")
+    return found
+
+
+def differential(waves, outputs):
+    positive, negative = (waves.voltage(node) for node in outputs)
+    return Trace(waves.time, positive - negative, f"v({outputs[0]})-v({outputs[1]})")
+
+
+def parse_supply(text):
+    source, equals, voltage = text.partition("=")
+    if not equals or not source.strip() or not voltage.strip():
+        raise MeasureError(f"--supply takes SOURCE=VOLTAGE, not '{text}'")
+    return source.strip().lower(), voltage.strip()
+
+
+def supply_voltage(waves, spec):
+    try:
+        return float(spec)
+    except ValueError:
+        pass
+    if match := re.fullmatch(r"v\((.+)\)", spec, re.IGNORECASE):
+        return Trace(waves.time, waves.voltage(match[1]), spec)
+    value = os.environ.get(spec)
+    if value is None:
+        raise MeasureError(f"the supply voltage {spec} is neither a number, a saved node v(...) nor a set "
+                           f"environment variable")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"the environment variable {spec} holds '{value}', not a voltage") from None
+
+
+def supplies(waves, specs, start, stop):
+    """Current delivered by all sources together, and their DC power, both averaged over start to stop."""
+    total_current, total_power = 0.0, 0.0
+    for text in specs:
+        source, spec = parse_supply(text)
+        current = Trace(waves.time, -waves.current(source), f"i({source})")
+        delivered = current.mean(start, stop)
+        if delivered < -ABSORBED_LIMIT:
+            raise MeasureError(f"source {source} absorbs {-delivered * 1e3:.4g} mA over {ns(start)} to {ns(stop)}: "
+                               f"a supply must deliver current, so its polarity or the current's sign is wrong")
+        voltage = supply_voltage(waves, spec)
+        if isinstance(voltage, Trace):
+            power = Trace(waves.time, voltage.values * current.values, source).mean(start, stop)
+        else:
+            power = voltage * delivered
+        say(f"source {source}: {delivered * 1e3:.5g} mA, {power * 1e3:.5g} mW")
+        total_current += delivered
+        total_power += power
+    return total_current, total_power
+
+
+def drive(options):
+    waves = load(options)
+    period = 1.0 / (options.rf_ghz * 1e9)
+    output = differential(waves, pair(options.outputs, "--outputs"))
+    reading = settled_power(output, waves.stop, period, options.load)
+
+    # compute supply power and PAE
+    current, power = supplies(waves, options.supply, reading.start, reading.stop)
+    if power <= 0:
+        raise MeasureError(f"the supplies deliver {power * 1e3:.4g} mW, so PAE can't be computed")
+    pout = 1e-3 * 10 ** (reading.pout_dbm / 10)
+    pin = 1e-3 * 10 ** (options.pin_dbm / 10)
+    pae = 100.0 * (pout - pin) / power
+
+    # read the drain levels
+    drains = [Trace(waves.time, waves.voltage(node), node) for node in names(options.drains)]
+    if not drains:
+        raise MeasureError("--drains names no node")
+    levels = [(trace.mean(reading.start, reading.stop), trace.minimum(reading.start, reading.stop), trace.label)
+              for trace in drains]
+    for mean, low, label in levels:
+        say(f"drain {label}: mean {mean:.4f} V, minimum {low:.4f} V")
+    lowest_mean = min(levels, key=lambda level: level[0])
+    lowest_min = min(levels, key=lambda level: level[1])
+
+    worst, _ = stress.device_stress(waves, folder(options) / options.deck)
+
+    figure("pout_dbm", reading.pout_dbm)
+    figure("pae_pct", pae)
+    figure("hd2_dbc", reading.hd2_dbc)
+    figure("idd_ma", current * 1e3)
+    figure("vstress_v", worst.volts)
+    figure("drain_dc_v", lowest_mean[0])
+    figure("drain_min_v", lowest_min[1])
+
+
+def enable_edges(waves, node):
+    values = waves.voltage(node)
+    low, high = float(np.min(values)), float(np.max(values))
+    if high - low < ENABLE_SWING_V:
+        raise MeasureError(f"{node} swings {high - low:.3f} V only, so it carries no enable edge")
+    edges = crossings(waves.time, values, 0.5 * (low + high))
+    shown = ", ".join(f"{'rising' if rising else 'falling'} at {ns(time)}" for time, rising in edges)
+    if len(edges) != 2 or not edges[0][1] or edges[1][1]:
+        raise MeasureError(f"{node} must rise once and then fall once, but its 50% crossings are: {shown or 'none'}")
+    say(f"{node} rises at {ns(edges[0][0])} and falls at {ns(edges[1][0])}")
+    return edges[0][0], edges[1][0]
+
+
+def clock_window(start, stop, period, what):
+    count = math.floor((stop - start) / period + 1e-9)
+    if count < 1:
+        raise MeasureError(f"{what}: {ns(stop - start)} from {ns(start)} holds no whole clock cycle of {ns(period)}")
+    say(f"{what}: {count} whole clock cycles, {ns(stop - count * period)} to {ns(stop)}")
+    return stop - count * period, stop
+
+
+def burst(options):
+    waves = load(options)
+    period = 1.0 / (options.rf_ghz * 1e9)
+    clock = 1.0 / (options.clock_mhz * 1e6)
+    rise, fall = enable_edges(waves, options.enable)
+
+    # read the settled burst
+    output = differential(waves, pair(options.outputs, "--outputs"))
+    end = fall - options.guard_ns * 1e-9
+    if end - READ_CYCLES * period <= rise:
+        raise MeasureError(f"the burst from {ns(rise)} to {ns(fall)} is too short to read")
+    reading = settled_power(output, end, period, options.load)
+
+    # find the wake time
+    count = math.floor((reading.start - rise) / period)
+    starts = whole_cycles_before(reading.start, count, period)
+    earlier = dbm(phasors(output, starts, period), options.load) if count else np.empty(0)
+    levels = np.concatenate((earlier, reading.cycle_dbm))
+    starts = np.concatenate((starts, reading.start + period * np.arange(READ_CYCLES)))
+    outside = np.flatnonzero(~(np.abs(levels - reading.pout_dbm) <= WAKE_BAND_DB))
+    awake = starts[outside[-1] + 1] if len(outside) else starts[0]
+    wake = awake - rise
+    say(f"output within {WAKE_BAND_DB:g} dB of {reading.pout_dbm:.3f} dBm from {ns(awake)} on")
+
+    # average burst and sleep currents
+    idd_start, idd_stop = clock_window(awake, reading.stop, clock, "burst current")
+    burst_current, _ = supplies(waves, options.supply, idd_start, idd_stop)
+    sleep_start, sleep_stop = clock_window(fall + options.sleep_delay_ns * 1e-9, waves.stop, clock, "sleep current")
+    sleep_current, _ = supplies(waves, options.supply, sleep_start, sleep_stop)
+
+    worst, blocks = stress.device_stress(waves, folder(options) / options.deck)
+
+    figure("pout_dbm", reading.pout_dbm)
+    figure("wake_ns", wake * 1e9)
+    figure("idd_ma", burst_current * 1e3)
+    figure("sleep_ua", sleep_current * 1e6)
+    figure("vstress_v", worst.volts)
+    for block, result in sorted(blocks.items()):
+        figure(stress.figure_name(block), result.volts)
+
+
+def quiet(options):
+    waves = load(options)
+    outputs = pair(options.outputs, "--outputs")
+    span = options.window_ns * 1e-9
+    start = waves.stop - span
+    if start < waves.start:
+        raise MeasureError(f"the record lasts {ns(waves.stop - waves.start)}, shorter than the "
+                           f"{options.window_ns:g} ns window")
+    count = POINTS_PER_CYCLE * max(1, math.ceil(span * options.rf_ghz * 1e9))
+    times = start + span * np.arange(count + 1) / count
+    positive, negative = (Trace(waves.time, waves.voltage(node), node).at(times) for node in outputs)
+    say(f"quiet window {ns(start)} to {ns(waves.stop)}, {count + 1} points")
+
+    # compare differential and common mode
+    difference = positive - negative
+    common = 0.5 * (positive + negative)
+    square_differential = np.trapezoid((difference - np.mean(difference)) ** 2, times) / span
+    square_common = np.trapezoid((common - np.mean(common)) ** 2, times) / span
+    if max(square_differential, square_common) < QUIET_FLOOR_V ** 2:
+        raise MeasureError(f"the outputs are constant within {QUIET_FLOOR_V * 1e12:g} pV rms, which no simulated "
+                           f"node is, so the record holds no output")
+    power_differential = square_differential / options.load
+    power_common = square_common / (options.load / 4)
+    with np.errstate(divide="ignore"):
+        say(f"differential {10 * np.log10(power_differential / 1e-3):.2f} dBm, "
+            f"common mode {10 * np.log10(power_common / 1e-3):.2f} dBm")
+    figure("pout_dbm", 10 * math.log10(max(power_differential, power_common) / 1e-3))
+
+
+def step_time(waves, options, period):
+    if options.step_ns is not None:
+        return options.step_ns * 1e-9
+    if not options.step_node:
+        raise MeasureError("loopstep needs the step time: give --step-ns or --step-node")
+    nodes = names(options.step_node)
+    values = waves.voltage(nodes[0]) - (waves.voltage(nodes[1]) if len(nodes) > 1 else 0)
+    source = Trace(waves.time, values, options.step_node)
+
+    # find the cycle that holds the step
+    count = math.floor((waves.stop - waves.start) / period)
+    if count < 3:
+        raise MeasureError("the record is too short to find the drive step")
+    starts = whole_cycles_before(waves.stop, count, period)
+    amplitude = np.abs(phasors(source, starts, period))
+    change = np.abs(amplitude[2:] - amplitude[:-2])
+    cycle = int(np.argmax(change)) + 1
+    before, after = amplitude[cycle - 1], amplitude[cycle + 1]
+    if before <= 0 or after <= 0:
+        raise MeasureError(f"the drive at {options.step_node} is off on one side of the step")
+    size = 20 * math.log10(after / before)
+    if not 0.5 <= abs(size) <= 1.5:
+        raise MeasureError(f"the largest drive step at {options.step_node} is {size:+.3f} dB, not a 1 dB step")
+    fraction = min(1.0, max(0.0, (amplitude[cycle] - before) / (after - before)))
+    found = starts[cycle] + (1.0 - fraction) * period
+    say(f"drive steps by {size:+.3f} dB at {ns(found)}")
+    return found
+
+
+def loopstep(options):
+    waves = load(options)
+    period = 1.0 / (options.rf_ghz * 1e9)
+    step = step_time(waves, options, period)
+    count = math.floor((waves.stop - step) / period + 1e-9)
+    shift = reference_shift(period)
+    if count < READ_CYCLES + shift + 1:
+        raise MeasureError(f"the record ends {ns(waves.stop - step)} after the step, too soon to judge settling")
+    starts = whole_cycles_before(waves.stop, count, period)
+    latest = starts[-READ_CYCLES - shift]
+    before = whole_cycles_before(step, READ_CYCLES, period)
+    if before[0] < waves.start:
+        raise MeasureError(f"the record starts {ns(step - waves.start)} before the step, too late to read the "
+                           f"envelope over {READ_CYCLES} cycles before it")
+
+    ringing, settling = [], []
+    for node in names(options.drains):
+        trace = Trace(waves.time, waves.voltage(node), node)
+        peaks = np.max(trace.at(grid(starts, period)), axis=1)
+        if np.min(peaks) <= 0:
+            raise MeasureError(f"the envelope of {node} is not a positive peak voltage")
+        level = 20 * np.log10(peaks)
+        check_settled(level[-READ_CYCLES:], level[-READ_CYCLES - shift:-shift], starts[-READ_CYCLES:], shift,
+                      period, f"envelope of {node}")
+        final = float(np.mean(peaks[-READ_CYCLES:]))
+        old = float(np.mean(np.max(trace.at(grid(before, period)), axis=1)))
+
+        # The step pushes the envelope furthest from its old level in its own direction. The first excursion is
+        # taken past final in that direction, so the old level's own offset is not mistaken for it.
+        deviation = peaks - final
+        away = peaks - old
+        direction = np.sign(away[int(np.argmax(np.abs(away)))])
+        beyond = direction * deviation
+        peak = int(np.argmax(beyond)) if np.max(beyond) > 0 else int(np.argmax(np.abs(deviation)))
+        excursion = deviation[peak]
+        if abs(20 * math.log10(1 + excursion / final)) < 0.01:
+            raise MeasureError(f"the envelope of {node} does not respond to the step")
+
+        # Ignore crossings within 0.001 dB of final, where interpolation noise lives.
+        opposite = -np.sign(excursion) * deviation[peak + 1:]
+        past = float(np.max(opposite)) if len(opposite) else 0.0
+        floor = final * (10 ** (NOISE_FLOOR_DB / 20) - 1)
+        percent = 100.0 * past / abs(excursion) if past > floor else 0.0
+
+        # find the settling time
+        outside = np.flatnonzero(~(np.abs(level - 20 * math.log10(final)) <= SETTLE_BAND_DB))
+        settled = starts[outside[-1]] + period if len(outside) else starts[0]
+        if settled > latest:
+            raise MeasureError(f"the record ends before the envelope of {node} settles: it is outside the "
+                               f"{SETTLE_BAND_DB:g} dB band until {ns(settled)}, after the reference cycles "
+                               f"start at {ns(latest)}")
+        say(f"envelope of {node}: {old:.4f} V before the step, final {final:.4f} V, first excursion "
+            f"{excursion * 1e3:+.2f} mV at {ns(starts[peak])}, ringing {percent:.2f} %, settled "
+            f"{ns(settled - step)} after the step")
+        ringing.append(percent)
+        settling.append(settled - step)
+
+    if not ringing:
+        raise MeasureError("--drains names no node")
+    figure("ringing_pct", max(ringing))
+    figure("settle_ns", max(settling) * 1e9)

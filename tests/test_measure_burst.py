@@ -1,0 +1,136 @@
+# Burst bench measurement
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CLOCK, PERIOD, RF, time_axis, write_folder
+
+AMPLITUDE = 1.6
+POUT_DBM = 10 * math.log10(AMPLITUDE ** 2 / 200 / 1e-3)
+RISE, FALL = 100e-9, 450e-9
+DELAY = 40e-9
+SLEEP_A, SLEEP_D = 3e-6, 3.5e-6
+BURST_A, BURST_D = 25e-3, 40e-6
+
+CELLS = """\
+* The cells of the burst test bench
+.subckt pa_core VSS GP DP
+XM1 DP GP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=1 as=1 pd=4 ps=4
+.ends
+.subckt burst_sequencer EN VDDD VSS OUT
+XM1 OUT EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=1 as=1 pd=4 ps=4
+.ends
+.subckt driver VDDA VDDD VSS EN OUTP OUTN
+XPA VSS OUTP DP pa_core
+XSEQ EN VDDD VSS READY burst_sequencer
+.ends
+"""
+
+DECK = """\
+* burst test bench
+.include cells.spice
+Xdut vdda vddd 0 burst_en rfout_p rfout_n driver
+.end
+"""
+
+
+def edge(time, at, width=100e-12):
+    return np.clip((time - at) / width, 0.0, 1.0)
+
+
+def burst_columns(tau=15e-9, sleep_after=300e-9 + 3.5 / CLOCK, invert=False, sleep_sign=1.0,
+                  pa_peak=2.2, sequencer_peak=1.9):
+    time = time_axis(FALL + sleep_after, per_cycle=24)
+    enable = 1.8 * (edge(time, RISE) - edge(time, FALL))
+    if invert:
+        enable = 1.8 - enable
+
+    # Output rises with a known envelope and stops 30 ns after the enable falls.
+    start = RISE + DELAY
+    envelope = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    envelope *= np.where(time > FALL + 30e-9, np.exp(-(time - FALL - 30e-9) / 2e-9), 1.0)
+    half = 0.5 * AMPLITUDE * envelope * np.sin(2 * math.pi * RF * time)
+
+    # Burst current while the output runs, a 1 mA tail for 250 ns, then sleep current with clock ripple.
+    clock = np.sin(2 * math.pi * CLOCK * time + 0.4)
+    running = (time > start) & (time < FALL + 30e-9)
+    tail = (time >= FALL + 30e-9) & (time < FALL + 250e-9)
+    supply_a = np.where(running, BURST_A + 5e-3 * np.sin(2 * math.pi * RF * time), np.where(tail, 1e-3, SLEEP_A))
+    supply_d = np.where(running, BURST_D + 20e-6 * clock, 1.5e-6 + 2e-6 * (1 + clock))
+    supply_d = np.where(time > FALL + 250e-9, sleep_sign * supply_d, supply_d)
+    return {
+        "time": time,
+        "v(burst_en)": enable,
+        "v(rfout_p)": 0.9 + half,
+        "v(rfout_n)": 0.9 - half,
+        "i(vdda)": -supply_a,
+        "i(vddd)": -supply_d,
+        "v(xdut.dp)": np.full_like(time, pa_peak),
+        "v(xdut.ready)": np.full_like(time, sequencer_peak),
+    }
+
+
+def expected_wake(tau):
+    return DELAY + tau * math.log(1 / (1 - 10 ** (-1 / 20))) - 0.05e-9
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9], ids=["tau10ns", "tau20ns"])
+def test_known_burst(tmp_path, measure, tau):
+    print(f"burst: envelope time constant {tau * 1e9:.0f} ns after a {DELAY * 1e9:.0f} ns delay")
+    folder = write_folder(tmp_path, burst_columns(tau=tau), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder)
+    assert outcome.code == 0
+    found = outcome.figures
+    assert found["pout_dbm"] == pytest.approx(POUT_DBM, abs=0.01)
+
+    # A cycle is judged by its mean amplitude, so the start can fall half a cycle either side.
+    assert found["wake_ns"] == pytest.approx(expected_wake(tau) * 1e9, abs=0.55 * PERIOD * 1e9)
+    assert found["idd_ma"] == pytest.approx((BURST_A + BURST_D) * 1e3, rel=1e-4)
+    assert found["sleep_ua"] == pytest.approx((SLEEP_A + SLEEP_D) * 1e6, abs=0.005)
+
+
+@pytest.mark.parametrize("pa_peak, sequencer_peak", [(2.2, 1.9), (1.9, 2.2)], ids=["pa_worst", "sequencer_worst"])
+def test_stress_per_block_in_both_orders(tmp_path, measure, pa_peak, sequencer_peak):
+    print(f"burst: pa_core drain {pa_peak} V, sequencer output {sequencer_peak} V")
+    folder = write_folder(tmp_path, burst_columns(pa_peak=pa_peak, sequencer_peak=sequencer_peak),
+                          deck=DECK, cells=CELLS)
+    found = measure("burst", "--dir", folder).figures
+    assert found["vstress_pa_core_v"] == pytest.approx(pa_peak)
+    assert found["vstress_burst_sequencer_v"] == pytest.approx(sequencer_peak)
+    assert found["vstress_v"] == pytest.approx(max(pa_peak, sequencer_peak))
+
+
+def test_swapped_enable_edge_fails(tmp_path, measure):
+    print("burst: an enable that falls first must fail")
+    folder = write_folder(tmp_path, burst_columns(invert=True), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder)
+    assert outcome.code != 0
+    assert "must rise once and then fall once" in outcome.err
+    assert not outcome.figures
+
+
+def test_sleep_without_whole_clock_cycle_fails(tmp_path, measure):
+    print("burst: a record that ends 10 ns into the sleep window must fail")
+    folder = write_folder(tmp_path, burst_columns(sleep_after=310e-9), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder)
+    assert outcome.code != 0
+    assert "sleep current" in outcome.err and "no whole clock cycle" in outcome.err
+    assert "sleep_ua" not in outcome.figures
+
+
+def test_sleep_current_sign_error_fails(tmp_path, measure):
+    print("burst: a sleep current of the wrong sign must fail")
+    folder = write_folder(tmp_path, burst_columns(sleep_sign=-1.0), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder)
+    assert outcome.code != 0
+    assert "vddd absorbs" in outcome.err
+
+
+def test_unsettled_burst_fails(tmp_path, measure):
+    print("burst: an envelope still rising at the read window must fail")
+    folder = write_folder(tmp_path, burst_columns(tau=80e-9), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder)
+    assert outcome.code != 0
+    assert "unsettled record" in outcome.err

@@ -1,0 +1,13 @@
+# Swing loop
+
+## Failures
+
+1. The first replica (a diode of 8 um at 100 uA) set VG_C to 0.76 V at tt, far above threshold, so the stage ran in class AB. The kit's nfet_01v8 at L = 0.15 um carries only 0.4 uA/um at 0.6 V of Vgs at tt, so a sub-threshold bias needs a current density near 0.1 uA/um.
+2. The error amplifier first stole current from that replica through an nfet on the integrator node. With no RF the integrator sat at 0 V, and it had to charge to the steal device's threshold before VG_C moved, so the loop reacted only 100 ns after the drive arrived.
+3. Moving VG_C, the loop limit-cycled at ff_cold with a period of about 70 ns. VG_C could only fall at 4 mV/ns (40 uA into the 9 pF of the gate network behind R_g) and then collapsed to 0.15 V. Where it settled, near 0.2 V, the gate swung 0.7 V below ground, and the bottom device's |Vgd| reached 2.25 V in the burst bench.
+
+## Fixes
+
+1. VG_C comes from a replica of the output unit (64 um at 5 uA, 0.08 uA/um) through a matched follower, which charges the output gates with over 100 uA and is pulled down by 40 uA.
+2. The integrator node has a floor near the steal device's threshold, made by a follower from two stacked diodes, so it can never wind up far from where it acts.
+3. The loop now regulates the drive instead of the bias: it steals current from the pre-driver's bias replica, so VB_PRE and the drive amplitude fall at the fast corners while VG_C stays below threshold. The integrator capacitor is 0.8 pF, which put the loop's crossing below the pre-driver's input bias pole. In a drive run from the operating point the drain peak then settled within 150 ns at ff_cold and within 50 ns at ss_hot and ff_hot. At tt a tail of about 30 mV of drain peak (0.1 dB) lasts 200 ns, because the steal device works near its threshold there.
