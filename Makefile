@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer saves test
+.PHONY: all sequencer saves test plots
 
 all: sequencer saves
 
@@ -41,3 +41,7 @@ $(BUILD)/extracted/cells.done: $(BUILD)/burst_sequencer.spice signoff/burst_driv
 # Tests of the project's own code
 test:
 	$(PYTHON) -m pytest -v tests
+
+# Datasheet plots, from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py

@@ -63,7 +63,8 @@ XMA NA HOLD TAIL VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 XMB INT REFH TAIL VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCI INT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF keeps the loop's crossing below the input bias pole at ff_cold
+XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=10   ; 10 kohm zero damps the loop at ff_cold
+XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24   ; 1.2 pF integrator
 XMS8 INT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrator floor

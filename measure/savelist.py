@@ -62,11 +62,14 @@ def main(argv=None):
                                      description="Write the .save lines of every node that a thin-oxide device of a bench touches.")
     parser.add_argument("deck")
     parser.add_argument("output")
-    parser.add_argument("--cells", nargs="*", default=[],
-                        help="SPICE of the standard cells as simulated (default: the kit's sky130_fd_sc_hd)")
+    parser.add_argument("--cells", nargs="*",
+                        help="SPICE of the standard cells as simulated; none after the option reads only the deck "
+                             "(default: the kit's sky130_fd_sc_hd)")
     options = parser.parse_args(argv)
     output = Path(options.output)
-    cells = options.cells or ([Path(os.environ["PDK_ROOT"]) / CELL_SPICE] if "PDK_ROOT" in os.environ else [])
+    cells = options.cells
+    if cells is None:
+        cells = [Path(os.environ["PDK_ROOT"]) / CELL_SPICE] if "PDK_ROOT" in os.environ else []
     try:
         # The deck includes the file being written, so an empty one stands in while it is read.
         output.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+# Datasheet plots
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import raw  # noqa: E402
+from measure.cycles import Trace, dbm, phasors  # noqa: E402
+
+RUNS = Path("build/signoff/burst_driver/spec")
+OUT = Path("doc/plots")
+PERIOD = 1 / 1.75e9
+NOTE = "schematic, signoff run signoff/burst_driver.toml"
+
+
+def burst_envelope(corner):
+    """Output power of each RF cycle through a whole burst, with the enables."""
+    waves = raw.read(RUNS / "burst" / corner / "waves.raw")
+    output = Trace(waves.time, waves.voltage("rfout_p") - waves.voltage("rfout_n"), "output")
+    starts = np.arange(waves.start, waves.stop - PERIOD, PERIOD)
+    power = np.maximum(dbm(phasors(output, starts, PERIOD), 100.0), -30.0)
+    return waves, starts, power
+
+
+def plot_burst():
+    print("plots: burst envelope")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=[3, 1])
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        if not (RUNS / "burst" / corner / "waves.raw").exists():
+            raise SystemExit(f"plots: no burst run at {corner} in {RUNS}")
+        waves, starts, power = burst_envelope(corner)
+        top.plot(starts * 1e9, power, label=corner, linewidth=1)
+    top.axhline(10, color="grey", linestyle=":", linewidth=1)
+    top.set_ylabel("output power (dBm)")
+    top.set_ylim(-30, 18)
+    top.legend(loc="lower right", fontsize=8)
+    top.set_title(f"Burst from sleep ({NOTE})", fontsize=9)
+    for node in ("burst_en", "xdut.en_drv"):
+        if waves.has_voltage(node):
+            bottom.plot(waves.time * 1e9, waves.voltage(node), label=node.split(".")[-1], linewidth=1)
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(loc="upper right", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "burst.png", dpi=100)
+
+
+def plot_corners():
+    print("plots: drive figures over corners")
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    figures = {}
+    for corner in corners:
+        log = RUNS / "drive" / corner / "post.log"
+        if not log.exists():
+            raise SystemExit(f"plots: no drive run at {corner} in {RUNS}")
+        values = dict(line.split(" = ") for line in log.read_text().splitlines() if " = " in line)
+        figures[corner] = (float(values["pout_dbm"]), float(values["pae_pct"]))
+    figure, left = plt.subplots(figsize=(6, 3))
+    place = np.arange(len(corners))
+    left.bar(place - 0.2, [figures[corner][0] for corner in corners], 0.4, label="output power (dBm)")
+    right = left.twinx()
+    right.bar(place + 0.2, [figures[corner][1] for corner in corners], 0.4, color="tab:orange", label="PAE (%)")
+    left.axhline(10, color="grey", linestyle=":", linewidth=1)
+    left.set_xticks(place, corners)
+    left.set_ylabel("output power (dBm)")
+    right.set_ylabel("PAE (%)")
+    left.set_title(f"Drive bench, 0 dBm in ({NOTE})", fontsize=9)
+    figure.legend(loc="lower center", fontsize=8, ncol=2)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure.savefig(OUT / "corners.png", dpi=100)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    plot_burst()
+    plot_corners()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,47 @@
+# Burst driver datasheet
+
+The burst driver amplifies a 1.75 GHz differential drive of 0 dBm to at least 10 dBm into a 100 ohm differential load, in bursts that you start and stop with one asynchronous pin. It runs from 1.62 to 1.98 V and from -40 to 85 C on the SKY130 kit's 1.8 V devices only. Every figure here names the run that made it. None comes from a drawn layout yet, because no block is drawn.
+
+## Pins
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| VDDA | supply | RF and bias supply, 1.62 to 1.98 V |
+| VDDD | supply | sequencer supply, same range and nominally equal to VDDA |
+| VSS | ground | common ground |
+| RFIN_P, RFIN_N | input | differential drive, terminated in 100 ohm on chip, AC-coupled |
+| RFOUT_P, RFOUT_N | output | differential output for a 100 ohm load, DC-blocked on chip, so the load may be returned to ground |
+| CLK | input | 52 MHz sequencer clock |
+| RST_N | input | asynchronous reset, active low |
+| BURST_EN | input | asynchronous burst request |
+| READY | output | asserted while the drivers are enabled |
+
+## Operation
+
+The driver sleeps while BURST_EN is low. Every bias current is off, the output gates and the pre-driver bias are held at VSS, the cascode gates rest at VDDA and the sequencer's clock is gated off. When you raise BURST_EN, the reference and the bias start at once, without waiting for the clock. The sequencer synchronises the request in two stages, counts four clock cycles and then enables the pre-driver and asserts READY, 115 to 137 ns after BURST_EN. The output reaches its final power within a few cycles, while the swing loop holds the drain peaks near 1.6 times VDDA. When you lower BURST_EN, the sequencer disables the pre-driver first and the bias one clock cycle later.
+
+| Mode | en_bias | en_drv | Bias | Pre-driver |
+| --- | --- | --- | --- | --- |
+| Sleep | 0 | 0 | off, gates at their off rails | footer open |
+| Wake | 1 | 0 | starting, VB_PRE and VG_C settling | footer open |
+| Burst | 1 | 1 | on, swing loop active | footer closed |
+
+Keep RST_N low until both supplies are up. The RF drive may run during sleep.
+
+## Characteristics
+
+The table lists the worst value over the five corners of the locked limits (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C), from the schematic runs of `signoff run signoff/burst_driver.toml`. The per-corner values are in `README.md`.
+
+DATASHEET_TABLE
+
+## Curves
+
+![Output power of each RF cycle through a burst, with the enables](plots/burst.png)
+
+![Output power and PAE of the drive bench at each corner](plots/corners.png)
+
+Both plots are made by `make plots` from the waveforms of the last `signoff run`, on the schematic.
+
+## Known limits
+
+The peak device voltage is over 1.98 V in the sequencer at every corner but ss, and in the bias and enable circuits at the ff corners. The inner nodes of the standard cells' series stacks are pumped about 0.33 V past the logic rail, and every device held across a 1.98 V rail has no margin for any coupling. A lower internal rail for the logic and the enables is needed, and is on the pending list.
