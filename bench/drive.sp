@@ -30,6 +30,12 @@ Rln rfout_n 0 50
 .control
 set num_threads=1
 set filetype=binary
-tran 5p 250n 0 5p
+tran 5p 350n 0 5p
 write waves.raw
+
+* output DC into loads returned to ground
+meas tran outdc_p avg v(rfout_p) from=250n to=350n
+meas tran outdc_n avg v(rfout_n) from=250n to=350n
+let rfout_dc_v = max(abs(outdc_p), abs(outdc_n))
+print rfout_dc_v
 .endc

@@ -6,12 +6,12 @@ XLCP VDDA DP ind_q8 l=10n   ; 14 ohm series loss drops under 0.15 V
 XLCN VDDA DN ind_q8 l=10n
 
 * shunt capacitors
-XCHP DP VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24   ; 1.2 pF with the drain capacitance and choke gives the L-section's shunt arm
-XCHN DN VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24
+XCHP DP VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25   ; 1.3 pF with 0.35 pF of drain and the choke gives 75 ohm
+XCHN DN VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
 * series inductors
-XLSP DP SP ind_q8 l=3.4n   ; 50 ohm up to 75 ohm together with the blocking capacitor
-XLSN DN SN ind_q8 l=3.4n
+XLSP DP SP ind_q8 l=4.2n   ; 50 ohm up to 75 ohm together with the blocking capacitor
+XLSN DN SN ind_q8 l=4.2n
 
 * blocking capacitors
 XCBP_1 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; six in parallel, 11 pF, keep VDDA off the load
