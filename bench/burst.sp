@@ -15,7 +15,7 @@ Rclk clk_src clk 50
 * reset, then a burst requested just after a clock edge
 Vrst rst_src 0 pwl(0 0 20n 0 20.1n {vddd})
 Rrst rst_src rst_n 50
-Ven en_src 0 pwl(0 0 135.1n 0 135.2n {vddd} 585n {vddd} 585.1n 0)
+Ven en_src 0 pwl(0 0 135.1n 0 135.2n {vddd} 535n {vddd} 535.1n 0)
 Ren en_src burst_en 50
 
 * 0 dBm available from 100 ohm differential
@@ -37,6 +37,6 @@ CLr ready 0 5f
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 1000n 0 10p
+tran 10p 900n 0 10p
 write waves.raw
 .endc

@@ -2,7 +2,7 @@
 .subckt pa_core VSS GP GN VCAS DP DN
 
 * bottom devices, positive side
-XM1P_1 MIDP GP VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8   ; 640 um a side carries the 60 mA peak above a 0.2 V knee
+XM1P_1 MIDP GP VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8   ; 640 um a side, half the width missed 10 dBm with ideal drive
 XM1P_2 MIDP GP VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
 XM1P_3 MIDP GP VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
 XM1P_4 MIDP GP VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.8
@@ -30,6 +30,6 @@ XRCP VCAS GTP VSS sky130_fd_pr__res_high_po W=1 L=6   ; 2.3 kohm, far above the 
 XRCN VCAS GTN VSS sky130_fd_pr__res_high_po W=1 L=6
 
 * top-gate return
-XCCP GTP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16   ; 0.52 pF lets the top gate follow about a third of the drain swing
+XCCP GTP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16   ; 0.52 pF lets the top gate follow 30% of the drain swing at tt
 XCCN GTN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 .ends pa_core

@@ -11,7 +11,7 @@ XRBP VB_PRE XP VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRBN VB_PRE XN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 
 * input pair
-XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9   ; 1.2 mA class A gives 0.7 V at the output gates
+XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9   ; class A, 0.64 V peak at the output gates at tt
 XM1N CN XN FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * cascodes
@@ -19,7 +19,7 @@ XM2P TP VDDA CP VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=3
 XM2N TN VDDA CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * footer
-XM3 FOOT EN_DRV VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9   ; under 40 mV at 2.5 mA
+XM3 FOOT EN_DRV VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9   ; 54 mV of drop at tt
 
 * drain tanks
 XLTP VDDA TP ind_q8 l=14n   ; resonates the output gates through the coupling capacitors

@@ -40,13 +40,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
    * - 5
      - A choke that resonates only the device capacitance is 21 to 41 nH and drops up to 0.44 V of supply.
      - high
-     - The drain tank holds a 1.2 pF shunt MIM. The choke is 10 nH, above the planned 7 nH, to hold the network's loss down (``doc/notes/output-network-loss.md``), and drops the drain DC to 1.45 V at ss_hot.
+     - The drain tank holds a 1.3 pF shunt MIM. The choke is 10 nH, above the planned 7 nH, to hold the network's loss down (``doc/notes/output-network-loss.md``), and drops the drain DC to 1.45 V at ss_hot.
      - ``drive.drain_dc_v`` and ``drive.drain_min_v``
      - power met at ss_hot with the drop
    * - 6
      - With 1.2 dB of network loss ss_hot gives 9.65 dBm.
      - medium
-     - Loss budget of 0.6 dB. The low-pass network with Q = 8 loses about 1 dB, so the stage was widened to 640 um a side instead.
+     - Loss budget of 0.6 dB. The low-pass network with Q = 8 loses 0.85 dB at 75 ohm a side, so the stage was widened to 640 um a side instead.
      - ``drive.pout_dbm`` at ss_hot
      - met, 12.1 dBm; the network loss itself is over budget
    * - 7

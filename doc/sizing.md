@@ -41,7 +41,7 @@ gate bias 0.56 V
 
 The saturation estimate alone promises a swing that the supply cannot hold at any bias above 0.4 V, so the stage is current-limited only at small bias and voltage-limited in every useful case. With triode entry the supported swing is 1.4 to 1.7 V, more than the 1.08 V target. The width of 640 um a side therefore leaves the swing loop room to lower the bias at the fast corners and still reach the target at ss_hot, where K falls with mobility.
 
-The square law overstates the current above about 1 V of Vgs, where the kit's model shows velocity saturation, and the calculation ignores the top device's own drop and the pre-driver's loading by the output gates. The transistor runs of the drive bench set the final numbers: at tt the schematic gives 13.4 dBm with the bias loop at its start value (see the datasheet).
+The square law overstates the current above about 1 V of Vgs, where the kit's model shows velocity saturation, and the calculation ignores the top device's own drop and the pre-driver's loading by the output gates. The transistor runs of the drive bench set the final numbers, which the datasheet lists.
 
 ## Stacked cascode
 
