@@ -39,7 +39,7 @@ $(BUILD)/extracted/cells.done: $(BUILD)/burst_sequencer.spice signoff/burst_driv
 	touch $@
 
 # Tests of the project's own code
-test:
+test: all
 	$(PYTHON) -m pytest -v tests
 
 # Datasheet plots, from the last signoff run (needs matplotlib)

@@ -23,13 +23,13 @@ Figures marked as missed are on the pending list (`signoff/pending`), with their
 
 ## Getting started
 
-Two commands do all set-up on a fresh machine. The first builds everything and runs the burst at the typical corner, printing its figures:
+Two commands do all set-up on a fresh machine. The first installs the Python packages, builds everything and runs the burst at the typical corner, printing its figures (about 8 minutes):
 
 ```
-make all && signoff sim signoff/burst_driver.toml burst --corner tt
+python3 -m pip install -r requirements.txt && make all && signoff sim signoff/burst_driver.toml burst --corner tt
 ```
 
-The second installs the Python packages and runs the project's own tests:
+The second installs the same packages, builds what the tests read and runs the project's own tests:
 
 ```
 python3 -m pip install -r requirements.txt && make test
