@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import raw  # noqa: E402
 from measure.cycles import Trace, dbm, phasors  # noqa: E402
 
-RUNS = Path("build/signoff/burst_driver/spec")
+RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/burst_driver/spec")
 OUT = Path("doc/plots")
 PERIOD = 1 / 1.75e9
 NOTE = "schematic, signoff run signoff/burst_driver.toml"
@@ -43,7 +43,7 @@ def plot_burst():
     top.set_title(f"Burst from sleep ({NOTE})", fontsize=9)
     for node in ("burst_en", "xdut.en_drv"):
         if waves.has_voltage(node):
-            bottom.plot(waves.time * 1e9, waves.voltage(node), label=node.split(".")[-1], linewidth=1)
+            bottom.plot(waves.time * 1e9, waves.voltage(node), label=f"{node.split('.')[-1]} ({corner})", linewidth=1)
     bottom.set_ylabel("V")
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="upper right", fontsize=8)

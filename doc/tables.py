@@ -35,6 +35,20 @@ def worst(numbers, is_max):
 def main():
     print(f"tables: reading {RUN / 'values.csv'}", file=sys.stderr)
     measured = values()
+
+    # worst over every corner and sample, for the datasheet
+    print("| Row | Figure | Limit | Worst | Where |")
+    print("| --- | --- | --- | --- | --- |")
+    for name, (figure, bound, unit, is_max, stretch) in rows().items():
+        found = [(number, corner) for corner, numbers in measured.get(name, {}).items() for number in numbers]
+        if found:
+            number, corner = (max if is_max else min)(found)
+            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | {number:.4g} | {corner} |")
+        else:
+            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | not measured | |")
+    print()
+
+    # every corner, for the README
     print("| Row | Figure | Limit | " + " | ".join(CORNERS) + " |")
     print("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " |")
     for name, (figure, bound, unit, is_max, stretch) in rows().items():

@@ -13,13 +13,32 @@ A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the cl
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/burst_driver.toml` on the schematic (no block is drawn yet), with the sequencer's cells taken from their extracted layouts. The limits are the specification's.
+Every figure below comes from one run of `.ci/run` on a clean clone of this revision, that is from `signoff run signoff/burst_driver.toml`, on the schematic (no block is drawn yet), with the sequencer's cells taken from their extracted layouts. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except output_dc, which is the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-| --- | --- | --- | --- | --- | --- | --- |
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| output_power | drive.pout_dbm | at least 10 dBm | 13.15 | 12.32 | 11.79 | 13.58 | 13.76 |
+| pae | drive.pae_pct | at least 15 % | 36.15 | 35.89 | 32.36 | 35.38 | 33.95 |
+| device_stress | burst.vstress_v | at most 1.98 V | 2.131 | 1.961 | 1.912 | 2.341 | 2.268 |
+| wake_time | burst.wake_ns | at most 200 ns | 136.6 | 137.2 | 137.8 | 174.3 | 136 |
+| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 1.142 |
+| burst_current | burst.idd_ma | at most 40 mA | 31.67 |  |  |  |  |
+| function_typical | burst.pout_dbm | at least 10 dBm | 13.16 |  |  |  |  |
+| function | burst.pout_dbm | at least 10 dBm | 13.16 | 12.4 | 11.73 | 13.58 | 13.72 |
+| reference_startup | startup.time_ns | at most 100 ns | 18.76 | 22.09 | 23.01 | 14.99 | 16.99 |
+| stability | quiet.pout_dbm | at most -40 dBm | -125.6 | -131.3 | -127.3 | -120.1 | -122.7 |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 0 | 10.53 | 0 |
+| model_agreement | model.pout_error_db | at most 1 dB |  |  |  |  |  |
+| sequencer_bench | logic.failures | at most 0  |  |  |  |  |  |
+| sequencer_reset | logic.unknown_outputs | at most 0  |  |  |  |  |  |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  |  |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  |  |
+| sequencer_route | flow.route_violations | at most 0  |  |  |  |  |  |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -54.49 |  |  |  |  |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 36.15 |  |  |  |  |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.821e-05 | 2.842e-05 | 1.207e-05 | 1.523e-05 | 1.731e-05 |
 
-Figures marked as missed are on the pending list (`signoff/pending`), with their reasons.
+The run ends `SIGNOFF OPEN`: device_stress is missed at tt, ff_cold and ff_hot, and the model, logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (under mismatch, eight samples at tt) and pae_typical are met.
 
 ## Getting started
 
@@ -52,10 +71,14 @@ python3 -m pip install -r requirements.txt && make test
 
 ## Run times
 
-CPU time of one run of each bench, measured on this machine with one ngspice thread:
+Wall time of one run of each bench in that CI run, with one ngspice thread a run on an 8-core machine, so close to its CPU time:
 
-| Bench | CPU time |
-| --- | --- |
-RUNTIME_TABLE
+| Bench | Runs | Time of one run |
+| --- | --- | --- |
+| burst | 5 corners | 390 to 400 s |
+| drive | 5 corners and 8 mismatch samples | 36 to 44 s |
+| loopstep | 5 corners | 26 to 29 s |
+| startup | 5 corners, and 5 more for the planted fault | 19 to 21 s |
+| quiet | 5 corners | 12 to 14 s |
 
-`signoff run` runs its work on as many cores as the machine has.
+`signoff run` runs its work on as many cores as the machine has, and the whole of `.ci/run` took 477 s.

@@ -18,7 +18,7 @@ The burst driver amplifies a 1.75 GHz differential drive of 0 dBm to at least 10
 
 ## Operation
 
-The driver sleeps while BURST_EN is low. Every bias current is off, the output gates and the pre-driver bias are held at VSS, the cascode gates rest at VDDA and the sequencer's clock is gated off. When you raise BURST_EN, the reference and the bias start at once, without waiting for the clock. The sequencer synchronises the request in two stages, counts four clock cycles and then enables the pre-driver and asserts READY, 115 to 137 ns after BURST_EN. The output reaches its final power within a few cycles, while the swing loop holds the drain peaks near 1.6 times VDDA. When you lower BURST_EN, the sequencer disables the pre-driver first and the bias one clock cycle later.
+The driver sleeps while BURST_EN is low. Every bias current is off, the output gates and the pre-driver bias are held at VSS, the cascode gates rest at VDDA and the sequencer's clock is gated off. When you raise BURST_EN, the reference and the bias start at once, without waiting for the clock. The sequencer synchronises the request in two stages, counts four clock cycles and then enables the pre-driver and asserts READY, 115 to 137 ns after BURST_EN depending on the clock phase. The output reaches its final power within a few cycles, while the swing loop holds the drain peaks near 1.6 times VDDA. When you lower BURST_EN, the sequencer disables the pre-driver first and the bias one clock cycle later.
 
 | Mode | en_bias | en_drv | Bias | Pre-driver |
 | --- | --- | --- | --- | --- |
@@ -30,9 +30,30 @@ Keep RST_N low until both supplies are up. The RF drive may run during sleep.
 
 ## Characteristics
 
-The table lists the worst value over the five corners of the locked limits (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C), from the schematic runs of `signoff run signoff/burst_driver.toml`. The per-corner values are in `README.md`.
+The table lists the worst value over the five corners of the locked limits, printed by `python3 doc/tables.py` (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C), from the schematic runs of `signoff run signoff/burst_driver.toml`. The per-corner values are in `README.md`.
 
-DATASHEET_TABLE
+| Row | Figure | Limit | Worst | Where |
+| --- | --- | --- | --- | --- |
+| output_power | drive.pout_dbm | at least 10 dBm | 11.79 | ss_hot |
+| pae | drive.pae_pct | at least 15 % | 32.36 | ss_hot |
+| device_stress | burst.vstress_v | at most 1.98 V | 2.341 | ff_cold |
+| wake_time | burst.wake_ns | at most 200 ns | 174.3 | ff_cold |
+| sleep_current | burst.sleep_ua | at most 10 uA | 1.142 | ff_hot |
+| burst_current | burst.idd_ma | at most 40 mA | 31.67 | tt |
+| function_typical | burst.pout_dbm | at least 10 dBm | 13.16 | tt |
+| function | burst.pout_dbm | at least 10 dBm | 11.73 | ss_hot |
+| reference_startup | startup.time_ns | at most 100 ns | 23.01 | ss_hot |
+| stability | quiet.pout_dbm | at most -40 dBm | -120.1 | ff_cold |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 10.53 | ff_cold |
+| model_agreement | model.pout_error_db | at most 1 dB | not measured | |
+| sequencer_bench | logic.failures | at most 0  | not measured | |
+| sequencer_reset | logic.unknown_outputs | at most 0  | not measured | |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | not measured | |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | not measured | |
+| sequencer_route | flow.route_violations | at most 0  | not measured | |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -54.49 | tt |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 36.15 | tt |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 2.842e-05 | ss_cold |
 
 ## Curves
 
