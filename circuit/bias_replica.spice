@@ -42,10 +42,10 @@ XMS7 VLS EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 
 * drain dividers
 XC1P DP SDP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2P SDP VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC2P SDP VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6   ; 0.19 pF with the sense line sets the divider to one fifth
 XRSP VBD SDP VSS sky130_fd_pr__res_high_po W=0.35 L=50
 XC1N DN SDN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2N SDN VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XC2N SDN VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
 XRSN VBD SDN VSS sky130_fd_pr__res_high_po W=0.35 L=50
 
 * peak detector and its replica
@@ -85,4 +85,14 @@ XMFO VDDA VIN VG_C VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 p
 XMNF VG_C IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 40 uA
 XCF VG_C VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XMS9 VG_C ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+CWSP SDP VSS 15f   ; sense lines run from the drains
+CWSN SDN VSS 15f
+CWH HOLD VSS 3f
+CWR REFH VSS 3f
+CWI INT VSS 3f
+CWV VIN VSS 3f
+CWPB PB VSS 5f
+CWPP PP VSS 5f
 .ends bias_replica

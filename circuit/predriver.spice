@@ -34,4 +34,13 @@ XCCN_2 TN GN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * output gate bias
 XRGP VG_C GP VSS sky130_fd_pr__res_high_po W=0.35 L=2.8   ; 3 kohm, a 14 ns pole inside the swing loop
 XRGN VG_C GN VSS sky130_fd_pr__res_high_po W=0.35 L=2.8
+
+* estimated wire loads
+CWTP TP VSS 30f   ; tank nodes run out to the inductors
+CWTN TN VSS 30f
+CWCP CP VSS 5f
+CWCN CN VSS 5f
+CWXP XP VSS 5f
+CWXN XN VSS 5f
+CWF FOOT VSS 10f
 .ends predriver
