@@ -18,13 +18,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - Swing loop in ``bias_replica``: drain dividers, a peak detector and an error amplifier hold the drain peak near 1.6 VDDA. The loop regulates the drive (it steals current from the pre-driver's bias replica) and VG_C stays below threshold, because moving VG_C alone drove the gate 0.7 V below ground at ff_cold (``doc/notes/swing-loop.md``).
      - drive bench at every corner, ``loopstep`` at every corner
-     - met: power 11.8 to 13.8 dBm, ringing at most 11% (ff_cold)
+     - met: power 11.2 to 13.6 dBm, ringing at most 10% (ss_hot)
    * - 2
      - VB_PRE starting at en_drv settles through a 25 ns input RC, so wake takes 209 to 255 ns.
      - high
      - VB_PRE settles during the wake; en_drv only closes the pre-driver's footer.
      - ``burst.wake_ns`` at every corner, burst_en just after a clock edge
-     - met, 136 to 174 ns
+     - met, 136 to 178 ns
    * - 3
      - A sub-threshold diode sources 1 to 10 uA into 1.5 pC of gate charge, so VG_C takes microseconds.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - The footer opens the pre-driver's DC path, every mirror gate and VG_C are pulled to their off rail, the sequencer's clock is gated in idle, and current is read 300 ns after burst_en falls.
      - ``burst.sleep_ua`` at ff_hot with the drive on
-     - met, 1.14 uA; 1.12 uA with the drive off, outside CI (``doc/notes/corner-runs.md``)
+     - met, 1.15 uA; 1.12 uA with the drive off, outside CI (``doc/notes/corner-runs.md``)
    * - 5
      - A choke that resonates only the device capacitance is 21 to 41 nH and drops up to 0.44 V of supply.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - medium
      - Loss budget of 0.6 dB. The low-pass network with Q = 8 loses 0.85 dB at 75 ohm a side, so the stage was widened to 640 um a side instead.
      - ``drive.pout_dbm`` at ss_hot
-     - met, 11.8 dBm; the network loss itself is over budget
+     - met, 11.2 dBm; the network loss itself is over budget
    * - 7
      - Supply ringing puts devices across the rail above 1.98 V at the fast corners.
      - high
@@ -78,7 +78,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - The loop's start value is its clamp, and its integrator has a floor, so it cannot wind past where it acts.
      - ``burst.vstress_v``, a run with RF starting after en_drv is not built
-     - open, pending: in this design the loop sees no drive until en_drv, so every burst is this case, and at ff_cold the output stage reaches 2.15 V in its first cycles
+     - open, pending: in this design the loop sees no drive until en_drv, so every burst is this case, and at ff_cold the output stage reaches 2.12 V in its first cycles
    * - B3
      - Rail-to-rail logic on 1.98 V puts the full rail across off devices, so any overshoot fails the 1.98 V row.
      - high

@@ -17,28 +17,28 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this revi
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 13.15 | 12.32 | 11.79 | 13.58 | 13.76 |
-| pae | drive.pae_pct | at least 15 % | 36.15 | 35.89 | 32.36 | 35.38 | 33.95 |
+| output_power | drive.pout_dbm | at least 10 dBm | 13 | 12.12 | 11.21 | 13.61 | 13.28 |
+| pae | drive.pae_pct | at least 15 % | 35.2 | 35.06 | 30.43 | 35.34 | 31.81 |
 | device_stress | burst.vstress_v | at most 1.98 V | 2.131 | 1.961 | 1.912 | 2.341 | 2.268 |
-| wake_time | burst.wake_ns | at most 200 ns | 136.6 | 137.2 | 137.8 | 174.3 | 136 |
-| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 1.142 |
-| burst_current | burst.idd_ma | at most 40 mA | 31.67 |  |  |  |  |
-| function_typical | burst.pout_dbm | at least 10 dBm | 13.16 |  |  |  |  |
-| function | burst.pout_dbm | at least 10 dBm | 13.16 | 12.4 | 11.73 | 13.58 | 13.72 |
-| reference_startup | startup.time_ns | at most 100 ns | 18.76 | 22.09 | 23.01 | 14.99 | 16.99 |
-| stability | quiet.pout_dbm | at most -40 dBm | -125.6 | -131.3 | -127.3 | -120.1 | -122.7 |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 0 | 10.53 | 0 |
+| wake_time | burst.wake_ns | at most 200 ns | 136.6 | 137.2 | 137.2 | 177.8 | 136 |
+| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 1.151 |
+| burst_current | burst.idd_ma | at most 40 mA | 30.02 |  |  |  |  |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.96 |  |  |  |  |
+| function | burst.pout_dbm | at least 10 dBm | 12.96 | 12.07 | 11.13 | 13.61 | 13.19 |
+| reference_startup | startup.time_ns | at most 100 ns | 18.75 | 22.11 | 22.98 | 14.96 | 17 |
+| stability | quiet.pout_dbm | at most -40 dBm | -125.6 | -131.2 | -127.2 | -120.2 | -122.7 |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 9.814 | 0 | 0 |
 | model_agreement | model.pout_error_db | at most 1 dB |  |  |  |  |  |
 | sequencer_bench | logic.failures | at most 0  |  |  |  |  |  |
 | sequencer_reset | logic.unknown_outputs | at most 0  |  |  |  |  |  |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  |  |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  |  |
 | sequencer_route | flow.route_violations | at most 0  |  |  |  |  |  |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -54.49 |  |  |  |  |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 36.15 |  |  |  |  |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.821e-05 | 2.842e-05 | 1.207e-05 | 1.523e-05 | 1.731e-05 |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -56.44 |  |  |  |  |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 35.2 |  |  |  |  |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.668e-05 | 1.314e-05 | 1.191e-05 | 1.507e-05 | 1.526e-05 |
 
-The run ends `SIGNOFF OPEN`: device_stress is missed at tt, ff_cold and ff_hot, and the model, logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (under mismatch, eight samples at tt) and pae_typical are met.
+The run ends `SIGNOFF OPEN`: device_stress is missed at tt, ff_cold and ff_hot, and the model, logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (-56.4 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
 
 ## Getting started
 
@@ -75,10 +75,10 @@ Wall time of one run of each bench in that CI run, with one ngspice thread a run
 
 | Bench | Runs | Time of one run |
 | --- | --- | --- |
-| burst | 5 corners | 390 to 400 s |
-| drive | 5 corners and 8 mismatch samples | 36 to 44 s |
-| loopstep | 5 corners | 26 to 29 s |
-| startup | 5 corners, and 5 more for the planted fault | 19 to 21 s |
-| quiet | 5 corners | 12 to 14 s |
+| burst | 5 corners | 355 to 361 s |
+| drive | 5 corners and 8 mismatch samples | 34 to 41 s |
+| loopstep | 5 corners | 24 to 25 s |
+| startup | 5 corners, and 5 more for the planted fault | 20 to 25 s |
+| quiet | 5 corners | 11 to 13 s |
 
-`signoff run` runs its work on as many cores as the machine has, and the whole of `.ci/run` took 477 s.
+`signoff run` runs its work on as many cores as the machine has, and the whole of `.ci/run` took 427 s.

@@ -34,26 +34,26 @@ The table lists the worst value over the five corners of the locked limits, prin
 
 | Row | Figure | Limit | Worst | Where |
 | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 11.79 | ss_hot |
-| pae | drive.pae_pct | at least 15 % | 32.36 | ss_hot |
+| output_power | drive.pout_dbm | at least 10 dBm | 11.21 | ss_hot |
+| pae | drive.pae_pct | at least 15 % | 30.43 | ss_hot |
 | device_stress | burst.vstress_v | at most 1.98 V | 2.341 | ff_cold |
-| wake_time | burst.wake_ns | at most 200 ns | 174.3 | ff_cold |
-| sleep_current | burst.sleep_ua | at most 10 uA | 1.142 | ff_hot |
-| burst_current | burst.idd_ma | at most 40 mA | 31.67 | tt |
-| function_typical | burst.pout_dbm | at least 10 dBm | 13.16 | tt |
-| function | burst.pout_dbm | at least 10 dBm | 11.73 | ss_hot |
-| reference_startup | startup.time_ns | at most 100 ns | 23.01 | ss_hot |
-| stability | quiet.pout_dbm | at most -40 dBm | -120.1 | ff_cold |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 10.53 | ff_cold |
+| wake_time | burst.wake_ns | at most 200 ns | 177.8 | ff_cold |
+| sleep_current | burst.sleep_ua | at most 10 uA | 1.151 | ff_hot |
+| burst_current | burst.idd_ma | at most 40 mA | 30.02 | tt |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.96 | tt |
+| function | burst.pout_dbm | at least 10 dBm | 11.13 | ss_hot |
+| reference_startup | startup.time_ns | at most 100 ns | 22.98 | ss_hot |
+| stability | quiet.pout_dbm | at most -40 dBm | -120.2 | ff_cold |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 9.814 | ss_hot |
 | model_agreement | model.pout_error_db | at most 1 dB | not measured | |
 | sequencer_bench | logic.failures | at most 0  | not measured | |
 | sequencer_reset | logic.unknown_outputs | at most 0  | not measured | |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | not measured | |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | not measured | |
 | sequencer_route | flow.route_violations | at most 0  | not measured | |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -54.49 | tt |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 36.15 | tt |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 2.842e-05 | ss_cold |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -56.44 | tt |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 35.2 | tt |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.668e-05 | tt |
 
 ## Curves
 

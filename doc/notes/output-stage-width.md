@@ -10,4 +10,4 @@ The stack's knee is the sum of two devices' drops at the peak current of about 6
 
 ## Fix
 
-Each stack position is 640 um a side (four instances of 160 um, 32 fingers each). The same run then gave 11.6 dBm with VCAS at 1.6 V and C_CAS of 0.52 pF, and the whole chain gives 12.1 dBm at ss_hot.
+Each stack position is 640 um a side (four instances of 160 um, 32 fingers each). The same run then gave 11.6 dBm with VCAS at 1.6 V and C_CAS of 0.52 pF, and the whole chain gives 11.2 dBm at ss_hot in the drive bench.
