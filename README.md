@@ -61,7 +61,7 @@ python3 -m pip install -r requirements.txt && make test
 | Folder | Contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a block, and the top levels `burst_rf` and `burst_driver` |
-| `bench/` | ngspice testbenches, one for each bench of the locked limits |
+| `bench/` | ngspice testbenches for the analog benches of the locked limits (the model, logic and flow benches are not built yet) |
 | `measure/` | the settled-cycle measurement that the benches run as their post script |
 | `rtl/` | the burst sequencer, its synthesis script and its netlist writer |
 | `model/` | the conduction-angle sizing calculation |

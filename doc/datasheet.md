@@ -61,7 +61,7 @@ The table lists the worst value over the five corners of the locked limits, prin
 
 ![Output power and PAE of the drive bench at each corner](plots/corners.png)
 
-Both plots are made by `make plots` from the waveforms of the last `signoff run`, on the schematic.
+Both plots are made by `make plots` (which needs matplotlib) from the waveforms of the last `signoff run`, on the schematic. The ones shown come from the CI run whose figures are in `README.md`.
 
 ## Known limits
 
