@@ -32,7 +32,7 @@ XCCN_1 TN GN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCCN_2 TN GN sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * output gate bias
-XRGP VG_C GP VSS sky130_fd_pr__res_high_po W=0.35 L=2.8   ; 3 kohm, a 14 ns pole inside the swing loop
+XRGP VG_C GP VSS sky130_fd_pr__res_high_po W=0.35 L=2.8   ; 3 kohm charges the output gates with a 14 ns time constant at wake
 XRGN VG_C GN VSS sky130_fd_pr__res_high_po W=0.35 L=2.8
 
 * estimated wire loads

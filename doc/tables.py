@@ -35,14 +35,15 @@ def worst(numbers, is_max):
 def main():
     print(f"tables: reading {RUN / 'values.csv'}", file=sys.stderr)
     measured = values()
+    table = rows()
 
     # worst over every corner and sample, for the datasheet
     print("| Row | Figure | Limit | Worst | Where |")
     print("| --- | --- | --- | --- | --- |")
-    for name, (figure, bound, unit, is_max, stretch) in rows().items():
+    for name, (figure, bound, unit, is_max, stretch) in table.items():
         found = [(number, corner) for corner, numbers in measured.get(name, {}).items() for number in numbers]
         if found:
-            number, corner = (max if is_max else min)(found)
+            number, corner = worst(found, is_max)
             print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | {number:.4g} | {corner} |")
         else:
             print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | not measured | |")
@@ -51,7 +52,7 @@ def main():
     # every corner, for the README
     print("| Row | Figure | Limit | " + " | ".join(CORNERS) + " |")
     print("| --- | --- | --- | " + " | ".join("---" for _ in CORNERS) + " |")
-    for name, (figure, bound, unit, is_max, stretch) in rows().items():
+    for name, (figure, bound, unit, is_max, stretch) in table.items():
         cells = []
         for corner in CORNERS:
             numbers = measured.get(name, {}).get(corner)
