@@ -45,4 +45,4 @@ The square law overstates the current above about 1 V of Vgs, where the kit's mo
 
 ## Stacked cascode
 
-The top device's gate is fed from VCAS through R_CAS (2.3 kohm) and returned to ground by C_CAS (cap_mim_m3_1, 16 um by 16 um, 0.52 pF). Through the device's own gate capacitance the gate follows part of the drain swing, and the mid node follows the gate. The drive bench at tt was run with C_CAS of 3, 6, 10 and 16 um sides and VCAS of 1.4 and 1.8 V (ideal drive, during sizing only). A smaller C_CAS lets the gate follow more and lowers the top device's |Vds|, at the cost of gain, because the top gate falls when the device must conduct. The 16 um capacitor put the largest |Vgd| of the bottom device and the largest |Vds| of the top device within 0.25 V of each other at tt (1.42 V and 1.64 V at 11.6 dBm).
+The top device's gate is fed from VCAS through R_CAS (2.3 kohm) and returned to ground by C_CAS (cap_mim_m3_1, 16 um by 16 um, 0.52 pF). Through the device's own gate capacitance the gate follows part of the drain swing, and the mid node follows the gate. A sizing deck of the output stage and output network alone was run on the schematic at tt, with an ideal gate drive, C_CAS of 3, 6, 10 and 16 um sides and VCAS of 1.4 to 1.8 V. It was not kept. A smaller C_CAS lets the gate follow more and lowers the top device's |Vds|, at the cost of gain, because the top gate falls when the device must conduct. The 16 um capacitor put the largest |Vgd| of the bottom device and the largest |Vds| of the top device within 0.25 V of each other at tt (1.42 V and 1.64 V at 11.6 dBm).
