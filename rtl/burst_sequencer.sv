@@ -6,7 +6,9 @@ module burst_sequencer (
     input  logic       burst_en,
     input  logic [2:0] settle,
     output logic       en_bias,
+    output logic       en_bias_n,
     output logic       en_drv,
+    output logic       en_drv_n,
     output logic       ready
 );
 
@@ -66,15 +68,26 @@ module burst_sequencer (
 
     // Drive the outputs
     // en_bias follows burst_en without a clock, so the reference starts at once and a
-    // request too short for the synchroniser leaves nothing on.
+    // request too short for the synchroniser leaves nothing on. The analog switches take
+    // both polarities, and each has its own buffer.
     burst_output_buffer bias_buffer (
         .in (burst_en | active),
         .out(en_bias)
     );
 
+    burst_output_buffer bias_n_buffer (
+        .in (~(burst_en | active)),
+        .out(en_bias_n)
+    );
+
     burst_output_buffer drive_buffer (
         .in (drive),
         .out(en_drv)
+    );
+
+    burst_output_buffer drive_n_buffer (
+        .in (~drive),
+        .out(en_drv_n)
     );
 
     burst_output_buffer ready_buffer (

@@ -22,7 +22,9 @@ module burst_sequencer_tb;
     logic       burst_en = 1'b0;
     logic [2:0] settle = 3'(PRODUCT_SETTLE);
     wire        en_bias;
+    wire        en_bias_n;
     wire        en_drv;
+    wire        en_drv_n;
     wire        ready;
 
     int failures = 0;
@@ -30,13 +32,15 @@ module burst_sequencer_tb;
     int checks = 0;
 
     burst_sequencer dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .burst_en(burst_en),
-        .settle  (settle),
-        .en_bias (en_bias),
-        .en_drv  (en_drv),
-        .ready   (ready)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .burst_en (burst_en),
+        .settle   (settle),
+        .en_bias  (en_bias),
+        .en_bias_n(en_bias_n),
+        .en_drv   (en_drv),
+        .en_drv_n (en_drv_n),
+        .ready    (ready)
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -109,11 +113,23 @@ module burst_sequencer_tb;
     // Count unknown outputs
     // Reset is first asserted at 1 ns, so every output must be known from 2 ns on.
     always #0.5 begin
-        if ($realtime >= 2.0 && ($isunknown(en_bias) || $isunknown(en_drv) || $isunknown(ready))) begin
+        if ($realtime >= 2.0 && ($isunknown(en_bias) || $isunknown(en_bias_n) || $isunknown(en_drv)
+                                 || $isunknown(en_drv_n) || $isunknown(ready))) begin
             unknown_outputs++;
             if (unknown_outputs <= 5)
-                $display("UNKNOWN %0.3f ns: en_bias %b en_drv %b ready %b", $realtime, en_bias, en_drv, ready);
+                $display("UNKNOWN %0.3f ns: en_bias %b en_bias_n %b en_drv %b en_drv_n %b ready %b",
+                         $realtime, en_bias, en_bias_n, en_drv, en_drv_n, ready);
         end
+    end
+
+    // Check the complements
+    // Sampled half a nanosecond after any change, so the two buffers' skew is not counted.
+    always @(en_bias or en_bias_n or en_drv or en_drv_n) begin
+        #0.5;
+        if ($realtime >= 2.0 && en_bias_n !== ~en_bias)
+            fail($sformatf("en_bias_n %b with en_bias %b", en_bias_n, en_bias));
+        if ($realtime >= 2.0 && en_drv_n !== ~en_drv)
+            fail($sformatf("en_drv_n %b with en_drv %b", en_drv_n, en_drv));
     end
 
     // Check the enable order

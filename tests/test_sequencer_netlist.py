@@ -1,7 +1,9 @@
 # Sequencer netlist tests
 
 import json
+import re
 import subprocess
+import tomllib
 import sys
 
 import pytest
@@ -11,7 +13,10 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "rtl"))
 import to_spice  # noqa: E402
 
-PORTS = "VDDD VSS clk rst_n burst_en settle0 settle1 settle2 en_bias en_drv ready".split()
+PORTS = "VDDD VSS clk rst_n burst_en settle0 settle1 settle2 en_bias en_bias_n en_drv en_drv_n ready".split()
+
+# Cells without a series pmos stack, besides the flip-flops and the clock gate
+LOW_PUMP = re.compile(r"sky130_fd_sc_hd__(inv|clkinv|buf|clkbuf|nand[234]b?|and[234]b?|dfrtp|dlclkp|conb)_\d+")
 
 KIT_PINS = {
     "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
@@ -76,6 +81,32 @@ def test_built_cells_follow_kit_pin_order(built):
     print(f"{len(kinds)} cells")
     assert kinds.count("sky130_fd_sc_hd__dlclkp_1") == 1
     assert kinds.count("sky130_fd_sc_hd__dfrtp_1") == 7
+    assert kinds.count("sky130_fd_sc_hd__buf_4") == 5
+
+
+def test_built_cells_have_no_series_pmos(built):
+    kinds = {line.split()[-1] for line in built.splitlines() if line.startswith("X")}
+    print("cells:", " ".join(sorted(kinds)))
+    assert sorted(kind for kind in kinds if not LOW_PUMP.fullmatch(kind)) == []
+
+
+def test_low_pump_pattern():
+    print("checking the cell pattern on known names")
+    for kind in ("sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__and3_1", "sky130_fd_sc_hd__clkinv_1"):
+        assert LOW_PUMP.fullmatch(kind)
+    for kind in ("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__or3_1", "sky130_fd_sc_hd__a21oi_1",
+                 "sky130_fd_sc_hd__o21ai_0", "sky130_fd_sc_hd__xor2_1"):
+        assert not LOW_PUMP.fullmatch(kind)
+
+
+def test_configuration_lists_exactly_the_built_cells(built):
+    kinds = {line.split()[-1] for line in built.splitlines() if line.startswith("X")}
+    configuration = tomllib.loads((ROOT / "signoff/burst_driver.toml").read_text())
+    entries = {entry["name"]: entry for entry in configuration.get("cell", [])}
+    print(f"{len(kinds)} kinds in the netlist, {len(entries)} [[cell]] entries")
+    assert set(entries) == kinds
+    for entry in entries.values():
+        assert entry.get("parasitics") == "c" and entry.get("schematic") == "", entry["name"]
 
 
 def test_built_nets_have_wire_loads(built):
