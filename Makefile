@@ -25,9 +25,12 @@ $(BUILD)/burst_sequencer.spice: $(SEQUENCER)/burst_sequencer.json rtl/to_spice.p
 	$(PYTHON) rtl/to_spice.py $< $@
 
 # Node lists for the stress measure
-saves: $(BUILD)/save/drive.spice $(BUILD)/save/burst.spice
+saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/burst.spice
 
 $(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
+	$(PYTHON) -m measure.savelist $< $@
+
+$(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
 	$(PYTHON) -m measure.savelist $< $@
 
 $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done

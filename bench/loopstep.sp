@@ -1,16 +1,25 @@
 Swing loop after a drive step
-.include ../circuit/burst_driver.spice
+.include ../circuit/burst_rf.spice
+.param vddl={0.78*vddd}
 
 * supplies at the pins
 Vdda vdda_src 0 {vdd}
 Rdda vdda_src vdda 0.1
 Vddd vddd_src 0 {vddd}
 Rddd vddd_src vddd 0.1
+Vddl vddl_src 0 {vddl}
+Rddl vddl_src vddl 0.1
 
 * static enables
-Ven en_src 0 {vddd}
-Renb en_src en_bias 1k
-Rend en_src en_drv 1k
+Venl enl_src 0 {vddl}
+Vens ens_src 0 0
+Venh enh_src 0 {vdd}
+Renbl enl_src en_bias_l 1k
+Renblb ens_src en_bias_lb 1k
+Renbh enh_src en_bias_h 1k
+Renbhb ens_src en_bias_hb 1k
+Rendl enl_src en_drv_l 1k
+Rendlb ens_src en_drv_lb 1k
 
 * 0 dBm, rising by 1 dB at a whole cycle after 150 ns
 Vsp src_p step_p sin(0 0.447 1.75g 0 0 0)
@@ -20,7 +29,7 @@ Vsn_step step_n 0 sin(0 0.0545 1.75g 149.714n 0 180)
 Rsp src_p rfin_p 50
 Rsn src_n rfin_n 50
 
-Xdut vdda vddd 0 rfin_p rfin_n rfout_p rfout_n en_bias en_drv burst_rf
+Xdut vdda vddd vddl 0 rfin_p rfin_n rfout_p rfout_n en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb burst_rf
 
 * load
 Rlp rfout_p 0 50

@@ -1,17 +1,28 @@
 RF chain with a quiet source
-.include ../circuit/burst_driver.spice
+.include ../circuit/burst_rf.spice
+.param vddl={0.78*vddd}
 
 * supplies at the pins
 Vdda vdda_src 0 {vdd}
 Rdda vdda_src vdda 0.1
 Vddd vddd_src 0 {vddd}
 Rddd vddd_src vddd 0.1
+Vddl vddl_src 0 {vddl}
+Rddl vddl_src vddl 0.1
 
 * wake, then drive enable
-Venb enb_src 0 pwl(0 0 5n 0 5.1n {vddd})
-Renb enb_src en_bias 1k
-Vend end_src 0 pwl(0 0 140n 0 140.1n {vddd})
-Rend end_src en_drv 1k
+Vbias_l bias_l_src 0 pwl(0 0 5n 0 5.1n {vddl})
+Vbias_lb bias_lb_src 0 pwl(0 {vddl} 5n {vddl} 5.1n 0)
+Vbias_h bias_h_src 0 pwl(0 0 5n 0 5.1n {vdd})
+Vbias_hb bias_hb_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Vdrv_l drv_l_src 0 pwl(0 0 140n 0 140.1n {vddl})
+Vdrv_lb drv_lb_src 0 pwl(0 {vddl} 140n {vddl} 140.1n 0)
+Rbias_l bias_l_src en_bias_l 1k
+Rbias_lb bias_lb_src en_bias_lb 1k
+Rbias_h bias_h_src en_bias_h 1k
+Rbias_hb bias_hb_src en_bias_hb 1k
+Rdrv_l drv_l_src en_drv_l 1k
+Rdrv_lb drv_lb_src en_drv_lb 1k
 
 * quiet source, kicked once with unequal pulses
 Vsp src_p 0 pwl(0 0 160n 0 160.1n 0.05 160.3n 0.05 160.4n 0)
@@ -19,7 +30,7 @@ Vsn src_n 0 pwl(0 0 160n 0 160.1n -0.02 160.3n -0.02 160.4n 0)
 Rsp src_p rfin_p 50
 Rsn src_n rfin_n 50
 
-Xdut vdda vddd 0 rfin_p rfin_n rfout_p rfout_n en_bias en_drv burst_rf
+Xdut vdda vddd vddl 0 rfin_p rfin_n rfout_p rfout_n en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb burst_rf
 
 * load
 Rlp rfout_p 0 50

@@ -1,27 +1,41 @@
 Reference start-up
 .csparam supply_level={vdd}
-.csparam enable_level={vddd}
+.csparam enable_level=1
+.param logic_ratio={0.78*vddd/vdd}
 
 * supplies
 Vsupply supply 0 PWL(0 {vdd})
 Rsupply supply vdda 0.1
 
-* enable
+* Scale the unit enable to each level and its complement, with the logic
+* level at its share of the supply, so the supply ramps carry every enable with them.
 Venable enable_source 0 PWL(0 0)
-Renable enable_source en 1k
+Bbias_l bias_l_src 0 V = v(enable_source) * {logic_ratio} * v(supply)
+Bbias_lb bias_lb_src 0 V = (1 - v(enable_source)) * {logic_ratio} * v(supply)
+Bbias_h bias_h_src 0 V = v(enable_source) * v(supply)
+Bbias_hb bias_hb_src 0 V = (1 - v(enable_source)) * v(supply)
+Rbias_l bias_l_src en_bias_l 1k
+Rbias_lb bias_lb_src en_bias_lb 1k
+Rbias_h bias_h_src en_bias_h 1k
+Rbias_hb bias_hb_src en_bias_hb 1k
+
+* drive enable off
+Bdrv_lb drv_lb_src 0 V = {logic_ratio} * v(supply)
+Rdrv_l 0 en_drv_l 1k
+Rdrv_lb drv_lb_src en_drv_lb 1k
 
 * reference
-Xreference vdda 0 en iref_pre iref_bias ref_beta
+Xreference vdda 0 en_bias_l en_bias_lb en_bias_h en_bias_hb iref_pre iref_bias ref_beta
 
 * load
-Xbias vdda 0 en iref_pre iref_bias vdda vdda vb_pre vg_c vcas bias_replica
+Xbias vdda 0 en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb iref_pre iref_bias vdda vdda vb_pre vg_c vcas bias_replica
 
 * measure
 .control
 set num_threads=1
 let high = enable_level
 let rail = supply_level
-save en vdda i(vsupply) @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[id]
+save en_bias_l vdda i(vsupply) @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn0.msky130_fd_pr__nfet_01v8[id]
 
 * wake from sleep, re-enable after gaps of 2, 5, 10, 20 and 50 ns, then sleep
 echo "startup: wake and re-enable"
@@ -75,7 +89,7 @@ print time_ns
 * ramp the supply over 1 us with enable high
 echo "startup: supply ramp, enable high"
 alter @vsupply[pwl] = [ 0 0 1u $&rail ]
-alter @venable[pwl] = [ 0 0 1u $&high ]
+alter @venable[pwl] = [ 0 $&high ]
 tran 100p 1400n 0 100p uic
 let output = @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id]
 let final = $reference
@@ -86,8 +100,7 @@ print time_ns
 
 * ramp the supply again with enable rising at a third of it
 echo "startup: supply ramp, enable rising during it"
-let third = high / 3
-alter @venable[pwl] = [ 0 0 333n 0 333.1n $&third 1u $&high ]
+alter @venable[pwl] = [ 0 0 333n 0 333.1n $&high ]
 tran 100p 1400n 0 100p uic
 let output = @m.xbias.xmn4.msky130_fd_pr__nfet_01v8[id]
 let final = $reference

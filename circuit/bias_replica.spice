@@ -1,44 +1,48 @@
 * Replica bias and swing loop
-.subckt bias_replica VDDA VSS EN_BIAS IREF_PRE IREF_BIAS DP DN VB_PRE VG_C VCAS
+.subckt bias_replica VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB EN_DRV_L EN_DRV_LB IREF_PRE IREF_BIAS DP DN VB_PRE VG_C VCAS
 
-* enable inverter
-XMEP ENB EN_BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN ENB EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* local rail
+XMhead VA EN_BIAS_HB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=45.16 ps=60.32 ; 300 uA with little drop at ss_cold
+XMdrain VA EN_BIAS_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties VA in sleep, so no mirror device holds the rail
 
 * bias current inputs
 XMN0 IREF_BIAS IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 IREF_PRE IREF_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS0 IREF_BIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS1 IREF_PRE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS0 IREF_BIAS EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS1 IREF_PRE EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * pmos mirror heads
 XMN1 PB IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP0 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2 PB EN_BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP0 PB PB VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2 PB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN5 PP IREF_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4 PP PP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3 PP EN_BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP4 PP PP VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3 PP EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Slow the replica gate, so its fall at the reference start cannot kick
+* VB_PRE below ground while nothing holds it.
+XRPP PP PPS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
 * pre-driver bias replica
-XMP5 VB_PRE PP VDDA VDDA sky130_fd_pr__pfet_01v8 W=30 L=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32   ; 150 uA, enough drive at ss_hot with no current taken
+XMP5 VB_PRE PPS VA VA sky130_fd_pr__pfet_01v8 W=30 L=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32   ; 150 uA, enough drive at ss_hot with no current taken
 XMN6 VB_PRE VB_PRE FR VSS sky130_fd_pr__nfet_01v8 W=2.56 L=0.15 ad=0.74 as=0.74 pd=5.7 ps=5.7   ; one twelfth of an input device, so 1.8 mA a side at most
-XMN7 FR EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78   ; footer scaled to the replica current
-XMS4 VB_PRE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN7 FR EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78   ; footer scaled to the replica current
+XMS4 VB_PRE EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMST VB_PRE INT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; the loop takes current from the replica to lower the drive
 
 * cascode gate
 XRV1 VDDA VH VSS sky130_fd_pr__res_high_po W=1 L=14
 XRV2 VH VHS VSS sky130_fd_pr__res_high_po W=1 L=14
-XMS5 VHS EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3 VCAS PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS5 VHS EN_BIAS_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the divider floats at VDDA in sleep, so its switch is thick
+XRV3 VDDA VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=6   ; about 20 uA into MN8 at tt
 XMN8 VCAS VCAS VH VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; adds a gate-source drop to VDDA/2
-XMS6 VCAS EN_BIAS VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS6 VCAS EN_BIAS_H VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop references
 XRL1 VDDA VREF VSS sky130_fd_pr__res_high_po W=0.35 L=45.3
 XRL2 VREF VBD VSS sky130_fd_pr__res_high_po W=0.35 L=12
 XRL3 VBD VLS VSS sky130_fd_pr__res_high_po W=0.35 L=47.4
-XMS7 VLS EN_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS7 VLS EN_BIAS_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the divider floats at VDDA in sleep, so its switch is thick
 
 * drain dividers
 XC1P DP SDP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
@@ -58,33 +62,42 @@ XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * error amplifier
-XMP2 TAIL PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA NA HOLD TAIL VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB INT REFH TAIL VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 TAIL PB VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB INT REFH TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=10   ; 10 kohm zero damps the loop at ff_cold
 XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24   ; 1.2 pF integrator
-XMS8 INT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS8 INT EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrator floor
 XMF1 VF2 VF2 VF1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF2 VF1 VF1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMF3 VF2 PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 1 uA
-XMF4 VDDA VF2 INT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; holds INT near the steal threshold, so the loop never winds up
-XMS10 VF2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMF2 VF1 VF1 VFB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF3 VF2 PB VA VA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 1 uA
+XMF4 VA VF2 INT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; holds INT near the steal threshold, so the loop never winds up
+XMS10 VF2 EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Lift the floor from EN_DRV_LB until en_drv, because the drains carry no
+* swing before then and the loop would wind to its clamp. The lift then
+* decays with CSF, so the first cycles start below the target drive even
+* when the RF arrives after en_drv.
+XRSL EN_DRV_LB VFB VSS sky130_fd_pr__res_high_po W=0.35 L=120   ; lifts the floor by a quarter of VDDL
+XRSF VFB VFS VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XCSF VFB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF, about 25 ns with the resistors
+XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; no lift current in sleep
 
 * class C gate bias
-XMP1 VIN PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 5 uA puts VG_C below threshold
+XMP1 VIN PB VA VA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 5 uA puts VG_C below threshold
 XMFR VIN VIN VR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRP VR VR VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2   ; output unit replica at 0.08 uA/um
-XMS11 VIN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMS11 VIN EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate bias follower
-XMFO VDDA VIN VG_C VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=13.74   ; charges the output gates with over 100 uA
+XMFO VA VIN VG_C VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=13.74   ; charges the output gates with over 100 uA
 XMNF VG_C IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 40 uA
 XCF VG_C VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-XMS9 VG_C ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS9 VG_C EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 CWSP SDP VSS 15f   ; sense lines run from the drains
@@ -95,4 +108,5 @@ CWI INT VSS 3f
 CWV VIN VSS 3f
 CWPB PB VSS 5f
 CWPP PP VSS 5f
+CWA VA VSS 10f
 .ends bias_replica
