@@ -33,9 +33,4 @@ XRCN VCAS GTN VSS sky130_fd_pr__res_high_po W=1 L=6
 XCCP GTP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16   ; 0.52 pF lets the top gate follow 30% of the drain swing at tt
 XCCN GTN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
-* estimated wire loads
-CWMP MIDP VSS 20f   ; mid nodes run the length of the array
-CWMN MIDN VSS 20f
-CWTP GTP VSS 8f
-CWTN GTN VSS 8f
 .ends pa_core
