@@ -8,9 +8,9 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer saves test plots
+.PHONY: all sequencer saves layout test plots
 
-all: sequencer saves
+all: sequencer saves layout
 
 # Burst sequencer
 sequencer: $(BUILD)/burst_sequencer.spice
@@ -37,6 +37,21 @@ $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/sa
 $(BUILD)/extracted/cells.done: $(BUILD)/burst_sequencer.spice signoff/burst_driver.toml
 	signoff extract signoff/burst_driver.toml $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $< | sort -u)
 	touch $@
+
+# Output stage layout, from the PDK's Magic generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/pa_core.gds
+
+# Magic returns 0 after a Tcl error, so the GDS is removed first and its absence fails the target.
+$(BUILD)/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	@echo "drawing pa_core"
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/pa_core.tcl < /dev/null > $(BUILD)/layout/pa_core.log 2>&1 \
+		|| { cat $(BUILD)/layout/pa_core.log; rm -f $@; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/pa_core.log; echo "magic wrote no $@"; exit 1; }
+	@grep -E "pa_core bounding box|DRC errors" $(BUILD)/layout/pa_core.log
 
 # Tests of the project's own code
 test: all

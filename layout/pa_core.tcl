@@ -343,6 +343,7 @@ pin DN metal3 40.0 -3.5 41.0 -0.3 6
 
 # Write, then check, because the full DRC style loads its own CIF output style
 select top cell
+units microns
 puts "pa_core bounding box (um): [box values]"
 gds write $out_dir/pa_core.gds
 puts "wrote $out_dir/pa_core.gds"
@@ -352,5 +353,8 @@ drc check
 drc catchup
 set errors [drc list count total]
 puts "pa_core Magic DRC errors: $errors"
-puts [drc listall why]
+if {$errors > 0} {
+    puts [drc listall why]
+    file delete $out_dir/pa_core.gds
+}
 quit -noprompt
