@@ -2,8 +2,13 @@
 .subckt bias_replica VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB EN_DRV_L EN_DRV_LB IREF_PRE IREF_BIAS DP DN VB_PRE VG_C VCAS
 
 * local rail
-XMhead VA EN_BIAS_HB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=45.16 ps=60.32 ; 300 uA with little drop at ss_cold
-XMdrain VA EN_BIAS_HB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties VA in sleep, so no mirror device holds the rail
+XMhead VA HG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=45.16 ps=60.32 ; 300 uA with little drop at ss_cold
+XMdrain VA HG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties VA in sleep, so no mirror device holds the rail
+
+* Open the header about 15 ns after en_bias, once the reference carries
+* current, so no branch holds the whole rail while its nodes are still at VSS.
+XRHG EN_BIAS_HB HG VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XCHG HG VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * bias current inputs
 XMN0 IREF_BIAS IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
