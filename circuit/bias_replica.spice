@@ -31,7 +31,7 @@ XRPP PP PPS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 * pre-driver bias replica
 XMP5 VB_PRE PPS VA VA sky130_fd_pr__pfet_01v8 W=30 L=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32   ; 150 uA, enough drive at ss_hot with no current taken
 XMN6 VB_PRE VB_PRE FR VSS sky130_fd_pr__nfet_01v8 W=2.56 L=0.15 ad=0.74 as=0.74 pd=5.7 ps=5.7   ; one twelfth of an input device, so 1.8 mA a side at most
-XMN7 FR EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.46 as=0.46 pd=3.78 ps=3.78   ; footer scaled to the replica current
+XMN7 FR EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98   ; footer scaled to the replica current
 XMS4 VB_PRE EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMST VB_PRE INT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; the loop takes current from the replica to lower the drive
 

@@ -19,7 +19,7 @@ XM2P TP VDDA CP VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=3
 XM2N TN VDDA CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * footer
-XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9   ; 54 mV of drop at tt
+XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=84.6 ps=89.9   ; twice the first width, because its gate now sits at VDDL
 
 * drain tanks
 XLTP VDDA TP ind_q8 l=14n   ; resonates the output gates through the coupling capacitors

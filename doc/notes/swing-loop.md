@@ -12,4 +12,4 @@
 2. The integrator node has a floor near the steal device's threshold, made by a follower from two stacked diodes, so it can never wind up far from where it acts.
 3. The loop now regulates the drive instead of the bias: it steals current from the pre-driver's bias replica, so VB_PRE and the drive amplitude fall at the fast corners while VG_C stays below threshold. With a 0.2 pF integrator this loop still rang 74% after a 1 dB drive step at ff_cold (loopstep bench). A 0.8 pF integrator stopped the limit cycle, and a 1.2 pF integrator behind a 10 kohm zero brought the ringing to 11% or less at every corner. At tt and ss_cold the drain peak then settles in 50 to 100 ns after a step, because the steal device works near its threshold there, so the drive bench's record is 350 ns long.
 
-bias_replica therefore has no EN_DRV input, which the plan gave it. Its start value is its clamp, so nothing in it needs to know when the drive starts.
+The first whole circuit started every burst from this clamp, and its output stage read 2.12 V at ff_cold in the first cycles. The soft start that replaced it is described in `enables-and-soft-start.md`.
