@@ -25,12 +25,15 @@ $(BUILD)/burst_sequencer.spice: $(SEQUENCER)/burst_sequencer.json rtl/to_spice.p
 	$(PYTHON) rtl/to_spice.py $< $@
 
 # Node lists for the stress measure
-saves: $(BUILD)/save/drive.spice $(BUILD)/save/burst.spice
+saves: $(BUILD)/save/drive.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
 
 $(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
 	$(PYTHON) -m measure.savelist $< $@
 
 $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice
+
+$(BUILD)/save/rail.spice: bench/rail.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice
 
 # Extracted standard cells, which carry the junction areas that the kit's cell SPICE lacks

@@ -1,0 +1,69 @@
+# Logic rail and boundary
+
+## Design
+
+`rail_logic` makes VDDL, about 0.775 VDDD, for the sequencer and the thin-oxide side of the receivers and level shifters. A poly divider sets VREF at 0.6 VDDD, and a second divider feeds back 0.773 VDDL. A thick nmos pair compares the two. The pmos mirror on the feedback side returns its current into the pass gate node PD, so the diode MPD carries the difference of the two drain currents, and the thick pmos pass device (MP) copies twenty times that current into VDDL. Every node but VDDL is a diode, so the 16 pF on VDDL in `decap` sets the only slow pole.
+
+The tail carries a seed of about 0.1 uA from a poly resistor and a second part that mirrors 0.15 of the pass current (MPS, MNS, MT1). The gain of the loop therefore rises with the load, and the pair stays below a third of its full imbalance up to the burst current.
+
+Each divider has a MIM across its top resistor. The MIM is sized against the resistors' own capacitance to the substrate (the kit models 0.106 fF/um2 under the poly), so each tap follows a supply ramp at the divider's ratio. `XCB` does the same for the seed resistor.
+
+While VDDL is more than a pmos threshold below VDDD, MSD holds SU high and MSW pulls PD down, so the pass device is fully on through a supply ramp. MSK, on VREF, pulls SU down once VDDL is up.
+
+| Block | Devices | Notes |
+| --- | --- | --- |
+| `rail_logic` | thick oxide only | 14 poly and MIM parts, 15 MOSFETs |
+| `level_in` | thick input inverter on VDDD, thick nmos pair, thin pmos latch and output inverter on VDDL | no static current |
+| `level_up` | thin input inverter on VDDL, thick nmos pair (4.8 times the pmos), thick pmos latch and output inverters on VDDH | MF holds P at VDDH while VDDL is low |
+| `decap` | VDDL part: eight 2 pF MIMs, each behind 30 ohm | |
+
+The sequencer is synthesised without cells that have series pmos stacks (nor, or, and-or-invert, or-and-invert, xor, mux and the like), so it uses inverters, buffers, nand and and gates besides the flip-flops and the clock gate. It has 41 cells where it had 31. The gate netlist passes `rtl/burst_sequencer_tb.sv` in Icarus with the kit's functional models.
+
+## Testbench
+
+`bench/rail.sp` contains the regulator, the three receivers, the synthesised sequencer on VDDL, both level shifters and `decap`, with the enable loads estimated from the switch gates in `burst_rf` (30 to 100 fF). Both supplies ramp from 0 to their corner value over 1 us through 0.1 ohm. RST_N is held low until 1.15 us, and BURST_EN is high from 1.404 to 1.704 us.
+
+| Figure | Meaning |
+| --- | --- |
+| `ramp_us` | supply ramp start to VDDL first inside 1.24 to 1.55 V |
+| `vddl_min_v`, `vddl_max_v` | VDDL range from the reset release on |
+| `droop_mv` | mean of VDDL over 1.25 to 1.40 us less the lowest value of its one-cycle mean (two 10 ns poles) during the burst |
+| `sleep_ua` | VDDD and VDDA current over ten whole clock cycles, starting 300 ns after BURST_EN falls |
+| `ramp_enable_v` | highest of EN_BIAS_L, EN_DRV_L, EN_BIAS_H and READY until the reset release |
+| `clk_delay_ns` | CLK pin at half VDDD to clk_l at half VDDL, worse of the first rise and fall after 1.2 us |
+
+Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes about 2.5 minutes of CPU at tt. `make` writes its node list (`build/save/rail.spice`), and the deck writes `waves.raw`, from which `measure.stress` can give the worst thin-oxide device.
+
+## Results at tt
+
+| Figure | tt | Limit |
+| --- | --- | --- |
+| ramp_us | 1.001 | at most 2 |
+| vddl_min_v | 1.3145 | at least 1.24 |
+| vddl_max_v | 1.3757 | at most 1.55 |
+| droop_mv | 45.7 | at most 20 |
+| sleep_ua | 2.647 | at most 3 |
+| ramp_enable_v | 0.158 | at most 0.2 |
+| clk_delay_ns | 0.832 | at most 3 |
+
+VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, because the pair needs about 28 mV of input difference to carry the idle load. The worst thin-oxide device in the bench is the CLK receiver's latch pmos (`xin_clk.xmp1`, |Vds| 1.705 V), whose drain is kicked below ground through the input device's gate-drain capacitance at each CLK edge. The sequencer's worst is the clock gate (1.651 V).
+
+## Open problems
+
+The droop misses its row. When the clock gate opens, the load steps from about 1.9 uA to 11 uA. The pass gate node then has to move about 0.1 V on a fraction of a microampere, and VDDL falls 46 mV in the first 100 ns before the loop catches it. About 22 mV of the fall stays for the rest of the burst, because the pair's imbalance grows with the load. Raising the seed current speeds the loop, but the sleep row leaves no room for it: at tt the regulator takes about 0.7 uA and the logic it feeds about 1.9 uA. A fast path from VDDL to the pass gate for large errors, or a warning from the sequencer before its clocks start, is the next step.
+
+VDDL's ratio moves with the pair's offset, which scales with temperature. The window leaves about 15 mV at each end, so the offset must be trimmed into the divider ratio once the corners are run.
+
+The divider capacitors are matched to the resistors' parasitic capacitance at the typical corner. At the res/cap corners the mismatch leaves a slow tail after a supply ramp.
+
+In `level_up`, MF conducts while VDDH - VDDL exceeds a thick pmos threshold. With VDDA at 1.98 V and VDDD at 1.62 V (VDDL 1.26 V) it sees 0.72 V, which was not simulated.
+
+## Failures met and fixed
+
+The pass device first copied only 4 to 7 times the current of MPD instead of 20. MPD was 0.5 um wide against 5 um fingers on the pass device, and the narrow-width shift of the threshold plus drain-induced barrier lowering at L = 0.5 um moved the ratio. Every pmos on PD now has 1 um fingers and L = 1 um, which gives 18.6.
+
+VDDL first waited until 2.5 to 4.9 us after the ramp, because the pass gate slewed on the seed current (tens of nA) and the seed resistor's own 0.18 pF took microseconds to charge. The start-up devices and `XCB` fix this. A first start-up leg biased from the seed node held the pass gate down until VDDL reached VDDD (1.79 V), so MSK now takes its gate from VREF.
+
+The first divider capacitors were sized from the older resistor model, which lumps sidewall capacitance as well. The kit's combined models keep only the area term, so VREF rose to 0.82 VDDD during the ramp and settled over several microseconds. The capacitors were resized to the combined model.
+
+The first receivers drew 1.8 uA from VDDL in idle with the clock running. A dummy inverter on the latch and wider latch and output devices were removed, which brought the three receivers to 1.33 uA.
