@@ -34,21 +34,31 @@ The sequencer is synthesised without cells that have series pmos stacks (nor, or
 
 Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes about 2.5 minutes of CPU at tt. `make` writes its node list (`build/save/rail.spice`), and the deck writes `waves.raw`, from which `measure.stress` can give the worst thin-oxide device.
 
-## Results at tt
+## Results
 
-| Figure | tt | Limit |
-| --- | --- | --- |
-| ramp_us | 1.001 | at most 2 |
-| vddl_min_v | 1.3145 | at least 1.24 |
-| vddl_max_v | 1.3757 | at most 1.55 |
-| droop_mv | 45.7 | at most 20 |
-| sleep_ua | 2.647 | at most 3 |
-| ramp_enable_v | 0.158 | at most 0.2 |
-| clk_delay_ns | 0.832 | at most 3 |
+`signoff sim` on the schematic at three corners. ss_hot and ff_cold were not run.
 
-VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, because the pair needs about 28 mV of input difference to carry the idle load. The worst thin-oxide device in the bench is the CLK receiver's latch pmos (`xin_clk.xmp1`, |Vds| 1.705 V), whose drain is kicked below ground through the input device's gate-drain capacitance at each CLK edge. The sequencer's worst is the clock gate (1.651 V).
+| Figure | tt | ss_cold | ff_hot | Limit |
+| --- | --- | --- | --- | --- |
+| ramp_us | 1.001 | never | 0.854 | at most 2 |
+| vddl_min_v | 1.3145 | 0.789 | 1.4578 | at least 1.24 |
+| vddl_max_v | 1.3757 | 1.130 | 1.5290 | at most 1.55 |
+| droop_mv | 45.7 | -42.4 | 46.9 | at most 20 |
+| sleep_ua | 2.647 | 11.5 | 3.369 | at most 3 |
+| ramp_enable_v | 0.158 | 0.215 | 0.149 | at most 0.2 |
+| clk_delay_ns | 0.832 | 452 | 0.515 | at most 3 |
+
+At tt and ff_hot en_drv rises 137 and 136 ns after BURST_EN. At ss_cold VDDL is still rising through 1.13 V at the end of the record, so the sequencer never asserts en_drv and the other figures there follow from the late rail. The start-up leg stops once VDDL is within a thick pmos threshold of VDDD, which at ss_cold (about 1.18 V) is at VDDL = 0.44 V, and from there the pass gate slews on the seed current alone.
+
+The worst thin-oxide device in the bench at tt and ff_hot is the CLK receiver's latch pmos (`xin_clk.xmp1`, |Vds| 1.705 V at tt and 1.867 V at ff_hot), whose drain is kicked below ground through the input device's gate-drain capacitance at each CLK edge. The sequencer's worst is the clock gate (1.651 V at tt, 1.798 V at ff_hot).
+
+At tt VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, because the pair needs about 28 mV of input difference to carry the idle load.
 
 ## Open problems
+
+At ss_cold VDDL does not reach its window within the record. The start-up leg needs a release that does not depend on the pmos threshold, for example a comparison of VFB with VREF.
+
+The sleep current misses its row at ff_hot (3.37 uA), and the CLK receiver's latch pmos reaches 1.867 V there.
 
 The droop misses its row. When the clock gate opens, the load steps from about 1.9 uA to 11 uA. The pass gate node then has to move about 0.1 V on a fraction of a microampere, and VDDL falls 46 mV in the first 100 ns before the loop catches it. About 22 mV of the fall stays for the rest of the burst, because the pair's imbalance grows with the load. Raising the seed current speeds the loop, but the sleep row leaves no room for it: at tt the regulator takes about 0.7 uA and the logic it feeds about 1.9 uA. A fast path from VDDL to the pass gate for large errors, or a warning from the sequencer before its clocks start, is the next step.
 
