@@ -8,9 +8,9 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer saves layout test plots
+.PHONY: all sequencer saves layout core_netlist test plots
 
-all: sequencer saves layout
+all: sequencer saves layout core_netlist
 
 # Burst sequencer
 sequencer: $(BUILD)/burst_sequencer.spice
@@ -52,6 +52,18 @@ $(BUILD)/layout/pa_core.gds: layout/pa_core.tcl
 		|| { cat $(BUILD)/layout/pa_core.log; rm -f $@; exit 1; }
 	@test -s $@ || { cat $(BUILD)/layout/pa_core.log; echo "magic wrote no $@"; exit 1; }
 	@grep -E "pa_core bounding box|DRC errors" $(BUILD)/layout/pa_core.log
+
+# Extracted output stage with its fingers merged, which simulates about as fast as the schematic
+core_netlist: $(BUILD)/layout/pa_core_merged.spice
+
+# Clear the project's own netlist, which signoff extract would otherwise copy in place of Magic's
+$(BUILD)/layout/magic/pa_core.spice: $(BUILD)/layout/pa_core.gds signoff/burst_driver.toml
+	signoff extract -D core_netlist= --to $(BUILD)/layout/magic signoff/burst_driver.toml pa_core
+
+# Stop at 32 fingers a device, as in the schematic's units. The kit's body resistors (rbodymod 1) do not
+# scale with nf, so one device of 128 fingers gives 0.08 dB less in the core bench than the separate fingers.
+$(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py --most-fingers 32 $< $@
 
 # Tests of the project's own code
 test: all
