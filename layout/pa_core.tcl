@@ -139,6 +139,7 @@ for {set row 0} {$row < 4} {incr row} {
 }
 
 # Gate bars and spines. Each unit's spine faces the gap that holds its gate tracks.
+# The bars are kept to 0.29 um, just over the poly contact pads, to avoid wiring capacitance on the gate nets.
 set spine_east(0) 1
 set spine_east(1) 0
 set spine_east(2) 1
@@ -156,8 +157,8 @@ for {set row 0} {$row < 4} {incr row} {
             set bar_x2 [expr {$x + 7.585}]
             set spine_x1 [expr {$x - 8.4}]
         }
-        rect m1 $bar_x1 [expr {$y - 3.2}] $bar_x2 [expr {$y - 2.66}]
-        rect m1 $bar_x1 [expr {$y + 2.66}] $bar_x2 [expr {$y + 3.2}]
+        rect m1 $bar_x1 [expr {$y - 2.95}] $bar_x2 [expr {$y - 2.66}]
+        rect m1 $bar_x1 [expr {$y + 2.66}] $bar_x2 [expr {$y + 2.95}]
         rect m1 $spine_x1 [expr {$y - 3.2}] [expr {$spine_x1 + 0.4}] [expr {$y + 3.2}]
     }
 }
