@@ -176,8 +176,8 @@ set track_span(4) {-21.8 12.9}
 foreach sign {-1 1} {
     foreach track {1 2 3 4} {
         lassign $track_span($track) y1 y2
-        set x1 [expr {$sign * $track_x1($track)}]
-        set x2 [expr {$sign * ($track_x1($track) + 0.6)}]
+        set x1 [expr {$sign * ($track_x1($track) + 0.1)}]
+        set x2 [expr {$sign * ($track_x1($track) + 0.5)}]
         rect m2 $x1 $y1 $x2 $y2
     }
 }
@@ -205,8 +205,8 @@ foreach feed $gate_feeds {
     lassign $feed col row track
     set y $yc($row)
     set sign [expr {$col < 2 ? -1 : 1}]
-    set track_near [expr {$sign * $track_x1($track)}]
-    set track_far [expr {$sign * ($track_x1($track) + 0.6)}]
+    set track_near [expr {$sign * ($track_x1($track) + 0.1)}]
+    set track_far [expr {$sign * ($track_x1($track) + 0.5)}]
     if {$spine_east($col)} {
         set spine_x [expr {$xc($col) + 8.0}]
     } else {
