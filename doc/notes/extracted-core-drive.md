@@ -2,12 +2,51 @@
 
 ## Failure
 
-With the extracted `pa_core` in the RF chain, the drive bench at tt gave 10.95 dBm and a PAE of 26.4%, against 13.0 dBm and 35.2% on the schematic. The supply current fell from 29.9 to 24.1 mA and the drain minimum rose from 0.17 to 0.35 V, so the drains swing less. One run took 10 min instead of about 40 s.
+With the extracted `pa_core` in the RF chain, the drive bench at tt gave 10.95 dBm and a PAE of 26.4%, against 13.0 dBm and 35.2% on the schematic. The supply current fell from 29.9 to 24.1 mA and the drain minimum rose from 0.17 to 0.35 V, so the drains swing less.
 
 ## Cause
 
-Under a fixed gate drive the extracted core gives the same power as the schematic (12.35 against 12.36 dBm in the core bench), so the loss is on the gate side. The extracted gate inputs carry about 85 fF each beyond the device gates (about 55 fF to VSS and 28 fF to the mid node, mostly the gate bars under the metal 2 plates and the gate tracks beside them). The pre-driver's tank resonates with the output gates, so the added load detunes it and the swing loop cannot restore the drain swing. The run time comes from the extraction, which gives each of the 528 fingers its own transistor, where the schematic has 16.
+Under a fixed gate drive the extracted core gives the same power as the schematic (12.35 against 12.36 dBm in the core bench), so the loss is on the gate side. The pre-driver's tank resonates with the output gates, so the wiring capacitance that the extraction adds to GP and GN detunes it, and the swing loop cannot restore the drain swing.
+
+Each gate input carried 97 fF of extracted capacitance, most of it to VSS and to its mid node. Three trial extractions of modified copies of the layout (Magic, capacitance only, not committed) show where it sits:
+
+| Trial | GP total (fF) |
+| --- | --- |
+| Layout as drawn | 96.7 |
+| No metal 2 channel plates | 89.4 |
+| No gate bars, so the poly fingers are no longer on GP | 26.9 |
+| Gate bars 0.29 um wide in place of 0.54 um | 90.8 |
+
+The tracks, spines, stubs and buses carry about 27 fF. The bars and the 128 poly fingers that they join carry about 70 fF, and only a small part of it comes from the plates above or from the width of the bars. Most of it is the coupling of every poly finger to the source and drain contacts (li and metal 1 strips) along its whole width, which no change of the routing can remove.
 
 ## Fix
 
-Not fixed yet. The tank inductor of `predriver` (14 nH) can be retuned for the extracted gate load, or the gate bars can be moved out from under the metal 2 plates. For run time, Magic's `ext2spice merge aggressive` reduces the core to 5 transistors (tried once outside the build), which could serve as the project's own extraction through the `extracted` key. Only tt was run, and the other corners are expected to lose about as much.
+The gate bars were narrowed to 0.29 um, just over the generator's poly contact pads, and the metal 2 gate tracks to 0.4 um, which leaves 0.5 um to the channel plates and between tracks. The common-centroid arrangement is unchanged. `signoff run signoff/pa_core.toml -j 2` ends SIGNOFF PASS on the new layout (DRC clean, 20 devices and 6 ports matched, the gate-open fault caught).
+
+The capacitances below are the sums of every capacitor on the net in Magic's extraction (`build/layout/magic/pa_core.spice`).
+
+| Net | Coupled to | Before (fF) | Narrow bars (fF) | Narrow bars and tracks (fF) |
+| --- | --- | --- | --- | --- |
+| GP | total | 97.1 | 91.2 | 88.7 |
+| GP | VSS | 55.8 | 52.2 | 51.7 |
+| GP | MIDP | 28.6 | 26.5 | 26.0 |
+| GP | GTP | 6.8 | 6.5 | 5.4 |
+| GP | GN | 3.6 | 3.6 | 3.4 |
+| GN | total | 97.2 | 91.3 | 88.7 |
+| GTP | total | 123.8 | 118.3 | 115.7 |
+| GTN | total | 123.2 | 117.7 | 115.1 |
+
+The drive bench was run at tt on an export of revision be27d37 with the current `pa_core` schematic, GDS, merged netlist and `[[cell]]` entry copied in (`signoff sim signoff/burst_driver.toml drive --corner tt --samples 0`).
+
+| Netlist | pout_dbm | pae_pct | idd_ma | drain_min_v |
+| --- | --- | --- | --- | --- |
+| Schematic | 12.99 | 35.2 | 29.8 | 0.18 |
+| Extracted, before | 10.90 | 26.2 | 24.0 | 0.35 |
+| Extracted, narrow bars | 11.09 | 26.9 | 24.5 | 0.33 |
+| Extracted, narrow bars and tracks | 11.17 | 27.2 | 24.7 | 0.32 |
+
+The layout recovers 0.27 dB of the 2.1 dB. The row output_power (at least 10 dBm) holds at tt with 1.17 dB to spare, but the other corners were not run. The slow corners gave 12.1 and 11.2 dBm on the schematic, so ss_hot is expected to fall below 10 dBm on the extracted core.
+
+## Remaining work
+
+The rest of the loss needs the pre-driver's tank to be retuned, which was not done here. Assuming that the tank (14 nH a side) resonates at 1.75 GHz with about 0.59 pF on the schematic, the extracted 89 fF on each gate input detunes it by about 7%, and an inductance of about 12.2 nH would bring it back. This is an estimate from the capacitance alone, not a simulation. The gate tracks could also move to metal 4, which is free over the gaps between columns, to take a few more fF off the routing part. Only tt was run.

@@ -17,7 +17,7 @@ Without `--most-fingers`, each group becomes one device, which reduces the core 
 
 ## Equivalence
 
-The core bench (`bench/core.sp`) was run at tt with `signoff sim signoff/pa_core.toml core --corner tt --samples 0`, one run each.
+The core bench (`bench/core.sp`) was run at tt with `signoff sim signoff/pa_core.toml core --corner tt --samples 0`, one run each, on the layout before its gate bars and tracks were narrowed (`extracted-core-drive.md`).
 
 | Netlist | Transistors | pout_dbm | vdrain_peak_v | Run time |
 | --- | --- | --- | --- | --- |
@@ -32,7 +32,7 @@ The whole `signoff run signoff/pa_core.toml -j 2`, with five corners and the fau
 
 ## Drive bench
 
-The drive bench needs the top level of revision be27d37, so it was run on an export of that revision with the current `pa_core` schematic, GDS, merged netlist and `[[cell]]` entry copied in (`signoff sim signoff/burst_driver.toml drive --corner tt --samples 0`). This also shows that the models configuration accepts the merged netlist.
+The drive bench needs the top level of revision be27d37, so it was run on an export of that revision with the `pa_core` schematic, GDS, merged netlist and `[[cell]]` entry of this branch copied in (`signoff sim signoff/burst_driver.toml drive --corner tt --samples 0`), on the same layout as above. This also shows that the models configuration accepts the merged netlist. Its whole sign-off was not run, because the top level of this branch does not simulate yet.
 
 | Netlist | pout_dbm | pae_pct | Run time |
 | --- | --- | --- | --- |

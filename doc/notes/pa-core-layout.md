@@ -16,7 +16,7 @@ Every unit is one generator device of 32 fingers, 5 um wide and 0.15 um long (W 
 
 The finger straps of each row rise or fall on metal 1 to the channel plates through via1 along the half of the finger that faces the channel. Each plate spans the width of its column, so the current of a unit runs vertically through at most 8 um of metal 2. Metal 4 joins the two mid channels of each side. DP leaves on its metal 3 strap at the left edge and DN at the right edge.
 
-Each unit has metal 1 gate bars over its alternating top and bottom poly contacts, joined by a spine on the side that faces its gap. Short metal 1 stubs take the spines to four metal 2 tracks in each of the two gaps between columns 0 and 1 and between columns 2 and 3 (GP, GTP, GTN, GN), mirrored about the centre line. GP and GN are joined on metal 3 below the array, GTP and GTN above it.
+Each unit has metal 1 gate bars (0.29 um) over its alternating top and bottom poly contacts, joined by a spine on the side that faces its gap. Short metal 1 stubs take the spines to four metal 2 tracks (0.4 um wide, 0.5 um apart) in each of the two gaps between columns 0 and 1 and between columns 2 and 3 (GP, GTP, GTN, GN), mirrored about the centre line. GP and GN are joined on metal 3 below the array, GTP and GTN above it.
 
 ## Passives and substrate
 
@@ -35,14 +35,14 @@ C_CAS of each side sits above the outer column of its side, with its bottom plat
 
 ## Results
 
-`signoff run signoff/pa_core.toml -j 2` ended SIGNOFF PASS in 2 min 57 s: DRC and LVS clean, 1121 fF of extracted wiring capacitance, and the planted gate-open fault caught by LVS. The core bench (`bench/core.sp`), with a fixed gate drive of 0.7 V peak on 0.45 V through 10 ohm and `match_net` into 50 ohm a side, gave these figures on the extracted core.
+`signoff run signoff/pa_core.toml -j 2` ends SIGNOFF PASS in 23 s: DRC and LVS clean, 1096 fF of extracted wiring capacitance, and the planted gate-open fault caught by LVS. Both configurations simulate the merged extraction (`make core_netlist`, see `extracted-core-merge.md`). The core bench (`bench/core.sp`), with a fixed gate drive of 0.7 V peak on 0.45 V through 10 ohm and `match_net` into 50 ohm a side, gives these figures on it.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| pout_dbm | 12.35 | 10.65 | 10.73 | 14.03 | 13.42 |
+| pout_dbm | 12.34 | 10.66 | 10.74 | 13.99 | 13.38 |
 
-The schematic gave 12.36 dBm at tt in the same bench, so the drawn wiring costs the core 0.01 dB under a fixed drive. Mismatch was not simulated.
+The schematic gives 12.36 dBm at tt in the same bench, so the drawn wiring costs the core 0.02 dB under a fixed drive. Mismatch was not simulated.
 
 ## Extracted capacitance
 
-The largest coupling capacitances are between each drain and its mid node (about 150 fF), from each mid node to VSS (about 147 fF), and from each gate input to VSS (about 55 fF) and to its mid node (about 28 fF). The two sides agree within 3%.
+The largest coupling capacitances are between each drain and its mid node (about 150 fF), from each mid node to VSS (about 147 fF), and from each gate input to VSS (about 52 fF) and to its mid node (about 26 fF). The two sides agree within 3%. The gate inputs and what limits their capacitance are described in `extracted-core-drive.md`.
