@@ -37,4 +37,7 @@ The drive bench needs the top level of revision be27d37, so it was run on an exp
 | Netlist | pout_dbm | pae_pct | Run time |
 | --- | --- | --- | --- |
 | Schematic | 12.99 | 35.2 | 66 s |
+| Magic, one device per finger (`-D core_netlist=`) | 10.95 | 26.4 | 10 min 43 s |
 | Merged, devices of 32 fingers | 10.90 | 26.2 | 71 s |
+
+In the drive bench the merged netlist reads 0.05 dB below the separate fingers, against 0.02 dB in the core bench. The one-device-per-group netlist was not run in the drive bench.
