@@ -139,6 +139,7 @@ for {set row 0} {$row < 4} {incr row} {
 }
 
 # Gate bars and spines. Each unit's spine faces the gap that holds its gate tracks.
+# The bars are kept to 0.29 um, just over the poly contact pads, to avoid wiring capacitance on the gate nets.
 set spine_east(0) 1
 set spine_east(1) 0
 set spine_east(2) 1
@@ -156,8 +157,8 @@ for {set row 0} {$row < 4} {incr row} {
             set bar_x2 [expr {$x + 7.585}]
             set spine_x1 [expr {$x - 8.4}]
         }
-        rect m1 $bar_x1 [expr {$y - 3.2}] $bar_x2 [expr {$y - 2.66}]
-        rect m1 $bar_x1 [expr {$y + 2.66}] $bar_x2 [expr {$y + 3.2}]
+        rect m1 $bar_x1 [expr {$y - 2.95}] $bar_x2 [expr {$y - 2.66}]
+        rect m1 $bar_x1 [expr {$y + 2.66}] $bar_x2 [expr {$y + 2.95}]
         rect m1 $spine_x1 [expr {$y - 3.2}] [expr {$spine_x1 + 0.4}] [expr {$y + 3.2}]
     }
 }
@@ -175,8 +176,8 @@ set track_span(4) {-21.8 12.9}
 foreach sign {-1 1} {
     foreach track {1 2 3 4} {
         lassign $track_span($track) y1 y2
-        set x1 [expr {$sign * $track_x1($track)}]
-        set x2 [expr {$sign * ($track_x1($track) + 0.6)}]
+        set x1 [expr {$sign * ($track_x1($track) + 0.1)}]
+        set x2 [expr {$sign * ($track_x1($track) + 0.5)}]
         rect m2 $x1 $y1 $x2 $y2
     }
 }
@@ -204,8 +205,8 @@ foreach feed $gate_feeds {
     lassign $feed col row track
     set y $yc($row)
     set sign [expr {$col < 2 ? -1 : 1}]
-    set track_near [expr {$sign * $track_x1($track)}]
-    set track_far [expr {$sign * ($track_x1($track) + 0.6)}]
+    set track_near [expr {$sign * ($track_x1($track) + 0.1)}]
+    set track_far [expr {$sign * ($track_x1($track) + 0.5)}]
     if {$spine_east($col)} {
         set spine_x [expr {$xc($col) + 8.0}]
     } else {
