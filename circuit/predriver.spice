@@ -22,8 +22,8 @@ XM2N TN VDDA CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=3
 XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=84.6 ps=89.9   ; twice the first width, because its gate now sits at VDDL
 
 * drain tanks
-XLTP VDDA TP ind_q8 l=14n   ; resonates the output gates through the coupling capacitors
-XLTN VDDA TN ind_q8 l=14n
+XLTP VDDA TP ind_q8 l=11n   ; resonates the extracted output gates through the coupling capacitors, highest power at ss_hot
+XLTN VDDA TN ind_q8 l=11n
 
 * output coupling
 XCCP_1 TP GP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
