@@ -37,6 +37,8 @@ CLr ready 0 5f
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 900n 0 10p
+* Limit the step to 9.9 ps. With 10 ps the summed time lands a few ulps short of the CLK fall
+* breakpoint at 48.077 ns, and ngspice aborts on the remaining 1e-23 s step.
+tran 10p 900n 0 9.9p
 write waves.raw
 .endc

@@ -36,9 +36,15 @@ XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
-* The pass gate slews on the seed current alone, so VDDL would wait for microseconds. While
-* VDDL is more than a threshold below VDDD, MSD holds SU high and MSW pulls the pass gate down.
-XMSD SU VDDL VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSK SU VREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; on VREF, which is up as soon as VDDD
+* MSC copies the feedback side of the pair at twice its current against half the seed in MSN,
+* so SUB stays low and MSW holds the pass gate down until VFB has nearly reached VREF. A
+* threshold-based release would let go at VDDL = 0.44 V at ss and -40 C.
+XMSC SUB DB VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* Hold SUB low through a supply ramp, because MSC's drain couples it up with VDDD while the seed
+* is still too weak to pull it down.
+XCS SUB VSS sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
+XMSN SUB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP SU SUB VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN SU SUB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSW PD SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends rail_logic
