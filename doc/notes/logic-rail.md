@@ -8,11 +8,11 @@ The tail carries a seed of about 0.1 uA from a poly resistor and a second part t
 
 Each divider has a MIM across its top resistor. The MIM is sized against the resistors' own capacitance to the substrate (the kit models 0.106 fF/um2 under the poly), so each tap follows a supply ramp at the divider's ratio. `XCB` does the same for the seed resistor.
 
-While VDDL is more than a pmos threshold below VDDD, MSD holds SU high and MSW pulls PD down, so the pass device is fully on through a supply ramp. MSK, on VREF, pulls SU down once VDDL is up.
+The start-up leg compares the pair's two sides instead of a pmos threshold. MSC copies the feedback side of the pair (DB) at twice its current into SUB, against half the seed current in MSN. While VFB is well below VREF, SUB stays low, the inverter XMIP and XMIN drives SU high, and MSW pulls the pass gate down. Once the feedback side carries more than about a quarter of the seed, SU falls and the loop takes over. XCS (20 fF) holds SUB low during a supply ramp, because MSC's drain would otherwise couple it up with VDDD while the seed is still too weak to pull it down.
 
 | Block | Devices | Notes |
 | --- | --- | --- |
-| `rail_logic` | thick oxide only | 14 poly and MIM parts, 15 MOSFETs |
+| `rail_logic` | thick oxide only | 15 poly and MIM parts, 17 MOSFETs |
 | `level_in` | thick input inverter on VDDD, thick nmos pair, thin pmos latch and output inverter on VDDL | no static current |
 | `level_up` | thin input inverter on VDDL, thick nmos pair (4.8 times the pmos), thick pmos latch and output inverters on VDDH | MF holds P at VDDH while VDDL is low |
 | `decap` | VDDL part: eight 2 pF MIMs, each behind 30 ohm | |
@@ -36,7 +36,21 @@ Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes a
 
 ## Results
 
-`signoff sim` on the schematic at three corners. ss_hot and ff_cold were not run.
+With the current start-up leg, the rail bench was run at ss_cold only (`signoff sim`, schematic, about 4 minutes). tt, ss_hot, ff_cold and ff_hot were not rerun.
+
+| Figure | ss_cold | Limit |
+| --- | --- | --- |
+| ramp_us | 1.141 | at most 2 |
+| vddl_min_v | 1.100 | at least 1.24 |
+| vddl_max_v | 1.305 | at most 1.55 |
+| droop_mv | 186.8 | at most 20 |
+| sleep_ua | 11.99 | at most 3 |
+| ramp_enable_v | 0.215 | at most 0.2 |
+| clk_delay_ns | 1.60 | at most 3 |
+
+VDDL now enters its window 0.14 us after the ramp ends, and the sequencer raises en_bias and en_drv. It settles near 1.29 V before the burst. During the burst it falls to 1.10 V, because at -40 C the pair's inputs (VREF 0.97 V) sit less than 0.1 V above the thick nmos threshold, so the amplifier cannot carry the burst load. The fall brings VFB far enough below VREF that the start-up leg engages again, and after the burst the regulator draws about 11.6 uA from VDDD while VDDL recovers only slowly (1.13 V at 2.2 us).
+
+The first cut, before the start-up leg was changed, gave these figures at three corners (ss_hot and ff_cold were not run).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- |
@@ -56,7 +70,9 @@ At tt VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, becaus
 
 ## Open problems
 
-At ss_cold VDDL does not reach its window within the record. The start-up leg needs a release that does not depend on the pmos threshold, for example a comparison of VFB with VREF.
+At ss_cold the error amplifier has too little headroom to hold VDDL under the burst load, and the start-up leg then draws about 11.6 uA. The pair needs inputs further above the thick nmos threshold (a higher reference and feedback tap, or a pmos-input pair), and the start-up leg should be disabled once VDDL has entered its window, so that a droop cannot reopen it.
+
+The enables reach 0.215 V during the ramp at ss_cold, against 0.2 V.
 
 The sleep current misses its row at ff_hot (3.37 uA), and the CLK receiver's latch pmos reaches 1.867 V there.
 
@@ -77,3 +93,7 @@ VDDL first waited until 2.5 to 4.9 us after the ramp, because the pass gate slew
 The first divider capacitors were sized from the older resistor model, which lumps sidewall capacitance as well. The kit's combined models keep only the area term, so VREF rose to 0.82 VDDD during the ramp and settled over several microseconds. The capacitors were resized to the combined model.
 
 The first receivers drew 1.8 uA from VDDL in idle with the clock running. A dummy inverter on the latch and wider latch and output devices were removed, which brought the three receivers to 1.33 uA.
+
+At ss_cold the first start-up leg released at VDDL = 0.44 V, where VDDD less VDDL fell below the thick pmos threshold (about 1.18 V), and VDDL then crept up on the seed current and was still at 1.13 V at 2.2 us. The leg now releases on the pair's feedback current. Without XCS, SUB followed VDDD up during the ramp and held the leg off until the ramp had ended, so VDDL stayed at 0 V until 1.1 us.
+
+The burst bench aborted at the third falling CLK edge from a step of 1e-23 s at a breakpoint, which was not a design fault. `burst-bench-breakpoint.md` gives the cause and the bench's fix.
