@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer saves layout core_netlist test plots
+.PHONY: all sequencer saves layout core_netlist test plots crossings disturb
 
 all: sequencer saves layout core_netlist
 
@@ -32,6 +32,9 @@ $(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/sa
 
 $(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
 	$(PYTHON) -m measure.savelist $< $@
+
+$(BUILD)/save/burst_disturb.spice: bench/burst_disturb.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice
 
 $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice
@@ -78,3 +81,18 @@ test: all
 # Datasheet plots, from the last signoff run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# Runs outside CI, each bench's shortest run at the crossings of the specification's ranges
+CROSSINGS := x_ss_cold_typical_passives x_ff_hot_low_supply x_ff_high_passives x_ss_low_passives
+CROSSING_BENCHES := startup quiet drive rail
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 > $(BUILD)/crossings/$$bench-$$corner.log 2>&1; \
+		grep -h "^$$bench $$corner" $(BUILD)/crossings/$$bench-$$corner.log || echo "$$bench $$corner: no figures"; \
+	done; done
+
+# Request dip and reset mid-burst at ff_cold, outside CI
+disturb: all $(BUILD)/save/burst_disturb.spice
+	signoff sim sweeps/disturb.toml disturb --corner ff_cold --samples 0

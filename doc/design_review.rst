@@ -97,3 +97,69 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - The clock gate stays open while either synchroniser stage or the active state is 1.
      - logic bench, a short pulse followed by a full burst
      - RTL fixed; the logic bench is not built yet
+   * - M1
+     - The kit's standard cells pump the inner nodes of their series stacks and flip-flops past their rail at every clock edge. On a 1.8 V rail the or3 cell's inner pfet node sat at 2.13 V for 400 ns, and at 1.98 V the worst read 2.34 V.
+     - high
+     - The sequencer runs from VDDL, about 0.78 VDDD, made by the always-on ``rail_logic``. Synthesis leaves out every cell with a series pmos stack, so the netlist holds only inverters, buffers, nand and and gates besides the flip-flops and the clock gate (``doc/notes/logic-rail.md``).
+     - ``burst.vstress_burst_sequencer_v`` at every corner; ``rail`` bench
+     - STATUS_M1
+   * - M2
+     - Devices spanning a 1.98 V rail read the rail plus coupling: the enable inverter's nmos 1.9803 V, the footer 2.008 V as EN_DRV fell.
+     - high
+     - Rail-to-rail nodes of VDDD and VDDA touch only thick-oxide devices (receivers, level shifters, headers). Thin nmos switches take VDDL-level enables, and the enable inverters inside ``ref_beta`` and ``bias_replica`` are gone.
+     - ``burst.vstress_v`` per block at ff_cold and ff_hot; ``wake_rf`` at every corner
+     - STATUS_M2
+   * - M3
+     - As the mirror gates fell at wake, VB_PRE and the IREF nodes were kicked 0.13 to 0.24 V below ground while nothing held them, so XMP5 read 2.21 V and XMout1 2.17 V at ff_cold.
+     - high
+     - The mirrors sit on a local rail behind a thick pmos header. The replica's header opens about 15 ns after en_bias, once the reference carries current, and XMP5's gate is fed through 20 kohm, so its own current outruns the charge coupled into VB_PRE (``doc/notes/enables-and-soft-start.md``).
+     - ``wake_rf.vstress_v`` and ``burst.vstress_bias_replica_v`` at every corner
+     - STATUS_M3
+   * - M4
+     - The loop started at its clamp, so the top device read 2.12 V at ff_cold in the first cycles after en_drv, and the ff_cold wake was the slowest.
+     - high
+     - Soft start from below the target (see C1).
+     - ``wake_rf`` and ``burst`` at ff_cold
+     - STATUS_M4
+   * - M5
+     - Every bench runs with Gear integration, which damps a high-Q tank numerically, and no run showed that it agrees with trapezoidal integration.
+     - medium
+     - The drive bench was run once at tt with each method (``doc/notes/integration-method.md``).
+     - drive bench at tt, outside CI
+     - done: Gear reads 0.010 dB and 0.036 points low
+   * - M6
+     - Pumping does not shrink with the rail. With the sequencer at 1.59 V at ff_cold a nor2's inner node rose 0.378 V above it, so the first ratio of 0.805 left 12 mV.
+     - high
+     - VDDL about 0.78 VDDD, at most 1.55 V at the fast corners, and no nor or or cells in the netlist.
+     - ``rail.vddl_max_v`` and ``burst.vstress_burst_sequencer_v`` at ff_cold and ff_hot
+     - STATUS_M6
+   * - C1
+     - The soft start had no signal to start from: before en_drv the integrator winds to its floor, so every burst started from the clamp.
+     - high
+     - ``bias_replica`` takes EN_DRV_LB, which lifts the integrator's floor by a quarter of VDDL during the wake. The lift decays with about 25 ns once en_drv rises, so the drive starts low and rises to the loop's target. A preset switch was tried first and let the integrator wind down before the RF arrived. The error amplifier is not switched off during the wake.
+     - ``wake_rf`` at every corner, with the RF starting 20 ns after en_drv; ``burst`` at ff_cold
+     - STATUS_C1
+   * - C2
+     - A thick pmos pull-up in the receivers has 0.1 V of overdrive at ss_cold, so the CLK receiver would take 2 to 16 ns.
+     - high
+     - ``level_in`` has a thick input inverter on VDDD, a thick nmos pair and a thin pmos latch on VDDL, with no static current.
+     - ``rail.clk_delay_ns`` at every corner; ``burst.wake_ns`` at ss_cold
+     - STATUS_C2
+   * - C3
+     - Thin devices rested across the whole 1.98 V supply in sleep (mirror outputs, followers), and a hold switch of 3 kohm still let VB_PRE dip 2 mV at wake.
+     - high
+     - Those branches sit on local rails behind thick pmos headers closed in sleep, emptied by a thick nmos. VCAS and the loop reference must float at VDDA in sleep, so their dividers are switched to ground by thick nmos devices, which the plan does not list among the uses of thick devices.
+     - ``burst.vstress_v`` per block at ff_cold and ff_hot, sleep and wake included
+     - STATUS_C3
+   * - C4
+     - A diode ladder as the ratio reference lags a 1 us supply ramp by about 0.1 ms at ss_cold.
+     - medium
+     - Poly dividers, each with a MIM across its top resistor sized against the resistors' own capacitance. ``level_up`` holds its sleep state while VDDL is low.
+     - ``rail.ramp_us`` and ``rail.ramp_enable_v`` at every corner
+     - STATUS_C4
+   * - C5
+     - The VDDL window did not fit the kit's Liberty files, and the CLK receiver toggles about 1.6 uA in idle.
+     - medium
+     - Droop budget of 20 mV, hold timed at the two 1.65 V fast libraries (flow bench, not built yet), 3 uA for the regulator and the boundary.
+     - ``rail`` rows at every corner; ``burst.sleep_ua`` at ff_hot
+     - STATUS_C5

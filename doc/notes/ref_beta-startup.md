@@ -6,7 +6,7 @@
 
 The mirror, its outputs and the start-up's pull-up sit on a local rail VA behind a thick-oxide pmos header (XMhead, gate EN_BIAS_HB). In sleep a thick nmos (XMdrain) empties VA, and thin nmos switches on EN_BIAS_LB hold `pgate`, `ngate` and `kick` at VSS, so no thin device holds VDDA in sleep. At wake VA rises and `pgate` follows it through the gate capacitance of the pmos devices, whose bodies are on VA, so the mirror starts from the zero-current state.
 
-The start-up device Mkick pulls `pgate` down while its gate `kick` is high. An nmos diode from EN_BIAS_L (Mpull, W=0.42 L=4) raises `kick` to a threshold below VDDL once the enable is asserted, and Msense, which mirrors twice the Mn1 current, pulls `kick` back to about 40 mV as soon as the loop carries current. Pulling up from the VDDL-level enable keeps every start-up device below VDDL.
+The start-up device Mkick pulls `pgate` down while its gate `kick` is high. An nmos diode from EN_BIAS_L (Mpull, W=0.42 L=4) raises `kick` to a threshold below VDDL once the enable is asserted, and Msense, which mirrors twice the Mn1 current, pulls `kick` back to about 40 mV as soon as the loop carries current. Pulling up from the VDDL-level enable keeps every start-up device below VDDL. Mpull and Mkick are nfet_01v8_lvt devices, because at ss_cold `kick` rises only to a threshold below VDDL (1.26 V there), which left an ordinary Mkick off and the reference dead.
 
 The schematic contains estimated wire loads (5 fF on `pgate` and `ngate`, 2 to 3 fF on the local nets). Remove them when the block is drawn.
 
