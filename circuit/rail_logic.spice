@@ -1,17 +1,17 @@
 * Logic supply regulator
 .subckt rail_logic VDDD VSS VDDL
 
-* reference, 0.6 VDDD
+* reference, 0.4 VDDD
 * The capacitor sets the same ratio as the resistors against their own capacitance to the
 * substrate (about 0.22 pF on VREF), so VREF follows a supply ramp at once.
-XRDT VDDD VREF VSS sky130_fd_pr__res_high_po W=0.35 L=4931
-XRDB VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7397
-XCDT VDDD VREF sky130_fd_pr__cap_mim_m3_1 W=12.85 L=12.85
+XRDT VDDD VREF VSS sky130_fd_pr__res_high_po W=0.35 L=7397
+XRDB VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4931
+XCDT VDDD VREF sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
 
-* feedback, 0.773 VDDL
-XRLT VDDL VFB VSS sky130_fd_pr__res_high_po W=0.35 L=2169
-XRLB VFB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=7397
-XCLT VDDL VFB sky130_fd_pr__cap_mim_m3_1 W=17 L=17   ; flat divider against the resistors' own capacitance
+* feedback, 0.51 VDDL
+XRLT VDDL VFB VSS sky130_fd_pr__res_high_po W=0.35 L=4687
+XRLB VFB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4879
+XCLT VDDL VFB sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2   ; flat divider against the resistors' own capacitance
 
 * seed bias
 XRB VDDD NB VSS sky130_fd_pr__res_high_po W=0.35 L=10270
@@ -20,8 +20,8 @@ XMB NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.4
 XMT0 TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * error amplifier
-XMA PD VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFB DB VFB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA PD VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB DB VFB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDB DB DB VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB PD DB VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -30,8 +30,9 @@ XMPB PD DB VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.5
 XMPD PD PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP VDDL PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 
-* adaptive tail, 0.15 of the pass current
-XMPS NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* adaptive tail, 0.3 of the pass current
+XMPS1 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS2 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
