@@ -2,9 +2,11 @@
 
 ## Design
 
-`rail_logic` makes VDDL, about 0.775 VDDD, for the sequencer and the thin-oxide side of the receivers and level shifters. A poly divider sets VREF at 0.6 VDDD, and a second divider feeds back 0.773 VDDL. A thick nmos pair compares the two. The pmos mirror on the feedback side returns its current into the pass gate node PD, so the diode MPD carries the difference of the two drain currents, and the thick pmos pass device (MP) copies twenty times that current into VDDL. Every node but VDDL is a diode, so the 16 pF on VDDL in `decap` sets the only slow pole.
+`rail_logic` makes VDDL, about 0.775 VDDD, for the sequencer and the thin-oxide side of the receivers and level shifters. A poly divider sets VREF at 0.4 VDDD, and a second divider feeds back 0.51 VDDL. A low-threshold thin-oxide nmos pair (`nfet_01v8_lvt`) compares the two. The pmos mirror on the feedback side returns its current into the pass gate node PD, so the diode MPD carries the difference of the two drain currents, and the thick pmos pass device (MP) copies twenty times that current into VDDL. Every node but VDDL is a diode, so the 16 pF on VDDL in `decap` sets the only slow pole.
 
-The tail carries a seed of about 0.1 uA from a poly resistor and a second part that mirrors 0.15 of the pass current (MPS, MNS, MT1). The gain of the loop therefore rises with the load, and the pair stays below a third of its full imbalance up to the burst current.
+The pair's inputs sit at 0.65 V (VDDD at 1.62 V) to 0.79 V (1.98 V). A thick nmos pair needs about 0.95 V of gate voltage at -40 C, which leaves no room for the tail under PD at ss_cold, so the pair is thin oxide. Its drains sit on PD and DB, which are each held a thick pmos gate voltage below VDDD, so no thin device spans VDDD. In the quick decks below, the largest drain-to-source voltage of the pair was 0.92 V (PD less TAIL at ff, 85 C) and PD never rose above 1.34 V.
+
+The tail carries a seed of about 0.1 uA from a poly resistor and a second part that mirrors 0.3 of the pass current (MPS1, MPS2, MNS, MT1). The pair's imbalance then stays near a sixth of the tail at every load, so its input difference, which moves with temperature and shifts VDDL, stays small (12 mV on VFB at ss and -40 C in a quick deck with a current-source load). The feedback ratio includes that offset.
 
 Each divider has a MIM across its top resistor. The MIM is sized against the resistors' own capacitance to the substrate (the kit models 0.106 fF/um2 under the poly), so each tap follows a supply ramp at the divider's ratio. `XCB` does the same for the seed resistor.
 
@@ -12,7 +14,7 @@ The start-up leg compares the pair's two sides instead of a pmos threshold. MSC 
 
 | Block | Devices | Notes |
 | --- | --- | --- |
-| `rail_logic` | thick oxide only | 15 poly and MIM parts, 17 MOSFETs |
+| `rail_logic` | thick oxide, but for the thin low-threshold input pair | 15 poly and MIM parts, 18 MOSFETs |
 | `level_in` | thick input inverter on VDDD, thick nmos pair, thin pmos latch and output inverter on VDDL | no static current |
 | `level_up` | thin input inverter on VDDL, thick nmos pair (4.8 times the pmos), thick pmos latch and output inverters on VDDH | MF holds P at VDDH while VDDL is low |
 | `decap` | VDDL part: eight 2 pF MIMs, each behind 30 ohm | |
@@ -36,19 +38,23 @@ Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes a
 
 ## Results
 
-With the current start-up leg, the rail bench was run at ss_cold only (`signoff sim`, schematic, about 4 minutes). tt, ss_hot, ff_cold and ff_hot were not rerun.
+With the thin-oxide pair, the rail bench was run with `signoff sim` on the schematic at ss_cold. Runs at ff_hot and tt were started but had not finished when this table was written, and ss_hot and ff_cold were not run.
 
 | Figure | ss_cold | Limit |
 | --- | --- | --- |
-| ramp_us | 1.141 | at most 2 |
-| vddl_min_v | 1.100 | at least 1.24 |
-| vddl_max_v | 1.305 | at most 1.55 |
-| droop_mv | 186.8 | at most 20 |
-| sleep_ua | 11.99 | at most 3 |
+| ramp_us | 1.159 | at most 2 |
+| vddl_min_v | 1.1997 | at least 1.24 |
+| vddl_max_v | 1.2552 | at most 1.55 |
+| droop_mv | 47.2 | at most 20 |
+| sleep_ua | 2.782 | at most 3 |
 | ramp_enable_v | 0.215 | at most 0.2 |
-| clk_delay_ns | 1.60 | at most 3 |
+| clk_delay_ns | 1.91 | at most 3 |
 
-VDDL now enters its window 0.14 us after the ramp ends, and the sequencer raises en_bias and en_drv. It settles near 1.29 V before the burst. During the burst it falls to 1.10 V, because at -40 C the pair's inputs (VREF 0.97 V) sit less than 0.1 V above the thick nmos threshold, so the amplifier cannot carry the burst load. The fall brings VFB far enough below VREF that the start-up leg engages again, and after the burst the regulator draws about 11.6 uA from VDDD while VDDL recovers only slowly (1.13 V at 2.2 us).
+At ss_cold the sleep current fell from 12 uA to 2.78 uA, which shows that the start-up leg no longer reopens after the burst (the bench does not save SU). VDDL still leaves its window during the burst, because the loop is too slow for the load step (see open problems).
+
+Quick decks in `/tmp` (the regulator and `decap` with a 2 to 11 uA current step, process sections only, no res or cap corner) gave these VDDL levels before the burst and lowest in it: ss at -40 C 1.260 and 1.218 V, ss at 85 C 1.278 and 1.175 V, tt 1.403 and 1.335 V, ff at -40 C 1.533 and 1.505 V, ff at 85 C 1.552 and 1.464 V.
+
+The earlier amplifier (thick nmos pair at 0.6 VDDD) gave these figures at ss_cold with the current start-up leg: ramp 1.141 us, VDDL 1.100 to 1.305 V, droop 186.8 mV, sleep 11.99 uA, enables 0.215 V, CLK delay 1.60 ns.
 
 The first cut, before the start-up leg was changed, gave these figures at three corners (ss_hot and ff_cold were not run).
 
@@ -70,15 +76,15 @@ At tt VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, becaus
 
 ## Open problems
 
-At ss_cold the error amplifier has too little headroom to hold VDDL under the burst load, and the start-up leg then draws about 11.6 uA. The pair needs inputs further above the thick nmos threshold (a higher reference and feedback tap, or a pmos-input pair), and the start-up leg should be disabled once VDDL has entered its window, so that a droop cannot reopen it.
+The droop misses its row at ss_cold (47 mV) and in the quick decks at every corner, and at ss_cold it takes VDDL below 1.24 V during the burst. For a 9 uA step on 16 pF, 20 mV of droop needs a loop transconductance of about 0.5 mS, which at a mirror ratio of twenty needs about 5 uA of tail current in the pair, and the sleep row leaves well under 1 uA. A tail boost from the sequencer's burst request (`burst_en_l`) would give that current only while the burst budget allows it. This needs a new input on `rail_logic` and a change to the top level and the rail bench, which has not been made.
+
+After the supply ramp, VDDL settles over about a microsecond, because the divider MIMs match the resistors' capacitance only at one process corner. In the quick decks VREF lagged its ratio by 1.7 % at ss and led it by 0.6 % at ff at 1.4 us.
 
 The enables reach 0.215 V during the ramp at ss_cold, against 0.2 V.
 
-The sleep current misses its row at ff_hot (3.37 uA), and the CLK receiver's latch pmos reaches 1.867 V there.
+The CLK receiver's latch pmos reached 1.867 V at ff_hot in the first cut.
 
 The droop misses its row. When the clock gate opens, the load steps from about 1.9 uA to 11 uA. The pass gate node then has to move about 0.1 V on a fraction of a microampere, and VDDL falls 46 mV in the first 100 ns before the loop catches it. About 22 mV of the fall stays for the rest of the burst, because the pair's imbalance grows with the load. Raising the seed current speeds the loop, but the sleep row leaves no room for it: at tt the regulator takes about 0.7 uA and the logic it feeds about 1.9 uA. A fast path from VDDL to the pass gate for large errors, or a warning from the sequencer before its clocks start, is the next step.
-
-VDDL's ratio moves with the pair's offset, which scales with temperature. The window leaves about 15 mV at each end, so the offset must be trimmed into the divider ratio once the corners are run.
 
 The divider capacitors are matched to the resistors' parasitic capacitance at the typical corner. At the res/cap corners the mismatch leaves a slow tail after a supply ramp.
 
@@ -97,3 +103,11 @@ The first receivers drew 1.8 uA from VDDL in idle with the clock running. A dumm
 At ss_cold the first start-up leg released at VDDL = 0.44 V, where VDDD less VDDL fell below the thick pmos threshold (about 1.18 V), and VDDL then crept up on the seed current and was still at 1.13 V at 2.2 us. The leg now releases on the pair's feedback current. Without XCS, SUB followed VDDD up during the ramp and held the leg off until the ramp had ended, so VDDL stayed at 0 V until 1.1 us.
 
 The burst bench aborted at the third falling CLK edge from a step of 1e-23 s at a breakpoint, which was not a design fault. `burst-bench-breakpoint.md` gives the cause and the bench's fix.
+
+At ss_cold the thick nmos pair (inputs at 0.97 V) had almost no headroom under the pmos diode on PD, so it could not carry the burst load. VDDL fell to 1.10 V, and the start-up leg reopened and drew 11.6 uA. The pair is now a thin-oxide low-threshold pair with its inputs at 0.4 VDDD.
+
+A first try at 0.37 VDDD left the tail node at 0.03 to 0.1 V at ss and -40 C, so the thick tail devices fell out of saturation. The inputs were raised to 0.4 VDDD.
+
+With a single mirror of 0.15 of the pass current in the tail, the pair's offset changed from 21 mV on VFB at ss and -40 C to about 12 mV at ff and 85 C, which moved VDDL's ratio more than the window allows. The tail ratio was doubled to 0.3, so the pair's imbalance is a sixth of the tail. A single 6 um tail mirror with six fingers failed the BSIM parameter check (negative Dsub in its bin), so it is two 3 um devices.
+
+A 0.2 to 0.5 pF MIM from VDDL to PD was tried to speed the loop. It made VDDL overshoot after the ramp and did not reduce the droop, so it was removed.
