@@ -38,17 +38,17 @@ Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes a
 
 ## Results
 
-With the thin-oxide pair, the rail bench was run with `signoff sim` on the schematic at ss_cold. Runs at ff_hot and tt were started but had not finished when this table was written, and ss_hot and ff_cold were not run.
+With the thin-oxide pair, the rail bench was run with `signoff sim` on the schematic at ss_cold and ff_hot. A run at tt had not finished when this table was written, and ss_hot and ff_cold were not run.
 
-| Figure | ss_cold | Limit |
-| --- | --- | --- |
-| ramp_us | 1.159 | at most 2 |
-| vddl_min_v | 1.1997 | at least 1.24 |
-| vddl_max_v | 1.2552 | at most 1.55 |
-| droop_mv | 47.2 | at most 20 |
-| sleep_ua | 2.782 | at most 3 |
-| ramp_enable_v | 0.215 | at most 0.2 |
-| clk_delay_ns | 1.91 | at most 3 |
+| Figure | ss_cold | ff_hot | Limit |
+| --- | --- | --- | --- |
+| ramp_us | 1.159 | 0.831 | at most 2 |
+| vddl_min_v | 1.1997 | 1.4978 | at least 1.24 |
+| vddl_max_v | 1.2552 | 1.5480 | at most 1.55 |
+| droop_mv | 47.2 | 23.8 | at most 20 |
+| sleep_ua | 2.782 | 4.222 | at most 3 |
+| ramp_enable_v | 0.215 | 0.140 | at most 0.2 |
+| clk_delay_ns | 1.91 | 0.51 | at most 3 |
 
 At ss_cold the sleep current fell from 12 uA to 2.78 uA, which shows that the start-up leg no longer reopens after the burst (the bench does not save SU). VDDL still leaves its window during the burst, because the loop is too slow for the load step (see open problems).
 
@@ -76,13 +76,13 @@ At tt VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, becaus
 
 ## Open problems
 
-The droop misses its row at ss_cold (47 mV) and in the quick decks at every corner, and at ss_cold it takes VDDL below 1.24 V during the burst. For a 9 uA step on 16 pF, 20 mV of droop needs a loop transconductance of about 0.5 mS, which at a mirror ratio of twenty needs about 5 uA of tail current in the pair, and the sleep row leaves well under 1 uA. A tail boost from the sequencer's burst request (`burst_en_l`) would give that current only while the burst budget allows it. This needs a new input on `rail_logic` and a change to the top level and the rail bench, which has not been made.
+The droop misses its row at ss_cold (47 mV) and ff_hot (24 mV), and in the quick decks at every corner, and at ss_cold it takes VDDL below 1.24 V during the burst. For a 9 uA step on 16 pF, 20 mV of droop needs a loop transconductance of about 0.5 mS, which at a mirror ratio of twenty needs about 5 uA of tail current in the pair, and the sleep row leaves well under 1 uA. A tail boost from the sequencer's burst request (`burst_en_l`) would give that current only while the burst budget allows it. This needs a new input on `rail_logic` and a change to the top level and the rail bench, which has not been made.
 
 After the supply ramp, VDDL settles over about a microsecond, because the divider MIMs match the resistors' capacitance only at one process corner. In the quick decks VREF lagged its ratio by 1.7 % at ss and led it by 0.6 % at ff at 1.4 us.
 
 The enables reach 0.215 V during the ramp at ss_cold, against 0.2 V.
 
-The CLK receiver's latch pmos reached 1.867 V at ff_hot in the first cut.
+The sleep current misses its row at ff_hot (4.22 uA against 3 uA), up from 3.37 uA in the first cut, partly because the tail now mirrors 0.3 of the pass current instead of 0.15. The CLK receiver's latch pmos reached 1.867 V at ff_hot in the first cut.
 
 The droop misses its row. When the clock gate opens, the load steps from about 1.9 uA to 11 uA. The pass gate node then has to move about 0.1 V on a fraction of a microampere, and VDDL falls 46 mV in the first 100 ns before the loop catches it. About 22 mV of the fall stays for the rest of the burst, because the pair's imbalance grows with the load. Raising the seed current speeds the loop, but the sleep row leaves no room for it: at tt the regulator takes about 0.7 uA and the logic it feeds about 1.9 uA. A fast path from VDDL to the pass gate for large errors, or a warning from the sequencer before its clocks start, is the next step.
 
