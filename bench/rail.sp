@@ -22,7 +22,7 @@ Ven en_src 0 pwl(0 0 1404n 0 1404.1n {vddd} 1704n {vddd} 1704.1n 0)
 Ren en_src burst_en 50
 
 * logic domain as in burst_driver, settle count of four
-Xrail vddd 0 vddl rail_logic
+Xrail vddd 0 vddl en_bias_l rail_logic
 Xin_clk vddd vddl 0 clk clk_l level_in
 Xin_rst vddd vddl 0 rst_n rst_l level_in
 Xin_en vddd vddl 0 burst_en burst_en_l level_in

@@ -7,7 +7,7 @@
 .subckt burst_driver VDDA VDDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N CLK RST_N BURST_EN READY
 
 * logic supply
-Xrail VDDD VSS VDDL rail_logic
+Xrail VDDD VSS VDDL EN_BIAS_L rail_logic
 
 * receivers
 Xin_clk VDDD VDDL VSS CLK clk_l level_in

@@ -1,5 +1,5 @@
 * Logic supply regulator
-.subckt rail_logic VDDD VSS VDDL
+.subckt rail_logic VDDD VSS VDDL BOOST
 
 * reference, 0.4 VDDD
 * The capacitor sets the same ratio as the resistors against their own capacitance to the
@@ -35,6 +35,12 @@ XMPS1 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 
 XMPS2 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* burst boost
+* Add about forty times the seed to the tail while en_bias is high, because the clock gate steps
+* the load from 2 to 11 uA and the sleep tail alone lets VDDL droop 50 mV before the loop catches it.
+XMT2 TB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16.8 L=2 nf=4 ad=2.44 as=2.44 pd=18.16 ps=18.16
+XMTS TAIL BOOST TB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
 * MSC copies the feedback side of the pair at twice its current against half the seed in MSN,
