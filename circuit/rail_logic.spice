@@ -8,8 +8,8 @@ XRDT VDDD VREF VSS sky130_fd_pr__res_high_po W=0.35 L=7397
 XRDB VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4931
 XCDT VDDD VREF sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
 
-* feedback, 0.51 VDDL
-XRLT VDDL VFB VSS sky130_fd_pr__res_high_po W=0.35 L=4687
+* feedback, 0.512 VDDL, set 0.4% above the bare ratio so that ff_hot stays under 1.55 V
+XRLT VDDL VFB VSS sky130_fd_pr__res_high_po W=0.35 L=4649
 XRLB VFB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4879
 XCLT VDDL VFB sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2   ; flat divider against the resistors' own capacitance
 
@@ -37,9 +37,9 @@ XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 
 XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * burst boost
-* Add about a hundred times the seed to the tail while en_bias is high, because the clock gate steps
+* Add about forty times the seed to the tail while en_bias is high, because the clock gate steps
 * the load from 2 to 11 uA and the sleep tail alone lets VDDL droop 50 mV before the loop catches it.
-XMT2 TB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=42 L=2 nf=10 ad=6.09 as=6.09 pd=45.4 ps=45.4
+XMT2 TB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16.8 L=2 nf=4 ad=2.44 as=2.44 pd=18.16 ps=18.16
 XMTS TAIL BOOST TB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
