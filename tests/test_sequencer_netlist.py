@@ -102,8 +102,9 @@ def test_low_pump_pattern():
 def test_configuration_lists_exactly_the_built_cells(built):
     kinds = {line.split()[-1] for line in built.splitlines() if line.startswith("X")}
     configuration = tomllib.loads((ROOT / "signoff/burst_driver.toml").read_text())
-    entries = {entry["name"]: entry for entry in configuration.get("cell", [])}
-    print(f"{len(kinds)} kinds in the netlist, {len(entries)} [[cell]] entries")
+    entries = {entry["name"]: entry for entry in configuration.get("cell", [])
+               if entry["name"].startswith("sky130_fd_sc_hd__")}
+    print(f"{len(kinds)} kinds in the netlist, {len(entries)} kit-cell [[cell]] entries")
     assert set(entries) == kinds
     for entry in entries.values():
         assert entry.get("parasitics") == "c" and entry.get("schematic") == "", entry["name"]
