@@ -20,8 +20,14 @@ Each figure comes from one `signoff sim sweeps/crossings.toml BENCH --corner COR
 | drive | pout_dbm | at least 10 | 12.38 | 11.09 | 13.71 | 10.61 |
 | drive | pae_pct | at least 15 | 35.3 | 29.1 | 33.1 | 27.9 |
 | drive | vstress_v | | 1.625 | 1.518 | 1.917 | 1.605 |
+| rail | vddl_min_v | at least 1.24 | 1.213 | 1.232 | 1.512 | 1.232 |
+| rail | vddl_max_v | at most 1.55 | 1.255 | 1.259 | 1.537 | 1.259 |
+| rail | droop_mv | at most 20 | 32.6 | 6.5 | 3.8 | 8.9 |
+| rail | sleep_ua | at most 3 | 2.71 | 3.02 | 4.33 | 2.90 |
+| rail | ramp_us | at most 2 | 1.130 | 1.015 | 0.868 | 1.044 |
+| rail | clk_delay_ns | at most 3 | 1.89 | 0.82 | 0.52 | 1.33 |
 
-Every row holds at every crossing. The lowest output power is at ss with low resistors and capacitors (10.61 dBm), 0.6 dB below the locked ss_hot corner. The low MIM value there raises the pre-driver's tank frequency, so the drive at the output gates falls. This margin is the smallest of any run and is kept in mind for any further change of the pre-driver or the gate wiring, but no row was added for it because the locked ss_hot corner is within 0.7 dB of it and is run in CI.
+Every row of the RF chain and the reference holds at every crossing. The logic rail misses the same rows there as at the locked corners, and for the same reason: at 1.62 V VDDL sits about 20 mV above the 1.24 V floor and falls below it during the burst (32.6 mV of droop at ss and -40 C), and the regulator with the boundary draws 3.0 to 4.3 uA with the clock running at the fast crossings. These rows stay on the pending list with the locked corners' figures. The lowest output power is at ss with low resistors and capacitors (10.61 dBm), 0.6 dB below the locked ss_hot corner. The low MIM value there raises the pre-driver's tank frequency, so the drive at the output gates falls. This margin is the smallest of any run and is kept in mind for any further change of the pre-driver or the gate wiring, but no row was added for it because the locked ss_hot corner is within 0.7 dB of it and is run in CI.
 
 ## Failure found
 
