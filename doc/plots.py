@@ -16,7 +16,7 @@ from measure.cycles import Trace, dbm, phasors  # noqa: E402
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/burst_driver/spec")
 OUT = Path("doc/plots")
 PERIOD = 1 / 1.75e9
-NOTE = "schematic, signoff run signoff/burst_driver.toml"
+NOTE = "extracted output stage, other blocks schematic, signoff run"
 
 
 def burst_envelope(corner):
@@ -41,7 +41,7 @@ def plot_burst():
     top.set_ylim(-30, 18)
     top.legend(loc="lower right", fontsize=8)
     top.set_title(f"Burst from sleep ({NOTE})", fontsize=9)
-    for node in ("burst_en", "xdut.en_drv"):
+    for node in ("burst_en", "xdut.en_drv_l"):
         if waves.has_voltage(node):
             bottom.plot(waves.time * 1e9, waves.voltage(node), label=f"{node.split('.')[-1]} ({corner})", linewidth=1)
     bottom.set_ylabel("V")
