@@ -46,6 +46,6 @@ At ff_cold the drain peak rises from 1.98 V to the settled 3.23 V in about 15 ns
 3. With the headers, VB_PRE was still kicked to -0.067 V at ff_cold as the replica gate fell at the reference start, and XMP5 read 2.018 V. XRPP fixed it.
 4. The VG_C follower read 1.9805 V at ff_cold while VA was up and VG_C still at VSS. The delayed header fixed it.
 
-## Not done
+## Whole burst
 
-The burst bench, which needs the logic domain, was not run. The wake bench was not run with en_drv falling and rising again while en_bias stays high. ss_cold and ff_hot were not run on the wake bench, and no bench was run on a mismatch sample.
+The burst bench runs these blocks with the logic domain and the extracted output stage at every corner in CI, and the wake bench runs at every corner too (see `README.md` for the figures). Outside CI, `make disturb` runs the burst at ff_cold with a two-cycle dip of burst_en and a reset pulse mid-burst, which both drop en_drv while en_bias stays high (see `burst-disturbances.md`). No bench was run on a mismatch sample with the wake, only the drive bench.
