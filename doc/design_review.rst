@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation and without simulation. This table keeps each failing case, what was done about it, and the run or test that now covers it. Status is taken from the schematic runs of ``signoff run signoff/burst_driver.toml`` named in ``README.md``.
+The plan was reviewed twice before design work, by hand calculation and without simulation. This table keeps each failing case, what was done about it, and the run or test that now covers it. Status is taken from the runs of ``signoff run signoff/burst_driver.toml`` named in ``README.md``, with the output stage extracted from its layout and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - Swing loop in ``bias_replica``: drain dividers, a peak detector and an error amplifier hold the drain peak near 1.6 VDDA. The loop regulates the drive (it steals current from the pre-driver's bias replica) and VG_C stays below threshold, because moving VG_C alone drove the gate 0.7 V below ground at ff_cold (``doc/notes/swing-loop.md``).
      - drive bench at every corner, ``loopstep`` at every corner
-     - met: power 11.2 to 13.6 dBm, ringing at most 10% (ss_hot)
+     - power met, 11.3 to 13.9 dBm on the extracted output stage; ringing at most 12.8% (ff_cold), and at ss_hot the loop sits at its clamp, so loopstep has no figure there (pending)
    * - 2
      - VB_PRE starting at en_drv settles through a 25 ns input RC, so wake takes 209 to 255 ns.
      - high
      - VB_PRE settles during the wake; en_drv only closes the pre-driver's footer.
      - ``burst.wake_ns`` at every corner, burst_en just after a clock edge
-     - met, 136 to 178 ns
+     - met, 153 to 168 ns
    * - 3
      - A sub-threshold diode sources 1 to 10 uA into 1.5 pC of gate charge, so VG_C takes microseconds.
      - high
@@ -36,7 +36,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - The footer opens the pre-driver's DC path, every mirror gate and VG_C are pulled to their off rail, the sequencer's clock is gated in idle, and current is read 300 ns after burst_en falls.
      - ``burst.sleep_ua`` at ff_hot with the drive on
-     - met, 1.15 uA; 1.12 uA with the drive off, outside CI (``doc/notes/corner-runs.md``)
+     - met, 6.03 uA at ff_hot with the logic rail and the boundary, above the 5 uA budget of the second plan; the first circuit read 1.15 uA, and 1.12 uA with the drive off, outside CI (``doc/notes/corner-runs.md``)
    * - 5
      - A choke that resonates only the device capacitance is 21 to 41 nH and drops up to 0.44 V of supply.
      - high
@@ -48,13 +48,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - medium
      - Loss budget of 0.6 dB. The low-pass network with Q = 8 loses 0.85 dB at 75 ohm a side, so the stage was widened to 640 um a side instead.
      - ``drive.pout_dbm`` at ss_hot
-     - met, 11.2 dBm; the network loss itself is over budget
+     - met, 11.3 dBm on the extracted output stage; the network loss itself is over budget
    * - 7
      - Supply ringing puts devices across the rail above 1.98 V at the fast corners.
      - high
      - Supplies are fed at the pins through 0.1 ohm and decoupled by the damped ``decap`` block. The burst bench prints vstress per block.
      - ``burst.vstress_v`` with the per-block figures
-     - unmet, pending (see case B3)
+     - met: at most 1.94 V at the fast corners, with the logic on VDDL (cases M1, M2)
    * - 8
      - A 25 ns tail passes a 0.05 dB cycle-to-cycle test while still 2 dB from final.
      - medium
@@ -77,14 +77,14 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - With the source quiet at wake, the loop winds VG_C up and the first drive overstresses the stack.
      - high
      - The loop's start value is its clamp, and its integrator has a floor, so it cannot wind past where it acts.
-     - ``burst.vstress_v``, a run with RF starting after en_drv is not built
-     - open, pending: in this design the loop sees no drive until en_drv, so every burst is this case, and at ff_cold the output stage reaches 2.12 V in its first cycles
+     - ``burst.vstress_v`` and ``wake_rf.vstress_v``
+     - met: the soft start keyed to en_drv (case C1), and the ``wake_rf`` bench starts the RF 20 ns after en_drv, with its own stress row at every corner (at most 1.94 V)
    * - B3
      - Rail-to-rail logic on 1.98 V puts the full rail across off devices, so any overshoot fails the 1.98 V row.
      - high
      - Confirmed and worse than expected: the inner nodes of the kit cells' series stacks are pumped 0.33 V past the rail at tt, and every enable held at 1.98 V reads 1.980 to 1.983 V at the ff corners. The cure is a lower internal rail for the sequencer and the enable logic.
      - ``burst.vstress_v``, per block
-     - open, pending
+     - met with the logic on VDDL (cases M1, M2, M6)
    * - B4
      - The quiet bench neither excites the differential mode nor sees a common-mode oscillation.
      - medium
@@ -102,25 +102,25 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - The sequencer runs from VDDL, about 0.78 VDDD, made by the always-on ``rail_logic``. Synthesis leaves out every cell with a series pmos stack, so the netlist holds only inverters, buffers, nand and and gates besides the flip-flops and the clock gate (``doc/notes/logic-rail.md``).
      - ``burst.vstress_burst_sequencer_v`` at every corner; ``rail`` bench
-     - STATUS_M1
+     - met: the sequencer's worst device reads 1.61 V at tt and at most 1.87 V (ff_cold)
    * - M2
      - Devices spanning a 1.98 V rail read the rail plus coupling: the enable inverter's nmos 1.9803 V, the footer 2.008 V as EN_DRV fell.
      - high
      - Rail-to-rail nodes of VDDD and VDDA touch only thick-oxide devices (receivers, level shifters, headers). Thin nmos switches take VDDL-level enables, and the enable inverters inside ``ref_beta`` and ``bias_replica`` are gone.
      - ``burst.vstress_v`` per block at ff_cold and ff_hot; ``wake_rf`` at every corner
-     - STATUS_M2
+     - met: device_stress at most 1.94 V at the fast corners
    * - M3
      - As the mirror gates fell at wake, VB_PRE and the IREF nodes were kicked 0.13 to 0.24 V below ground while nothing held them, so XMP5 read 2.21 V and XMout1 2.17 V at ff_cold.
      - high
      - The mirrors sit on a local rail behind a thick pmos header. The replica's header opens about 15 ns after en_bias, once the reference carries current, and XMP5's gate is fed through 20 kohm, so its own current outruns the charge coupled into VB_PRE (``doc/notes/enables-and-soft-start.md``).
      - ``wake_rf.vstress_v`` and ``burst.vstress_bias_replica_v`` at every corner
-     - STATUS_M3
+     - met: bias_replica at most 1.92 V (ff_cold), ref_beta at most 1.82 V
    * - M4
      - The loop started at its clamp, so the top device read 2.12 V at ff_cold in the first cycles after en_drv, and the ff_cold wake was the slowest.
      - high
      - Soft start from below the target (see C1).
      - ``wake_rf`` and ``burst`` at ff_cold
-     - STATUS_M4
+     - met: the output stage reads at most 1.74 V at ff_cold, wake 166 ns
    * - M5
      - Every bench runs with Gear integration, which damps a high-Q tank numerically, and no run showed that it agrees with trapezoidal integration.
      - medium
@@ -132,34 +132,34 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - VDDL about 0.78 VDDD, at most 1.55 V at the fast corners, and no nor or or cells in the netlist.
      - ``rail.vddl_max_v`` and ``burst.vstress_burst_sequencer_v`` at ff_cold and ff_hot
-     - STATUS_M6
+     - met: VDDL at most 1.549 V (ff_hot); the margin to 1.55 V is 1 mV
    * - C1
      - The soft start had no signal to start from: before en_drv the integrator winds to its floor, so every burst started from the clamp.
      - high
      - ``bias_replica`` takes EN_DRV_LB, which lifts the integrator's floor by a quarter of VDDL during the wake. The lift decays with about 25 ns once en_drv rises, so the drive starts low and rises to the loop's target. A preset switch was tried first and let the integrator wind down before the RF arrived. The error amplifier is not switched off during the wake.
      - ``wake_rf`` at every corner, with the RF starting 20 ns after en_drv; ``burst`` at ff_cold
-     - STATUS_C1
+     - met for stress; at ff_cold the drain peak passes its settled value by 68 mV for about 70 ns (wake bench), and after a dip or a reset the output overshoots 0.65 dB briefly with no higher drain peak (``doc/notes/burst-disturbances.md``)
    * - C2
      - A thick pmos pull-up in the receivers has 0.1 V of overdrive at ss_cold, so the CLK receiver would take 2 to 16 ns.
      - high
      - ``level_in`` has a thick input inverter on VDDD, a thick nmos pair and a thin pmos latch on VDDL, with no static current.
      - ``rail.clk_delay_ns`` at every corner; ``burst.wake_ns`` at ss_cold
-     - STATUS_C2
+     - met: CLK receiver at most 1.94 ns (ss_cold), wake 153 ns at ss_cold
    * - C3
      - Thin devices rested across the whole 1.98 V supply in sleep (mirror outputs, followers), and a hold switch of 3 kohm still let VB_PRE dip 2 mV at wake.
      - high
      - Those branches sit on local rails behind thick pmos headers closed in sleep, emptied by a thick nmos. VCAS and the loop reference must float at VDDA in sleep, so their dividers are switched to ground by thick nmos devices, which the plan does not list among the uses of thick devices.
      - ``burst.vstress_v`` per block at ff_cold and ff_hot, sleep and wake included
-     - STATUS_C3
+     - met: device_stress at every corner; the two thick nmos divider switches are a deviation from the plan
    * - C4
      - A diode ladder as the ratio reference lags a 1 us supply ramp by about 0.1 ms at ss_cold.
      - medium
      - Poly dividers, each with a MIM across its top resistor sized against the resistors' own capacitance. ``level_up`` holds its sleep state while VDDL is low.
      - ``rail.ramp_us`` and ``rail.ramp_enable_v`` at every corner
-     - STATUS_C4
+     - ramp met (at most 1.17 us); EN_BIAS_H reaches 0.215 V during the ramp at ss_cold against 0.2 V, pending
    * - C5
      - The VDDL window did not fit the kit's Liberty files, and the CLK receiver toggles about 1.6 uA in idle.
      - medium
      - Droop budget of 20 mV, hold timed at the two 1.65 V fast libraries (flow bench, not built yet), 3 uA for the regulator and the boundary.
      - ``rail`` rows at every corner; ``burst.sleep_ua`` at ff_hot
-     - STATUS_C5
+     - open, pending: VDDL falls to 1.205 V at ss_cold in a burst with 38 mV of droop, and the regulator with the boundary draws 4.97 uA at ff_cold; the flow bench is not built

@@ -3,46 +3,69 @@
 This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at about 1 uA, and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share the 1.6-times-supply drain peak.
 
 ```
-RFIN_P/N -> termination -> predriver (CS + cascode, L-tank, footer) -> coupling C -> pa_core (stacked cascode) -> match_net -> RFOUT_P/N
-                                 ^ VB_PRE, EN_DRV                        ^ VG_C   ^ VCAS        |  DP/DN sense
-BURST_EN, CLK, RST_N -> burst_sequencer -> EN_BIAS -> ref_beta -> IREF -> bias_replica <--------+
-                                         -> EN_DRV
+                     analog domain (VDDA, thin-oxide devices and the kit's passives)
+RFIN_P/N -> predriver (CS + cascode, L-tank, footer) -> pa_core (stacked cascode, drawn) -> match_net -> RFOUT_P/N
+              ^ VB_PRE, VG_C, EN_DRV_L                  ^ VCAS              DP/DN sense |
+            ref_beta -> IREF -> bias_replica (swing loop, soft start) <----------------+
+              ^ EN_BIAS_L/LB, EN_BIAS_H/HB               ^ EN_DRV_L/LB
+- - - - - - - | - - - - - - - - - - - - - - - - - - - - -|- - - - - - - - - - - - - - - - - - - - - - -
+boundary      | level_up (thick oxide) <- EN_BIAS_L      |            READY <- level_up <- ready
+(VDDD, VDDL)  |                                          |
+logic domain  burst_sequencer on VDDL (sky130_fd_sc_hd) -+  <- level_in (thick input) <- BURST_EN, CLK, RST_N
+(VDDL)        ^ rail_logic: VDDL = 0.78 VDDD, always on
 ```
 
-A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the class-C gate bias VG_C from a replica of the output unit, the cascode gate VCAS and the pre-driver bias VB_PRE. A swing loop in `bias_replica` senses the drain peaks through capacitive dividers and lowers the pre-driver's bias until the drain peak is 1.6 times VDDA. The burst sequencer (SystemVerilog, synthesised onto sky130_fd_sc_hd and simulated at transistor level) wakes the bias on burst_en, counts four 52 MHz cycles after its synchroniser and then enables the pre-driver.
+The IP has three supply domains. The RF chain and its bias run from VDDA on thin-oxide devices. The burst sequencer runs from VDDL, about 0.78 VDDD, which the always-on regulator `rail_logic` makes, because the kit's standard cells pump their inner nodes up to 0.38 V past their rail and would pass the 1.98 V stress limit on a 1.98 V rail. Thick-oxide receivers (`level_in`) bring BURST_EN, CLK and RST_N down to VDDL, and thick-oxide level shifters (`level_up`) lift en_bias to VDDA and ready to VDDD. Every node that swings across a whole VDDA or VDDD rail touches only thick-oxide devices, and no thin-oxide device rests across a whole 1.98 V supply in any mode.
+
+A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the class-C gate bias VG_C from a replica of the output unit, the cascode gate VCAS and the pre-driver bias VB_PRE. The mirrors and followers of both blocks sit on local rails behind thick-oxide headers that close in sleep. A swing loop in `bias_replica` senses the drain peaks through capacitive dividers and lowers the pre-driver's bias until the drain peak is 1.6 times VDDA. During the wake the loop's floor is lifted, so each burst starts from a drive below its target and rises to it (soft start). The sequencer (SystemVerilog, synthesised onto sky130_fd_sc_hd without cells that have series pmos stacks, and simulated at transistor level) wakes the bias on burst_en, counts four 52 MHz cycles after its synchroniser and then enables the pre-driver. The output stage is drawn in Magic as a common-centroid array (`layout/pa_core.tcl`, `doc/plots/layout.png`), and every bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this revision, that is from `signoff run signoff/burst_driver.toml`, on the schematic (no block is drawn yet), with the sequencer's cells taken from their extracted layouts. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except output_dc, which is the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision fdd6ce3, whose circuits, benches and configuration are those of this revision, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The output stage is simulated from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 13 | 12.12 | 11.21 | 13.61 | 13.28 |
-| pae | drive.pae_pct | at least 15 % | 35.2 | 35.06 | 30.43 | 35.34 | 31.81 |
-| device_stress | burst.vstress_v | at most 1.98 V | 2.131 | 1.961 | 1.912 | 2.341 | 2.268 |
-| wake_time | burst.wake_ns | at most 200 ns | 136.6 | 137.2 | 137.2 | 177.8 | 136 |
-| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 1.151 |
-| burst_current | burst.idd_ma | at most 40 mA | 30.02 |  |  |  |  |
-| function_typical | burst.pout_dbm | at least 10 dBm | 12.96 |  |  |  |  |
-| function | burst.pout_dbm | at least 10 dBm | 12.96 | 12.07 | 11.13 | 13.61 | 13.19 |
-| reference_startup | startup.time_ns | at most 100 ns | 18.75 | 22.11 | 22.98 | 14.96 | 17 |
-| stability | quiet.pout_dbm | at most -40 dBm | -125.6 | -131.2 | -127.2 | -120.2 | -122.7 |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 9.814 | 0 | 0 |
+| output_power | drive.pout_dbm | at least 10 dBm | 13.2 | 12.27 | 11.28 | 13.93 | 13.91 |
+| pae | drive.pae_pct | at least 15 % | 34.79 | 33.94 | 29.56 | 35.58 | 33.64 |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.749 | 1.626 | 1.586 | 1.92 | 1.94 |
+| wake_time | burst.wake_ns | at most 200 ns | 168 | 153.2 | 161.8 | 166.3 | 166.9 |
+| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 6.035 |
+| burst_current | burst.idd_ma | at most 40 mA | 31.39 |  |  |  |  |
+| function_typical | burst.pout_dbm | at least 10 dBm | 13.17 |  |  |  |  |
+| function | burst.pout_dbm | at least 10 dBm | 13.17 | 12.23 | 11.22 | 13.92 | 13.87 |
+| reference_startup | startup.time_ns | at most 100 ns | 21.38 | 62.05 | 24.66 | 16.26 | 16.2 |
+| stability | quiet.pout_dbm | at most -40 dBm | -119.2 | -124.9 | -125.5 | -106.8 | -112.9 |
+| loop_stability | loopstep.ringing_pct | at most 20 % |  |  |  |  |  |
 | model_agreement | model.pout_error_db | at most 1 dB |  |  |  |  |  |
 | sequencer_bench | logic.failures | at most 0  |  |  |  |  |  |
 | sequencer_reset | logic.unknown_outputs | at most 0  |  |  |  |  |  |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  |  |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  |  |
 | sequencer_route | flow.route_violations | at most 0  |  |  |  |  |  |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -56.44 |  |  |  |  |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 35.2 |  |  |  |  |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.668e-05 | 1.314e-05 | 1.191e-05 | 1.507e-05 | 1.526e-05 |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -53.59 |  |  |  |  |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 34.79 |  |  |  |  |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.721e-05 | 2.795e-05 | 1.284e-05 | 3.94e-05 | 1.64e-05 |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.39 |  |  |  |  |
+| pae_mismatch | drive.pae_pct | at least 15 % | 32.61 |  |  |  |  |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.71 |  |  |  |  |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.714 | 1.619 | 1.532 | 1.921 | 1.94 |
+| logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.373 | 1.205 | 1.223 | 1.516 | 1.516 |
+| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.398 | 1.251 | 1.25 | 1.547 | 1.549 |
+| logic_rail_droop | rail.droop_mv | at most 20 mV | 5.531 | 38.32 | 17.38 | 1.375 | 3.409 |
+| logic_rail_ramp | rail.ramp_us | at most 2 us | 0.9419 | 1.17 | 1.125 | 0.8446 | 0.8332 |
+| logic_sleep_current | rail.sleep_ua | at most 3 uA | 3.486 | 2.56 | 2.547 | 4.967 | 4.663 |
+| logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.1577 | 0.215 | 0.1381 | 0.1794 | 0.1387 |
+| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 0.8138 | 1.939 | 1.335 | 0.5217 | 0.5128 |
 
-The run ends `SIGNOFF OPEN`: device_stress is missed at tt, ff_cold and ff_hot, and the model, logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (-56.4 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
+The loop_stability row is blank because one of its five runs gave no value, and signoff then records none. The loopstep runs printed a ringing of 0% at tt, ss_cold and ff_hot and 12.8% at ff_cold.
+
+The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners and the planted gate-open fault, which LVS catches). Every locked row that has a bench is met at every corner, except loop_stability at ss_hot. There the drain peak stays at 2.45 V, below the loop's 2.59 V target, so the loop sits at its clamp and the 1 dB step moves the envelope by 0.16 dB with no correction, which the loopstep measure rejects as no response. The logic rail misses four of its own rows at the slow or fast corners (VDDL down to 1.205 V at ss_cold in a burst, 38 mV of droop at ss_cold, 4.97 uA with the boundary at ff_cold, and 0.215 V on EN_BIAS_H during the supply ramp at ss_cold). The model, logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (-53.6 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
+
+Device stress is met at every corner: 1.749 V at tt and at most 1.94 V at the fast corners, where the output stage (ff_hot) and the VG_C follower (ff_cold) are the worst devices (`doc/notes/device-stress.md`). Outside CI, each block's shortest bench was run at four crossings of the specification's ranges (`doc/notes/crossings.md`), and the whole IP at ff_cold with a dip of burst_en and a reset mid-burst (`doc/notes/burst-disturbances.md`).
 
 ## Getting started
 
-Two commands do all set-up on a fresh machine. The first installs the Python packages, builds everything and runs the burst at the typical corner, printing its figures (about 8 minutes):
+Two commands do all set-up on a fresh machine. The first installs the Python packages, builds everything and runs the burst at the typical corner, printing its figures (about 25 minutes):
 
 ```
 python3 -m pip install -r requirements.txt && make all && signoff sim signoff/burst_driver.toml burst --corner tt
@@ -54,18 +77,20 @@ The second installs the same packages, builds what the tests read and runs the p
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does both and then runs `signoff run` on each configuration in `signoff/`. The project needs these tools on PATH: ngspice, Yosys, Icarus Verilog, Magic (through `signoff extract`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
+`.ci/run` does both and then runs `signoff run` on each configuration in `signoff/`. The project needs these tools on PATH: ngspice, Yosys, Icarus Verilog, Magic (for the layout and through `signoff extract`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a block, and the top levels `burst_rf` and `burst_driver` |
-| `bench/` | ngspice testbenches for the analog benches of the locked limits (the model, logic and flow benches are not built yet) |
+| `bench/` | ngspice testbenches for the locked and own rows (the model, logic and flow benches are not built yet), and a burst with disturbances run outside CI |
+| `layout/` | the Magic script that draws `pa_core` and the script that merges its extracted fingers |
+| `sweeps/` | configurations for runs outside CI (`make crossings`, `make disturb`) |
 | `measure/` | the settled-cycle measurement that the benches run as their post script |
 | `rtl/` | the burst sequencer, its synthesis script and its netlist writer |
 | `model/` | the conduction-angle sizing calculation |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`burst_driver` of kind models, `pa_core` of kind analog), the locked limits and the pending list |
 | `tests/` | tests of the project's own code, test inputs and planted faults |
 | `doc/` | sizing, design review, datasheet and design notes |
 
