@@ -2,11 +2,13 @@
 
 ## Design
 
-`rail_logic` makes VDDL, about 0.775 VDDD, for the sequencer and the thin-oxide side of the receivers and level shifters. A poly divider sets VREF at 0.4 VDDD, and a second divider feeds back 0.51 VDDL. A low-threshold thin-oxide nmos pair (`nfet_01v8_lvt`) compares the two. The pmos mirror on the feedback side returns its current into the pass gate node PD, so the diode MPD carries the difference of the two drain currents, and the thick pmos pass device (MP) copies twenty times that current into VDDL. Every node but VDDL is a diode, so the 16 pF on VDDL in `decap` sets the only slow pole.
+`rail_logic` makes VDDL, about 0.775 VDDD, for the sequencer and the thin-oxide side of the receivers and level shifters. A poly divider sets VREF at 0.4 VDDD, and a second divider feeds back 0.512 VDDL. The feedback ratio is set 0.4% above the bare ratio, so that VDDL stays under 1.55 V at ff_hot. A low-threshold thin-oxide nmos pair (`nfet_01v8_lvt`) compares the two. The pmos mirror on the feedback side returns its current into the pass gate node PD, so the diode MPD carries the difference of the two drain currents, and the thick pmos pass device (MP) copies twenty times that current into VDDL. Every node but VDDL is a diode, so the 16 pF on VDDL in `decap` sets the only slow pole.
 
 The pair's inputs sit at 0.65 V (VDDD at 1.62 V) to 0.79 V (1.98 V). A thick nmos pair needs about 0.95 V of gate voltage at -40 C, which leaves no room for the tail under PD at ss_cold, so the pair is thin oxide. Its drains sit on PD and DB, which are each held a thick pmos gate voltage below VDDD, so no thin device spans VDDD. In the quick decks below, the largest drain-to-source voltage of the pair was 0.92 V (PD less TAIL at ff, 85 C) and PD never rose above 1.34 V.
 
 The tail carries a seed of about 0.1 uA from a poly resistor and a second part that mirrors 0.3 of the pass current (MPS1, MPS2, MNS, MT1). The pair's imbalance then stays near a sixth of the tail at every load, so its input difference, which moves with temperature and shifts VDDL, stays small (12 mV on VFB at ss and -40 C in a quick deck with a current-source load). The feedback ratio includes that offset.
+
+While en_bias is high, the fourth port (BOOST, tied to EN_BIAS_L at the top level) adds about forty times the seed current to the tail through XMT2 and the thin switch XMTS. The clock gate opens with burst_en and steps the load from about 2 to 11 uA, and on the sleep tail alone VDDL fell 46 mV before the loop caught it. The boost costs nothing in sleep. A boost of a hundred times the seed was tried and was worse at ss_cold (48 mV of droop) and ff_hot (VDDL up to 1.575 V), so forty was kept.
 
 Each divider has a MIM across its top resistor. The MIM is sized against the resistors' own capacitance to the substrate (the kit models 0.106 fF/um2 under the poly), so each tap follows a supply ramp at the divider's ratio. `XCB` does the same for the seed resistor.
 
@@ -38,55 +40,29 @@ Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes a
 
 ## Results
 
-With the thin-oxide pair, the rail bench was run with `signoff sim` on the schematic at ss_cold and ff_hot. A run at tt had not finished when this table was written, and ss_hot and ff_cold were not run.
+From the CI run named in `README.md` (`signoff run`, every block from its schematic, the sequencer's cells from their extracted layouts):
 
-| Figure | ss_cold | ff_hot | Limit |
-| --- | --- | --- | --- |
-| ramp_us | 1.159 | 0.831 | at most 2 |
-| vddl_min_v | 1.1997 | 1.4978 | at least 1.24 |
-| vddl_max_v | 1.2552 | 1.5480 | at most 1.55 |
-| droop_mv | 47.2 | 23.8 | at most 20 |
-| sleep_ua | 2.782 | 4.222 | at most 3 |
-| ramp_enable_v | 0.215 | 0.140 | at most 0.2 |
-| clk_delay_ns | 1.91 | 0.51 | at most 3 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+| --- | --- | --- | --- | --- | --- | --- |
+| ramp_us | 0.942 | 1.170 | 1.125 | 0.845 | 0.833 | at most 2 |
+| vddl_min_v | 1.373 | 1.205 | 1.223 | 1.516 | 1.516 | at least 1.24 |
+| vddl_max_v | 1.398 | 1.251 | 1.250 | 1.547 | 1.549 | at most 1.55 |
+| droop_mv | 5.5 | 38.3 | 17.4 | 1.4 | 3.4 | at most 20 |
+| sleep_ua | 3.49 | 2.56 | 2.55 | 4.97 | 4.66 | at most 3 |
+| ramp_enable_v | 0.158 | 0.215 | 0.138 | 0.179 | 0.139 | at most 0.2 |
+| clk_delay_ns | | 1.94 | | | | at most 3 |
 
-At ss_cold the sleep current fell from 12 uA to 2.78 uA, which shows that the start-up leg no longer reopens after the burst (the bench does not save SU). VDDL still leaves its window during the burst, because the loop is too slow for the load step (see open problems).
-
-Quick decks in `/tmp` (the regulator and `decap` with a 2 to 11 uA current step, process sections only, no res or cap corner) gave these VDDL levels before the burst and lowest in it: ss at -40 C 1.260 and 1.218 V, ss at 85 C 1.278 and 1.175 V, tt 1.403 and 1.335 V, ff at -40 C 1.533 and 1.505 V, ff at 85 C 1.552 and 1.464 V.
-
-The earlier amplifier (thick nmos pair at 0.6 VDDD) gave these figures at ss_cold with the current start-up leg: ramp 1.141 us, VDDL 1.100 to 1.305 V, droop 186.8 mV, sleep 11.99 uA, enables 0.215 V, CLK delay 1.60 ns.
-
-The first cut, before the start-up leg was changed, gave these figures at three corners (ss_hot and ff_cold were not run).
-
-| Figure | tt | ss_cold | ff_hot | Limit |
-| --- | --- | --- | --- | --- |
-| ramp_us | 1.001 | never | 0.854 | at most 2 |
-| vddl_min_v | 1.3145 | 0.789 | 1.4578 | at least 1.24 |
-| vddl_max_v | 1.3757 | 1.130 | 1.5290 | at most 1.55 |
-| droop_mv | 45.7 | -42.4 | 46.9 | at most 20 |
-| sleep_ua | 2.647 | 11.5 | 3.369 | at most 3 |
-| ramp_enable_v | 0.158 | 0.215 | 0.149 | at most 0.2 |
-| clk_delay_ns | 0.832 | 452 | 0.515 | at most 3 |
-
-At tt and ff_hot en_drv rises 137 and 136 ns after BURST_EN. At ss_cold VDDL is still rising through 1.13 V at the end of the record, so the sequencer never asserts en_drv and the other figures there follow from the late rail. The start-up leg stops once VDDL is within a thick pmos threshold of VDDD, which at ss_cold (about 1.18 V) is at VDDL = 0.44 V, and from there the pass gate slews on the seed current alone.
-
-The worst thin-oxide device in the bench at tt and ff_hot is the CLK receiver's latch pmos (`xin_clk.xmp1`, |Vds| 1.705 V at tt and 1.867 V at ff_hot), whose drain is kicked below ground through the input device's gate-drain capacitance at each CLK edge. The sequencer's worst is the clock gate (1.651 V at tt, 1.798 V at ff_hot).
-
-At tt VDDL settles near 1.366 V before the burst, 29 mV below 0.775 VDDD, because the pair needs about 28 mV of input difference to carry the idle load.
+The CLK receiver's delay is 1.94 ns at ss_cold, its worst corner. At the four crossings of the specification's ranges the rail gives the same picture (`crossings.md`). In the whole burst the sequencer raises en_drv about 135 ns after BURST_EN at every corner, and the wake takes 153 to 168 ns.
 
 ## Open problems
 
-The droop misses its row at ss_cold (47 mV) and ff_hot (24 mV), and in the quick decks at every corner, and at ss_cold it takes VDDL below 1.24 V during the burst. For a 9 uA step on 16 pF, 20 mV of droop needs a loop transconductance of about 0.5 mS, which at a mirror ratio of twenty needs about 5 uA of tail current in the pair, and the sleep row leaves well under 1 uA. A tail boost from the sequencer's burst request (`burst_en_l`) would give that current only while the burst budget allows it. This needs a new input on `rail_logic` and a change to the top level and the rail bench, which has not been made.
+At the slow corners VDDL regulates only 10 mV above its 1.24 V floor (1.251 V at ss_cold), because the window is 0.765 to 0.783 of VDDD and the ratio is set for ff_hot, where VDDL sits 1 mV under 1.55 V. The pair's offset moves the ratio by about 1% between the corners, so the window leaves no room for droop at ss. During a burst VDDL then falls to 1.205 V at ss_cold (38 mV of droop) and 1.223 V at ss_hot. The sequencer still works there (the wake is 153 ns at ss_cold), but the rows are missed. A smaller offset, or a ratio that follows temperature, is the next step.
 
-After the supply ramp, VDDL settles over about a microsecond, because the divider MIMs match the resistors' capacitance only at one process corner. In the quick decks VREF lagged its ratio by 1.7 % at ss and led it by 0.6 % at ff at 1.4 us.
+The regulator with the receivers, the sequencer and the level shifters draws 4.97 uA at ff_cold and 4.66 uA at ff_hot with the clock running, against a budget of 3 uA. The whole IP draws 6.03 uA asleep at ff_hot, inside the specification's 10 uA.
 
-The enables reach 0.215 V during the ramp at ss_cold, against 0.2 V.
+EN_BIAS_H reaches 0.215 V during the supply ramp at ss_cold, against 0.2 V.
 
-The sleep current misses its row at ff_hot (4.22 uA against 3 uA), up from 3.37 uA in the first cut, partly because the tail now mirrors 0.3 of the pass current instead of 0.15. The CLK receiver's latch pmos reached 1.867 V at ff_hot in the first cut.
-
-The droop misses its row. When the clock gate opens, the load steps from about 1.9 uA to 11 uA. The pass gate node then has to move about 0.1 V on a fraction of a microampere, and VDDL falls 46 mV in the first 100 ns before the loop catches it. About 22 mV of the fall stays for the rest of the burst, because the pair's imbalance grows with the load. Raising the seed current speeds the loop, but the sleep row leaves no room for it: at tt the regulator takes about 0.7 uA and the logic it feeds about 1.9 uA. A fast path from VDDL to the pass gate for large errors, or a warning from the sequencer before its clocks start, is the next step.
-
-The divider capacitors are matched to the resistors' parasitic capacitance at the typical corner. At the res/cap corners the mismatch leaves a slow tail after a supply ramp.
+After the supply ramp, VDDL settles over about a microsecond, because the divider MIMs match the resistors' capacitance only at one process corner.
 
 In `level_up`, MF conducts while VDDH - VDDL exceeds a thick pmos threshold. With VDDA at 1.98 V and VDDD at 1.62 V (VDDL 1.26 V) it sees 0.72 V, which was not simulated.
 
