@@ -16,7 +16,7 @@ The start-up leg compares the pair's two sides instead of a pmos threshold. MSC 
 
 | Block | Devices | Notes |
 | --- | --- | --- |
-| `rail_logic` | thick oxide, but for the thin low-threshold input pair | 15 poly and MIM parts, 18 MOSFETs |
+| `rail_logic` | thick oxide, but for the thin low-threshold input pair and the boost switch | 15 poly and MIM parts, 20 MOSFETs |
 | `level_in` | thick input inverter on VDDD, thick nmos pair, thin pmos latch and output inverter on VDDL | no static current |
 | `level_up` | thin input inverter on VDDL, thick nmos pair (4.8 times the pmos), thick pmos latch and output inverters on VDDH | MF holds P at VDDH while VDDL is low |
 | `decap` | VDDL part: eight 2 pF MIMs, each behind 30 ohm | |
