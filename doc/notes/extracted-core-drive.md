@@ -47,6 +47,17 @@ The drive bench was run at tt on an export of revision be27d37 with the current 
 
 The layout recovers 0.27 dB of the 2.1 dB. The row output_power (at least 10 dBm) holds at tt with 1.17 dB to spare, but the other corners were not run. The slow corners gave 12.1 and 11.2 dBm on the schematic, so ss_hot is expected to fall below 10 dBm on the extracted core.
 
-## Remaining work
+## Pre-driver retune
 
-The rest of the loss needs the pre-driver's tank to be retuned, which was not done here. Assuming that the tank (14 nH a side) resonates at 1.75 GHz with about 0.59 pF on the schematic, the extracted 89 fF on each gate input detunes it by about 7%, and an inductance of about 12.2 nH would bring it back. This is an estimate from the capacitance alone, not a simulation. The gate tracks could also move to metal 4, which is free over the gaps between columns, to take a few more fF off the routing part. Only tt was run.
+The rest of the loss was taken back by retuning the pre-driver's tank for the extracted gates. The drive bench was run with the tank inductors at several values, on the merged extracted core with the second version of the bias blocks (`signoff sim signoff/burst_driver.toml drive --corner C --samples 0`, one run each):
+
+| Tank | tt pout_dbm | tt pae_pct | ss_hot pout_dbm | ss_hot pae_pct |
+| --- | --- | --- | --- | --- |
+| 14 nH | 10.91 | 26.2 | | |
+| 12.5 nH | 12.47 | 32.0 | | |
+| 12 nH | 12.84 | 33.4 | 10.64 | 27.4 |
+| 11.5 nH | 13.09 | 34.3 | | |
+| 11 nH | 13.20 | 34.8 | 11.28 | 29.6 |
+| 10 nH | | | 10.84 | 28.2 |
+
+The tank is now 11 nH a side, which gives the highest power at ss_hot, the corner with the least margin. With it the loopstep bench rings 12.8% at ff_cold and the quiet bench reads -106.8 dBm there. The CI figures at every corner are in `README.md`.
