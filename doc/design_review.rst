@@ -126,7 +126,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - medium
      - The drive bench was run once at tt with each method (``doc/notes/integration-method.md``).
      - drive bench at tt, outside CI
-     - done: Gear reads 0.010 dB and 0.036 points low
+     - done: Gear reads 0.010 dB and 0.036 points low on the first circuit, 0.006 dB and 0.024 points low on the second
    * - M6
      - Pumping does not shrink with the rail. With the sequencer at 1.59 V at ff_cold a nor2's inner node rose 0.378 V above it, so the first ratio of 0.805 left 12 mV.
      - high
