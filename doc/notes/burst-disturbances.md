@@ -11,7 +11,7 @@ A dip of burst_en or a reset while a burst runs makes the sequencer drop en_drv 
 
 ## Results
 
-The run was made once, at ff_cold, on revision 2625388. The bench's `post` script stopped with an error, because the burst measure accepts only one rise and one fall of burst_en. The figures below were read from the run's `waves.raw` with the same stress and cycle code (`measure.stress`, `measure.cycles`) in a short Python session, so they are not a CI figure.
+The run was made once, at ff_cold, on revision 2625388. The bench's `post` script stopped with an error, because the burst measure accepts only one rise and one fall of burst_en. The figures below were read from the run's `waves.raw` by the project's own stress and cycle code (`measure.stress`, `measure.cycles`), called from a short Python script that is not part of the project, so they are not a CI figure.
 
 | Event | en_drv falls | en_drv rises again | Output 40 ns after en_drv rises | Settled output |
 | --- | --- | --- | --- | --- |
