@@ -1,6 +1,6 @@
 # 1.75 GHz class-C burst driver
 
-This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at about 1 uA, and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share the 1.6-times-supply drain peak.
+This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at a few microamperes (6.0 uA at 1.98 V, 85 C and fast devices), and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share the 1.6-times-supply drain peak.
 
 ```
                      analog domain (VDDA, thin-oxide devices and the kit's passives)
@@ -21,7 +21,7 @@ A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the cl
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision fdd6ce3, whose circuits, benches and configuration are those of this revision, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The output stage is simulated from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision fdd6ce3, whose circuits, benches and configurations are those of this revision (only the pending list and the documents have changed since), that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The output stage is simulated from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
