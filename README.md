@@ -21,7 +21,7 @@ A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the cl
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision fdd6ce3, whose circuits, benches and configurations are those of this revision (only the pending list and the documents have changed since), that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The output stage is simulated from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision cf6dbd0, whose circuits, benches, configurations and pending list are those of this revision (only the documents have changed since), that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The output stage is simulated from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -96,14 +96,16 @@ python3 -m pip install -r requirements.txt && make test
 
 ## Run times
 
-Wall time of one run of each bench in that CI run, with one ngspice thread a run on an 8-core machine, so close to its CPU time:
+Wall time of one run of each bench in that CI run, with one ngspice thread a run on an 8-core machine. signoff runs its work on as many cores as the machine has, and the five burst runs share the machine with the rest, so these times are somewhat above the CPU time of a run alone.
 
 | Bench | Runs | Time of one run |
 | --- | --- | --- |
-| burst | 5 corners | 355 to 361 s |
-| drive | 5 corners and 8 mismatch samples | 34 to 41 s |
-| loopstep | 5 corners | 24 to 25 s |
-| startup | 5 corners, and 5 more for the planted fault | 20 to 25 s |
-| quiet | 5 corners | 11 to 13 s |
+| burst | 5 corners | 1653 to 1783 s |
+| rail | 5 corners | 289 to 370 s |
+| drive | 5 corners and 8 mismatch samples | 60 to 107 s |
+| wake_rf | 5 corners | 45 to 86 s |
+| loopstep | 5 corners | 43 to 69 s |
+| startup | 5 corners, and 5 more for the planted fault | 43 to 60 s |
+| quiet | 5 corners | 25 to 37 s |
 
-`signoff run` runs its work on as many cores as the machine has, and the whole of `.ci/run` took 427 s.
+The spec check of `burst_driver` took 1849 s, the pa_core configuration under a minute, and the whole of `.ci/run` about 33 minutes, above the 30-minute aim. The burst bench is about four times slower than on the first circuit, because of the logic domain's high-impedance nodes and the extracted output stage. One burst run alone at tt took about 25 minutes in runs outside CI.
