@@ -108,4 +108,4 @@ Wall time of one run of each bench in that CI run, with one ngspice thread a run
 | startup | 5 corners, and 5 more for the planted fault | 43 to 60 s |
 | quiet | 5 corners | 25 to 37 s |
 
-The spec check of `burst_driver` took 1849 s, the pa_core configuration under a minute, and the whole of `.ci/run` about 33 minutes, above the 30-minute aim. The burst bench is about four times slower than on the first circuit, because of the logic domain's high-impedance nodes and the extracted output stage. One burst run alone at tt took about 25 minutes in runs outside CI.
+The spec check of `burst_driver` took 1849 s, the pa_core configuration under a minute, and the whole of `.ci/run` about 33 minutes, above the 30-minute aim. The burst bench is about four times slower than on the first circuit. It now holds the logic domain and the extracted output stage, and which of them costs the time has not been measured. One burst run alone at tt took about 25 minutes in runs outside CI.
