@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer saves layout core_netlist test plots crossings disturb
+.PHONY: all sequencer logic saves layout core_netlist test plots crossings disturb
 
 all: sequencer saves layout core_netlist
 
@@ -23,6 +23,10 @@ $(SEQUENCER)/burst_sequencer.json: $(SEQUENCER_RTL) rtl/synth.tcl
 
 $(BUILD)/burst_sequencer.spice: $(SEQUENCER)/burst_sequencer.json rtl/to_spice.py
 	$(PYTHON) rtl/to_spice.py $< $@
+
+# Sequencer testbench in Icarus, as the logic bench runs it
+logic:
+	rtl/logic_bench.sh
 
 # Node lists for the stress measure
 saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice

@@ -65,8 +65,8 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - A burst_en pulse missed by the synchroniser leaves state on; quick re-enables leave the start-up holding state.
      - medium
      - en_bias is burst_en OR the active state; EN resets the start-up.
-     - ``startup`` bench with gaps of 2, 5, 10, 20 and 50 ns; logic bench
-     - start-up met; the logic bench is not built yet
+     - ``startup`` bench with gaps of 2, 5, 10, 20 and 50 ns; ``logic`` bench (burst_en pulses of 1 to 25 ns at every clock phase, gaps, a reset in the wake and mid-burst)
+     - met: start-up at most 62 ns, no logic bench failure
    * - B1
      - The output path has no DC block, so a load returned to ground draws 28 mA a side from VDDA, asleep too.
      - high
@@ -95,8 +95,8 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - An aborted request leaves ones in the synchroniser when the clock stops, shortening the next wake.
      - medium
      - The clock gate stays open while either synchroniser stage or the active state is 1.
-     - logic bench, a short pulse followed by a full burst
-     - RTL fixed; the logic bench is not built yet
+     - ``logic`` bench, an aborted request of 20 to 44 ns at ten clock phases, each followed by a full burst timed against the en_drv window
+     - met; the bench fails when the clock gate is opened by burst_en and the active state alone (``doc/notes/logic-bench-race.md``)
    * - M1
      - The kit's standard cells pump the inner nodes of their series stacks and flip-flops past their rail at every clock edge. On a 1.8 V rail the or3 cell's inner pfet node sat at 2.13 V for 400 ns, and at 1.98 V the worst read 2.34 V.
      - high

@@ -170,6 +170,8 @@ module burst_sequencer_tb;
     int  reset_points[3] = '{3, 5, 9};
 
     // Stimulus helpers
+    // burst_en never moves on a clock edge, because the model and the design would then
+    // race for the same sample. Requests drop 3.3 ns after an edge instead.
     task automatic wait_edges(input int count);
         repeat (count) @(posedge clk);
     endtask
@@ -233,12 +235,24 @@ module burst_sequencer_tb;
         $display("phases: done, %0d failures", failures);
 
         // Sweep the settle count
+        // en_drv must rise at the edge 3 + settle after burst_en (4 for a settle of 0),
+        // two for the synchroniser and one for the active state.
         for (int value = 0; value < 8; value++) begin
+            int edges;
             settle = 3'(value);
             at_phase(4.1);
             burst_en = 1'b1;
-            wait_edges(14);
-            burst_en = 1'b0;
+            edges = 0;
+            while (en_drv !== 1'b1 && edges < 14) begin
+                @(posedge clk);
+                edges++;
+                #(CHECK_DELAY_NS);
+            end
+            if (edges != 3 + ((value == 0) ? 1 : value))
+                fail($sformatf("settle %0d: en_drv after %0d edges, expected %0d",
+                               value, edges, 3 + ((value == 0) ? 1 : value)));
+            wait_edges(14 - edges);
+            #3.3 burst_en = 1'b0;
             wait_edges(6);
             expect_sleep($sformatf("after settle %0d", value));
         end
@@ -257,6 +271,22 @@ module burst_sequencer_tb;
             end
         $display("pulses: done, %0d failures", failures);
 
+        // Full burst after an aborted request
+        // A pulse that reaches the synchroniser must not leave ones behind the stopped
+        // clock, or the next wake comes early and fails the en_drv window.
+        foreach (pulse_widths[w])
+            for (offset = 0.3; offset < PERIOD_NS; offset += 2.0) begin
+                at_phase(offset);
+                burst_en = 1'b1;
+                #(pulse_widths[w] + PERIOD_NS);
+                burst_en = 1'b0;
+                wait_edges(6);
+                expect_sleep($sformatf("after an aborted request of %0.0f ns at %0.1f ns",
+                                       pulse_widths[w] + PERIOD_NS, offset));
+                timed_burst_at(offset + 1.0 < PERIOD_NS ? offset + 1.0 : offset, 400.0);
+            end
+        $display("aborted requests: done, %0d failures", failures);
+
         // Return of the request after short gaps
         foreach (gap_widths[g]) begin
             at_phase(7.7);
@@ -266,7 +296,7 @@ module burst_sequencer_tb;
             #(gap_widths[g]) burst_en = 1'b1;
             wait_edges(12);
             if (en_drv !== 1'b1) fail($sformatf("no en_drv after a %0.0f ns gap", gap_widths[g]));
-            burst_en = 1'b0;
+            #3.3 burst_en = 1'b0;
             wait_edges(6);
             expect_sleep($sformatf("after a %0.0f ns gap", gap_widths[g]));
         end
@@ -284,7 +314,7 @@ module burst_sequencer_tb;
             #(PERIOD_NS * 1.5) rst_n = 1'b1;
             wait_edges(12);
             if (en_drv !== 1'b1) fail($sformatf("no en_drv after reset at %0d edges", reset_points[r]));
-            burst_en = 1'b0;
+            #3.3 burst_en = 1'b0;
             wait_edges(6);
             expect_sleep($sformatf("after reset at %0d edges", reset_points[r]));
         end
