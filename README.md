@@ -77,14 +77,15 @@ The second installs the same packages, builds what the tests read and runs the p
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does both and then runs `signoff run` on each configuration in `signoff/`. The project needs these tools on PATH: ngspice, Yosys, Icarus Verilog, Magic (for the layout and through `signoff extract`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
+`.ci/run` does both and then runs `signoff run` on each configuration in `signoff/`. The project needs these tools on PATH: ngspice, Yosys, Icarus Verilog, Magic (for the layout and through `signoff extract`), OpenROAD and KLayout with OpenROAD-flow-scripts in `$FLOW_HOME` (for the sequencer's flow bench) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a block, and the top levels `burst_rf` and `burst_driver` |
-| `bench/` | ngspice testbenches for the locked and own rows (the model, logic and flow benches are not built yet), and a burst with disturbances run outside CI |
+| `bench/` | ngspice testbenches for the locked and own rows (the model and logic benches are not built yet), and a burst with disturbances run outside CI |
+| `flow/` | the sequencer's run of the stock OpenROAD flow (`flow/run.sh`), its configuration, constraints and timing script, and the reader that prints its figures |
 | `layout/` | the Magic script that draws `pa_core` and the script that merges its extracted fingers |
 | `sweeps/` | configurations for runs outside CI (`make crossings`, `make disturb`) |
 | `measure/` | the settled-cycle measurement that the benches run as their post script |
