@@ -10,7 +10,7 @@ Rddd vddd_src vddd 0.1
 Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.1
 
-* static enables
+* bias enables
 Venl enl_src 0 {vddl}
 Vens ens_src 0 0
 Venh enh_src 0 {vdd}
@@ -18,8 +18,14 @@ Renbl enl_src en_bias_l 1k
 Renblb ens_src en_bias_lb 1k
 Renbh enh_src en_bias_h 1k
 Renbhb ens_src en_bias_hb 1k
-Rendl enl_src en_drv_l 1k
-Rendlb ens_src en_drv_lb 1k
+
+* Raise the drive enable at 10 ns, as at the start of a burst, so the loop
+* comes out of its soft start. From its clamp the first cycles at ff_cold
+* are no burst's, and ss_hot takes over 400 ns to wind in.
+Vdrv_l drv_l_src 0 pwl(0 0 10n 0 10.1n {vddl})
+Vdrv_lb drv_lb_src 0 pwl(0 {vddl} 10n {vddl} 10.1n 0)
+Rdrv_l drv_l_src en_drv_l 1k
+Rdrv_lb drv_lb_src en_drv_lb 1k
 
 * 0 dBm available from 100 ohm differential
 Vsp src_p 0 dc 0 sin(0 0.447 1.75g 0 0 0)

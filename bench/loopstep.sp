@@ -10,7 +10,7 @@ Rddd vddd_src vddd 0.1
 Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.1
 
-* static enables
+* bias enables
 Venl enl_src 0 {vddl}
 Vens ens_src 0 0
 Venh enh_src 0 {vdd}
@@ -18,8 +18,14 @@ Renbl enl_src en_bias_l 1k
 Renblb ens_src en_bias_lb 1k
 Renbh enh_src en_bias_h 1k
 Renbhb ens_src en_bias_hb 1k
-Rendl enl_src en_drv_l 1k
-Rendlb ens_src en_drv_lb 1k
+
+* Raise the drive enable at 10 ns, as at the start of a burst, so the loop
+* comes out of its soft start and is in regulation before the step. From its
+* clamp it takes over 400 ns to wind in at ss_hot.
+Vdrv_l drv_l_src 0 pwl(0 0 10n 0 10.1n {vddl})
+Vdrv_lb drv_lb_src 0 pwl(0 {vddl} 10n {vddl} 10.1n 0)
+Rdrv_l drv_l_src en_drv_l 1k
+Rdrv_lb drv_lb_src en_drv_lb 1k
 
 * 0 dBm, rising by 1 dB at a whole cycle after 150 ns
 Vsp src_p step_p sin(0 0.447 1.75g 0 0 0)

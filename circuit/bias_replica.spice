@@ -33,7 +33,11 @@ XMP5 VB_PRE PPS VA VA sky130_fd_pr__pfet_01v8 W=30 L=1 nf=2 ad=4.35 as=8.7 pd=31
 XMN6 VB_PRE VB_PRE FR VSS sky130_fd_pr__nfet_01v8 W=2.56 L=0.15 ad=0.74 as=0.74 pd=5.7 ps=5.7   ; one twelfth of an input device, so 1.8 mA a side at most
 XMN7 FR EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98   ; footer scaled to the replica current
 XMS4 VB_PRE EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMST VB_PRE INT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; the loop takes current from the replica to lower the drive
+XMST VB_PRE INT STS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; the loop takes current from the replica to lower the drive
+
+* Degenerate the steal device. The fast corners need the most steal current,
+* so without it their loop gain is many times that of ss_hot.
+XRST STS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2   ; about 2 kohm, ff_cold rings no more than with the old integrator
 
 * cascode gate
 XRV1 VDDA VH VSS sky130_fd_pr__res_high_po W=1 L=14
@@ -62,7 +66,7 @@ XMDP VDDA SDP HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 XMDN VDDA SDN HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDR VDDA VREF REFH VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 HOLD IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN3 REFH IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN3 REFH IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; 1.6 times the detector's current lowers REFH about 23 mV at ss_hot, so the target sits below the knee
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
@@ -72,8 +76,8 @@ XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMB INT REFH TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=10   ; 10 kohm zero damps the loop at ff_cold
-XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=24 L=24   ; 1.2 pF integrator
+XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=30   ; 30 kohm keeps the zero of the first integrator
+XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14   ; 0.4 pF, three times the first speed, which ss_hot needs
 XMS8 INT EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrator floor

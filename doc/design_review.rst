@@ -18,7 +18,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - Swing loop in ``bias_replica``: drain dividers, a peak detector and an error amplifier hold the drain peak near 1.6 VDDA. The loop regulates the drive (it steals current from the pre-driver's bias replica) and VG_C stays below threshold, because moving VG_C alone drove the gate 0.7 V below ground at ff_cold (``doc/notes/swing-loop.md``).
      - drive bench at every corner, ``loopstep`` at every corner
-     - power met, 11.3 to 13.9 dBm on the extracted output stage; ringing at most 12.8% (ff_cold), and at ss_hot the loop sits at its clamp, so loopstep has no figure there (pending)
+     - power met, 11.0 to 13.5 dBm on the extracted output stage with the lower target of ``doc/notes/loopstep-ss-hot.md``; ringing at most 6.2% (ff_cold) and 0% at ss_hot, where the loop now regulates (``signoff sim`` runs, not yet a CI run)
    * - 2
      - VB_PRE starting at en_drv settles through a 25 ns input RC, so wake takes 209 to 255 ns.
      - high
