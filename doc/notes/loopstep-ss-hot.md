@@ -4,7 +4,7 @@
 
 The swing loop compares the drain peak, seen through the one-fifth capacitive divider (0.208 measured) and the peak detector's followers, with a replica follower on the loop-reference divider. The replica follower now carries 1.6 times the detector's bias current (XMN3 at 0.8 um against XMN2 at 0.5 um), so REFH sits about 23 mV lower at ss_hot and the drain target about 0.11 V lower. The offset is a difference of gate-source voltages at two current densities, so it grows with temperature, as the stage's knee does. The steal device XMST has 2 kohm under its source, and the integrator is 0.4 pF behind 30 kohm.
 
-| Corner | Drain peak before the step | Final after the step | Old final (CI run) |
+| Corner | Drain peak before the step | Final after the step | Final before this change |
 | --- | --- | --- | --- |
 | tt | 2.760 V | 2.761 V | 2.841 V |
 | ss_cold | 2.459 V | 2.445 V | 2.517 V |
