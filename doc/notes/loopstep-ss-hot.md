@@ -71,3 +71,14 @@ Output power falls by 0.3 to 0.7 dB against the CI run, because the target is lo
 ## Open
 
 In wake_rf at ff_cold the output stage reads 1.933 V (|Vds| of the top device at 162.76 ns, the third cycle of the RF), and the envelope is within 1 dB only 41.9 ns after en_drv, against 32.7 ns in `enables-and-soft-start.md`. The degenerated steal device takes less current at the lifted floor, so the soft start holds the drive less at the fast corners and the first cycles overshoot. A larger lift from EN_DRV_LB (a shorter XRSL) would restore the hold. It was not tried, and the burst bench has to show the wake and stress rows at ff_cold.
+
+The burst bench was then run once at tt, ff_cold and ff_hot on this circuit (`signoff sim signoff/burst_driver.toml burst --corner C --samples 0`, extracted core, every other block schematic). It was not run at the slow corners.
+
+| Corner | pout_dbm | wake_ns | vstress_v | Worst block | vstress_pa_core_v |
+| --- | --- | --- | --- | --- | --- |
+| tt | 12.54 | 138.9 | 1.749 | level_in | 1.593 |
+| ff_cold | 13.52 | 148.6 | 1.916 | bias_replica | 1.839 |
+| ff_hot | 13.37 | 137.8 | 1.916 | level_in | 1.908 |
+
+In the whole burst the first cycles at ff_cold stay below the wake_rf figure, and the wake is 5 to 29 ns shorter than in the CI run named in `README.md`.
+
