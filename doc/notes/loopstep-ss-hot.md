@@ -80,5 +80,5 @@ The burst bench was then run once at tt, ff_cold and ff_hot on this circuit (`si
 | ff_cold | 13.52 | 148.6 | 1.916 | bias_replica | 1.839 |
 | ff_hot | 13.37 | 137.8 | 1.916 | level_in | 1.908 |
 
-In the whole burst the first cycles at ff_cold stay below the wake_rf figure, and the wake is 5 to 29 ns shorter than in the CI run named in `README.md`.
+In the whole burst the first cycles at ff_cold stay below the wake_rf figure, and the wake is 18 to 29 ns shorter than in the CI run named in `README.md`.
 
