@@ -8,9 +8,9 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer saves layout core_netlist test plots crossings disturb
+.PHONY: all sequencer saves layout core_netlist model test plots crossings disturb sweeps
 
-all: sequencer saves layout core_netlist
+all: sequencer saves layout core_netlist model
 
 # Burst sequencer
 sequencer: $(BUILD)/burst_sequencer.spice
@@ -73,6 +73,13 @@ $(BUILD)/layout/magic/pa_core.spice: $(BUILD)/layout/pa_core.gds signoff/burst_d
 # scale with nf, so one device of 128 fingers gives 0.08 dB less in the core bench than the separate fingers.
 $(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py --most-fingers 32 $< $@
+
+# Class-C output stage model
+model: $(BUILD)/model/pa_class_c.osdi
+
+$(BUILD)/model/pa_class_c.osdi: model/pa_class_c.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 # Tests of the project's own code
 test: all

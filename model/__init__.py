@@ -1,0 +1,1 @@
+# Class-C output stage model and its fits
