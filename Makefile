@@ -103,3 +103,16 @@ crossings: all
 # Request dip and reset mid-burst at ff_cold, outside CI
 disturb: all $(BUILD)/save/burst_disturb.spice
 	signoff sim sweeps/disturb.toml disturb --corner ff_cold --samples 0
+
+# Model over drive (-10 to +6 dBm) and supply (1.5 to 2.1 V) at every corner, outside CI
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+sweeps: all
+	@mkdir -p $(BUILD)/sweeps
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim sweeps/model.toml model_sweeps --corner $$corner --samples 0 > $(BUILD)/sweeps/model-$$corner.log 2>&1; \
+		cp build/signoff/model.sim.model_sweeps/spec/model_sweeps/$$corner/command.log $(BUILD)/sweeps/model-$$corner.command.log \
+			|| echo "$$corner: no command log"; \
+		grep -h "^model_sweeps $$corner\|check \|failed" $(BUILD)/sweeps/model-$$corner.log $(BUILD)/sweeps/model-$$corner.command.log \
+			|| echo "model_sweeps $$corner: no figures"; \
+	done

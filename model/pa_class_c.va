@@ -38,8 +38,8 @@ module pa_class_c(drive, supply, i0, i1, i2, pout, pae, va, angle, clamp);
     // switches and iteration counts
     parameter integer triode = 1 from [0:1];
     parameter integer loop = 1 from [0:1];
-    parameter integer points = 256 from [16:4096];
-    parameter integer triode_steps = 24 from [1:200];
+    parameter integer points = 128 from [16:4096];
+    parameter integer triode_steps = 40 from [1:1000];
     parameter integer loop_steps = 32 from [1:200];
 
     real vs, vdd, vamax, target, drive_amp, va_lo, va_hi, peak;
@@ -100,17 +100,17 @@ module pa_class_c(drive, supply, i0, i1, i2, pout, pae, va, angle, clamp);
 
     // Fourier coefficients of the current that the drain waveform of the given coefficients allows
     analog function real triode_pulse;
-        input va, vdd, guess, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3, points;
-        inout dc, b1, a2, b2, a3, b3;
-        real va, vdd, guess, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3;
-        real dc, b1, a2, b2, a3, b3;
+        input va, vdd, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3, points, dc, a1, b1, a2, b2, a3, b3;
+        output new_dc, new_b1, new_a2, new_b2, new_a3, new_b3;
+        real va, vdd, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3, dc, a1, b1, a2, b2, a3, b3;
+        real new_dc, new_b1, new_a2, new_b2, new_a3, new_b3;
         real theta, vds, current, s0, s1, c1, s2, c2, s3, c3;
         integer points, m;
         begin
             s0 = 0.0; c1 = 0.0; s1 = 0.0; c2 = 0.0; s2 = 0.0; c3 = 0.0; s3 = 0.0;
             for (m = 0; m < points; m = m + 1) begin
                 theta = `M_PI * (2.0 * m + 1.0 - points) / points;
-                vds = vdd - rdc * dc + drain_swing(theta, guess, b1, a2, b2, a3, b3, r1, x1, r2, x2, r3, x3);
+                vds = vdd - rdc * dc + drain_swing(theta, a1, b1, a2, b2, a3, b3, r1, x1, r2, x2, r3, x3);
                 current = stack_current(vg + va * cos(theta) - vt, vds, k, knee);
                 s0 = s0 + current;
                 c1 = c1 + current * cos(theta);
@@ -120,12 +120,12 @@ module pa_class_c(drive, supply, i0, i1, i2, pout, pae, va, angle, clamp);
                 c3 = c3 + current * cos(3.0 * theta);
                 s3 = s3 + current * sin(3.0 * theta);
             end
-            dc = s0 / points;
-            b1 = 2.0 * s1 / points;
-            a2 = 2.0 * c2 / points;
-            b2 = 2.0 * s2 / points;
-            a3 = 2.0 * c3 / points;
-            b3 = 2.0 * s3 / points;
+            new_dc = s0 / points;
+            new_b1 = 2.0 * s1 / points;
+            new_a2 = 2.0 * c2 / points;
+            new_b2 = 2.0 * s2 / points;
+            new_a3 = 2.0 * c3 / points;
+            new_b3 = 2.0 * s3 / points;
             triode_pulse = 2.0 * c1 / points;
         end
     endfunction
@@ -136,38 +136,37 @@ module pa_class_c(drive, supply, i0, i1, i2, pout, pae, va, angle, clamp);
         output dc, b1, a2, b2, a3, b3, phi;
         real va, vdd, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3;
         real dc, b1, a2, b2, a3, b3, phi;
-        real guess, found, miss, last_guess, last_miss, low, high, next;
+        real a1, new_dc, new_a1, new_b1, new_a2, new_b2, new_a3, new_b3, change, last_change, relax;
         integer points, triode, steps, step;
         begin
-            guess = saturation_pulse(va, vg, vt, k, dc, a2, phi);
+            a1 = saturation_pulse(va, vg, vt, k, dc, a2, phi);
             b1 = 0.0;
             b2 = 0.0;
             a3 = 0.0;
             b3 = 0.0;
-            if (triode == 1 && guess > 0.0) begin
-                low = 0.0;
-                high = guess;
-                last_guess = -1.0;
-                last_miss = 0.0;
+            if (triode == 1 && a1 > 0.0) begin
+                relax = 0.5;
+                last_change = 1e30;
                 for (step = 0; step < steps; step = step + 1) begin
-                    found = triode_pulse(va, vdd, guess, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3, points,
-                                         dc, b1, a2, b2, a3, b3);
-                    miss = found - guess;
-                    if (miss > 0.0) low = guess;
-                    else high = guess;
+                    new_a1 = triode_pulse(va, vdd, vg, vt, k, knee, rdc, r1, x1, r2, x2, r3, x3, points,
+                                          dc, a1, b1, a2, b2, a3, b3,
+                                          new_dc, new_b1, new_a2, new_b2, new_a3, new_b3);
 
-                    // Take a secant step on the fundamental, and bisect when it leaves the bracket.
-                    if (last_guess >= 0.0 && miss != last_miss)
-                        next = guess - miss * (guess - last_guess) / (miss - last_miss);
-                    else
-                        next = found;
-                    if (next <= low || next >= high) next = 0.5 * (low + high);
-                    last_guess = guess;
-                    last_miss = miss;
-                    guess = next;
+                    // Halve the relaxation whenever the fundamental moves more than in the last step,
+                    // because deep in triode the plain iteration overshoots and oscillates.
+                    change = abs(new_a1 - a1) + abs(new_b1 - b1);
+                    if (change > last_change) relax = 0.5 * relax;
+                    last_change = change;
+                    dc = dc + relax * (new_dc - dc);
+                    a1 = a1 + relax * (new_a1 - a1);
+                    b1 = b1 + relax * (new_b1 - b1);
+                    a2 = a2 + relax * (new_a2 - a2);
+                    b2 = b2 + relax * (new_b2 - b2);
+                    a3 = a3 + relax * (new_a3 - a3);
+                    b3 = b3 + relax * (new_b3 - b3);
                 end
             end
-            settled_pulse = guess;
+            settled_pulse = a1;
         end
     endfunction
 
