@@ -343,12 +343,14 @@ def characterise(setting, pool, supply=None):
     vb_pre = number(bias, "vb_pre", "bias")
     ibias = -number(bias, "ibias", "bias")
     differences = [number(bias, f"detector{index}", "bias") for index in range(1, len(DETECTOR_SHARES) + 1)]
-    swing = crossing(np.array(DETECTOR_SHARES) * vsupply, differences) / vsupply
+    found, outside = crossing(np.array(DETECTOR_SHARES) * vsupply, differences)
+    swing = found / vsupply
     say(f"replica: VG_C {vg_c:.4f} V, VCAS {vcas:.4f} V, VB_PRE at the clamp {vb_pre:.4f} V, "
         f"bias and reference {ibias * 1e3:.3f} mA")
     say("detector: " + ", ".join(f"{share * vsupply:.3f} V gives {difference * 1e3:+.2f} mV"
                                   for share, difference in zip(DETECTOR_SHARES, differences)) +
-        f", so the loop holds the drain peak {swing:.4f} of the supply above its mean")
+        f", so the loop holds the drain peak {swing:.4f} of the supply above its mean" +
+        (", extended beyond the sampled amplitudes" if outside else ""))
     if ibias <= 0:
         raise BenchError(f"the bias supply delivers {ibias * 1e3:.4g} mA")
 

@@ -86,8 +86,11 @@ def knee_factor(gate, drain, current, k, vt):
     return float(found.x)
 
 
-def crossing(amplitudes, difference):
-    """Amplitude at which the detector difference crosses zero, by linear interpolation."""
+def crossing(amplitudes, difference, reach=2.0):
+    """Amplitude at which the detector difference crosses zero.
+
+    Inside the sampled amplitudes the points are interpolated. Outside, the two nearest points are extended
+    by at most reach times the sampled span, and the second value returned is True."""
     amplitudes = finite(amplitudes, "the detector amplitudes")
     difference = finite(difference, "the detector difference")
     if amplitudes.shape != difference.shape or amplitudes.size < 2:
@@ -96,10 +99,19 @@ def crossing(amplitudes, difference):
     amplitudes, difference = amplitudes[order], difference[order]
     if np.any(np.diff(difference) <= 0):
         raise FitError("the detector difference does not rise with the drain amplitude")
-    if not difference[0] < 0 < difference[-1]:
+    if difference[0] < 0 < difference[-1]:
+        return float(np.interp(0.0, difference, amplitudes)), False
+
+    # extend the nearest two points
+    near = slice(-2, None) if difference[-1] <= 0 else slice(0, 2)
+    slope = (difference[near][1] - difference[near][0]) / (amplitudes[near][1] - amplitudes[near][0])
+    found = float(amplitudes[near][0] - difference[near][0] / slope)
+    span = amplitudes[-1] - amplitudes[0]
+    if not amplitudes[0] - reach * span <= found <= amplitudes[-1] + reach * span:
         raise FitError(f"the detector difference runs from {difference[0] * 1e3:.2f} to {difference[-1] * 1e3:.2f} mV "
-                       f"and does not cross zero between {amplitudes[0]:.3f} and {amplitudes[-1]:.3f} V")
-    return float(np.interp(0.0, difference, amplitudes))
+                       f"between {amplitudes[0]:.3f} and {amplitudes[-1]:.3f} V, and its line crosses zero at "
+                       f"{found:.3f} V, over {reach:g} times that span outside")
+    return found, True
 
 
 def network(drain, output, load):

@@ -79,13 +79,21 @@ def test_detector_crossing(order):
     difference = 0.15 * (amplitudes - 1.29)
     if order == "reversed":
         amplitudes, difference = amplitudes[::-1], difference[::-1]
-    assert crossing(amplitudes, difference) == pytest.approx(1.29, abs=1e-9)
+    assert crossing(amplitudes, difference) == (pytest.approx(1.29, abs=1e-9), False)
 
 
-def test_detector_crossing_must_be_bracketed():
-    print("fit: a detector that never crosses zero or falls with amplitude is refused")
+@pytest.mark.parametrize("target", [0.7, 1.9])
+def test_detector_crossing_extended(target):
+    print(f"fit: a crossing at {target} V, outside the sampled amplitudes, comes from the nearest two points")
+    amplitudes = np.array([1.0, 1.2, 1.45])
+    difference = 0.15 * (amplitudes - target)
+    assert crossing(amplitudes, difference) == (pytest.approx(target, abs=1e-9), True)
+
+
+def test_detector_crossing_rejects_garbled_input():
+    print("fit: a detector far from zero, falling with amplitude or holding a NaN is refused")
     with pytest.raises(FitError):
-        crossing([1.0, 1.2, 1.4], [-0.03, -0.02, -0.01])
+        crossing([1.0, 1.2, 1.4], [-0.03, -0.0299, -0.0298])
     with pytest.raises(FitError):
         crossing([1.0, 1.2, 1.4], [0.03, 0.0, -0.03])
     with pytest.raises(FitError):
