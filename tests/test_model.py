@@ -142,7 +142,8 @@ def test_loop_settles_below_the_clamp(tmp_path):
 def test_bad_parameter_fails(tmp_path, change):
     print(f"model: the run must fail with {change}")
     code, values, log = run_stage(tmp_path, 0.447, **change)
-    assert code != 0 or "pout" not in values, log
+    assert code != 0, log
+    assert "pout" not in values, log
 
 
 def test_source_amplitude_of_zero_dbm():

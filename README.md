@@ -59,7 +59,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of revision 
 
 The loop_stability row is blank because one of its five runs gave no value, and signoff then records none. The loopstep runs printed a ringing of 0% at tt, ss_cold and ff_hot and 12.8% at ff_cold.
 
-The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners and the planted gate-open fault, which LVS catches). Every locked row that has a bench is met at every corner, except loop_stability at ss_hot. There the drain peak stays at 2.45 V, below the loop's 2.59 V target, so the loop sits at its clamp and the 1 dB step moves the envelope by 0.16 dB with no correction, which the loopstep measure rejects as no response. The logic rail misses four of its own rows at the slow or fast corners (VDDL down to 1.205 V at ss_cold in a burst, 38 mV of droop at ss_cold, 4.97 uA with the boundary at ff_cold, and 0.215 V on EN_BIAS_H during the supply ramp at ss_cold). The model, logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (-53.6 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
+The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners and the planted gate-open fault, which LVS catches). Every locked row that has a bench is met at every corner, except loop_stability at ss_hot. There the drain peak stays at 2.45 V, below the loop's 2.59 V target, so the loop sits at its clamp and the 1 dB step moves the envelope by 0.16 dB with no correction, which the loopstep measure rejects as no response. The logic rail misses four of its own rows at the slow or fast corners (VDDL down to 1.205 V at ss_cold in a burst, 38 mV of droop at ss_cold, 4.97 uA with the boundary at ff_cold, and 0.215 V on EN_BIAS_H during the supply ramp at ss_cold). The logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The model row had no bench in that run, and its runs since are in `doc/model.md`. The stretch rows hd2 (-53.6 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
 
 Device stress is met at every corner: 1.749 V at tt and at most 1.94 V at the fast corners, where the output stage (ff_hot) and the VG_C follower (ff_cold) are the worst devices (`doc/notes/device-stress.md`). Outside CI, each block's shortest bench was run at four crossings of the specification's ranges (`doc/notes/crossings.md`), and the whole IP at ff_cold with a dip of burst_en and a reset mid-burst (`doc/notes/burst-disturbances.md`).
 
@@ -77,22 +77,22 @@ The second installs the same packages, builds what the tests read and runs the p
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` does both and then runs `signoff run` on each configuration in `signoff/`. The project needs these tools on PATH: ngspice, Yosys, Icarus Verilog, Magic (for the layout and through `signoff extract`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
+`.ci/run` does both and then runs `signoff run` on each configuration in `signoff/`. The project needs these tools on PATH: ngspice, OpenVAF (for the Verilog-A model), Yosys, Icarus Verilog, Magic (for the layout and through `signoff extract`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a block, and the top levels `burst_rf` and `burst_driver` |
-| `bench/` | ngspice testbenches for the locked and own rows (the model, logic and flow benches are not built yet), and a burst with disturbances run outside CI |
+| `bench/` | ngspice testbenches for the locked and own rows (the logic and flow benches are not built yet), and a burst with disturbances run outside CI |
 | `layout/` | the Magic script that draws `pa_core` and the script that merges its extracted fingers |
-| `sweeps/` | configurations for runs outside CI (`make crossings`, `make disturb`) |
+| `sweeps/` | configurations for runs outside CI (`make crossings`, `make disturb`, `make sweeps`) |
 | `measure/` | the settled-cycle measurement that the benches run as their post script |
 | `rtl/` | the burst sequencer, its synthesis script and its netlist writer |
-| `model/` | the conduction-angle sizing calculation |
+| `model/` | the conduction-angle sizing calculation, the Verilog-A class-C model of the output stage, and the model bench and sweeps that fit it from block runs (`doc/model.md`) |
 | `signoff/` | the sign-off configurations (`burst_driver` of kind models, `pa_core` of kind analog), the locked limits and the pending list |
 | `tests/` | tests of the project's own code, test inputs and planted faults |
-| `doc/` | sizing, design review, datasheet and design notes |
+| `doc/` | sizing, the model, design review, datasheet and design notes |
 
 ## Run times
 
