@@ -107,12 +107,16 @@ disturb: all $(BUILD)/save/burst_disturb.spice
 # Model over drive (-10 to +6 dBm) and supply (1.5 to 2.1 V) at every corner, outside CI
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
+# Every corner runs, and the target fails at the end if any corner missed a check or could not run.
 sweeps: all
 	@mkdir -p $(BUILD)/sweeps
-	for corner in $(SWEEP_CORNERS); do \
+	@failed=""; for corner in $(SWEEP_CORNERS); do \
 		signoff sim sweeps/model.toml model_sweeps --corner $$corner --samples 0 > $(BUILD)/sweeps/model-$$corner.log 2>&1; \
 		cp build/signoff/model.sim.model_sweeps/spec/model_sweeps/$$corner/command.log $(BUILD)/sweeps/model-$$corner.command.log \
 			|| echo "$$corner: no command log"; \
 		grep -h "^model_sweeps $$corner\|check \|failed" $(BUILD)/sweeps/model-$$corner.log $(BUILD)/sweeps/model-$$corner.command.log \
 			|| echo "model_sweeps $$corner: no figures"; \
-	done
+		grep -q "^model: done" $(BUILD)/sweeps/model-$$corner.command.log 2>/dev/null \
+			&& ! grep -q "MISSES\|failed" $(BUILD)/sweeps/model-$$corner.command.log || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "model sweeps missed or failed at:$$failed"; exit 1; fi

@@ -48,6 +48,7 @@ class Setting:
         self.netlist = Path(need("SIGNOFF_NETLIST"))
         self.corner = need("SIGNOFF_CORNER")
         self.vdd = float(need("SIGNOFF_VDD"))
+        self.vddd = float(os.environ.get("SIGNOFF_VDDD") or self.vdd)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -332,12 +333,12 @@ def read_chain(setting, name, supply, pin_dbm):
     return {"pout": reading.pout_dbm, "pae": 100 * (pout - pin) / power, "va": gate / 2}
 
 
-def characterise(setting, pool, supply=None):
+def characterise(setting, pool):
     """Run the block decks at the corner and fit the model's parameters."""
-    vsupply = setting.vdd if supply is None else supply
+    vsupply = setting.vdd
 
     # run the replica and its detector
-    bias = simulate(setting, "bias", with_supply(bias_deck(setting), supply))
+    bias = simulate(setting, "bias", bias_deck(setting))
     vg_c = number(bias, "vg_c", "bias")
     vcas = number(bias, "vcas", "bias")
     vb_pre = number(bias, "vb_pre", "bias")
@@ -355,10 +356,10 @@ def characterise(setting, pool, supply=None):
         raise BenchError(f"the bias supply delivers {ibias * 1e3:.4g} mA")
 
     # start the pre-driver at the clamp while the small decks run
-    pre_job = pool.submit(simulate, setting, "predriver", with_supply(predriver_deck(setting, vb_pre, vg_c, vcas, 0.0), supply))
+    pre_job = pool.submit(simulate, setting, "predriver", predriver_deck(setting, vb_pre, vg_c, vcas, 0.0))
 
     # take the drain load and the top gate's share of the swing
-    load = simulate(setting, "network", with_supply(network_deck(setting, vg_c, vcas), supply))
+    load = simulate(setting, "network", network_deck(setting, vg_c, vcas))
     impedance = []
     for index in range(3):
         drain = complex(number(load, f"z{index + 1}re", "network"), number(load, f"z{index + 1}im", "network"))
@@ -374,7 +375,7 @@ def characterise(setting, pool, supply=None):
         raise BenchError(f"the choke resistance came out as {rdc:.4g} ohm")
 
     # fit the square law and the knee
-    simulate(setting, "core_dc", with_supply(core_dc_deck(setting, vcas, follow.real), supply))
+    simulate(setting, "core_dc", core_dc_deck(setting, vcas, follow.real))
     sweep = np.loadtxt(setting.folder / "core_dc.txt")
     if sweep.ndim != 2 or sweep.shape[1] < 2:
         raise BenchError("core_dc.txt holds no two-column sweep")
@@ -421,7 +422,6 @@ def main(argv=None):
     started = time.monotonic()
     try:
         setting = Setting()
-        setting.vddd = float(os.environ.get("SIGNOFF_VDDD", setting.vdd))
         say(f"corner {setting.corner}, {setting.vdd:g} V, run folder {setting.folder}")
         with ThreadPoolExecutor(max_workers=2) as pool:
             chain = pool.submit(simulate, setting, "chain", chain_deck(setting, 0.0, "chain"))

@@ -29,7 +29,6 @@ def main():
     started = time.monotonic()
     try:
         setting = Setting()
-        setting.vddd = setting.vdd
         say(f"sweeps at corner {setting.corner}, parameters fitted at {setting.vdd:g} V")
         with ThreadPoolExecutor(max_workers=2) as pool:
             parameters, _ = characterise(setting, pool)
