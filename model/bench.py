@@ -24,7 +24,7 @@ RF = 1.75e9
 SOURCE_OHM = 50.0
 LOAD_OHM = 50.0
 DETECTOR_SHARES = (0.55, 0.68, 0.8)
-SIMULATION_LIMIT_S = 900
+MODEL_OUTPUTS = ("i0", "i1", "i2", "pout", "pae", "va", "angle", "clamp")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 
@@ -70,13 +70,13 @@ def burst_rf():
     return found[0] + "\n"
 
 
-def deck(setting, title, body, supply=None):
-    lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
-    if supply is not None:
-        lines.append(f".param vsupply={supply:.6g}")
-    else:
-        lines.append(".param vsupply={vdd}")
+def deck(setting, title, body):
+    lines = [title, f".include {setting.header}", f".include {setting.netlist}", ".param vsupply={vdd}"]
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def with_supply(text, supply):
+    return text if supply is None else text.replace(".param vsupply={vdd}", f".param vsupply={supply:.6g}")
 
 
 def simulate(setting, name, text):
@@ -85,12 +85,9 @@ def simulate(setting, name, text):
     path.write_text(text)
     started = time.monotonic()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True,
-                              timeout=SIMULATION_LIMIT_S)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}.sp ran past {SIMULATION_LIMIT_S} s") from None
     (setting.folder / f"{name}.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines()
               if re.search(r"\berror\b|failed|aborted|singular", line, re.IGNORECASE)]
@@ -306,8 +303,6 @@ def model_deck(parameters, points):
                       f".model stage pa_class_c {listed}", ".control", "set num_threads=1", *runs, ".endc", ".end", ""])
 
 
-MODEL_OUTPUTS = ("i0", "i1", "i2", "pout", "pae", "va", "angle", "clamp")
-
 
 def run_model(setting, parameters, points, name="model"):
     if not OSDI.is_file():
@@ -409,10 +404,6 @@ def characterise(setting, pool):
                   "x2": impedance[1].imag, "r3": impedance[2].real, "x3": impedance[2].imag,
                   "rdc": rdc, "eta": efficiency, "swing": swing, "ipre": ipre, "ibias": ibias}
     return parameters, {"idle": idle, "follow": abs(follow)}
-
-
-def with_supply(text, supply):
-    return text if supply is None else text.replace(".param vsupply={vdd}", f".param vsupply={supply:.6g}")
 
 
 def main(argv=None):
