@@ -71,7 +71,7 @@ make all && signoff sim signoff/burst_driver.toml model --corner tt --samples 0
 
 ## Results
 
-Runs of `signoff sim signoff/burst_driver.toml model --corner X --samples 0` at revision f639199, one corner after the other. pa_core is its extracted layout and every other block is schematic. The time is the wall time of one run with two ngspice in parallel on a shared machine. A later run at tt (the next revision, the same figures) took 129 s of CPU in 67 s.
+Runs of `signoff sim signoff/burst_driver.toml model --corner X --samples 0` at revision f639199, one corner after the other. pa_core is its extracted layout and every other block is schematic. The time is the wall time of one run with two ngspice in parallel on a shared machine. A later run at tt (revision 03a252e, the same figures) took 129 s of CPU in 67 s.
 
 | Corner | pout_dbm (transistors) | model_pout_dbm | pout_error_db | drive_v | model_drive_v | pae_pct | model_pae_pct | model_conduction_deg | model_clamp | Time |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
