@@ -220,7 +220,7 @@ module pa_class_c(drive, supply, i0, i1, i2, pout, pae, va, angle, clamp);
             end
         end
 
-        // power into the load from both sides, and PAE with the pre-driver current scaled by its drive
+        // compute load power of both sides and PAE, with the pre-driver current scaled by its drive
         pload = eta * r1 * (a1 * a1 + b1 * b1);
         pin = vs * vs / (4.0 * rs);
         pdc = vdd * (2.0 * dc + ibias + ipre * (vamax > 0.0 ? drive_amp * drive_amp / (vamax * vamax) : 0.0));
