@@ -8,9 +8,9 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer logic saves layout core_netlist test plots crossings disturb
+.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps
 
-all: sequencer saves layout core_netlist
+all: sequencer saves layout core_netlist model
 
 # Burst sequencer
 sequencer: $(BUILD)/burst_sequencer.spice
@@ -78,6 +78,13 @@ $(BUILD)/layout/magic/pa_core.spice: $(BUILD)/layout/pa_core.gds signoff/burst_d
 $(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py --most-fingers 32 $< $@
 
+# Class-C output stage model
+model: $(BUILD)/model/pa_class_c.osdi
+
+$(BUILD)/model/pa_class_c.osdi: model/pa_class_c.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
 # Tests of the project's own code
 test: all
 	$(PYTHON) -m pytest -v tests
@@ -100,3 +107,20 @@ crossings: all
 # Request dip and reset mid-burst at ff_cold, outside CI
 disturb: all $(BUILD)/save/burst_disturb.spice
 	signoff sim sweeps/disturb.toml disturb --corner ff_cold --samples 0
+
+# Model over drive (-10 to +6 dBm) and supply (1.5 to 2.1 V) at every corner, outside CI
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+# Every corner runs, and the target fails at the end if any corner missed a check or could not run.
+sweeps: all
+	@mkdir -p $(BUILD)/sweeps
+	@failed=""; for corner in $(SWEEP_CORNERS); do \
+		signoff sim sweeps/model.toml model_sweeps --corner $$corner --samples 0 > $(BUILD)/sweeps/model-$$corner.log 2>&1; \
+		cp build/signoff/model.sim.model_sweeps/spec/model_sweeps/$$corner/command.log $(BUILD)/sweeps/model-$$corner.command.log \
+			|| echo "$$corner: no command log"; \
+		grep -h "^model_sweeps $$corner\|check \|failed" $(BUILD)/sweeps/model-$$corner.log $(BUILD)/sweeps/model-$$corner.command.log \
+			|| echo "model_sweeps $$corner: no figures"; \
+		grep -q "^model: done" $(BUILD)/sweeps/model-$$corner.command.log 2>/dev/null \
+			&& ! grep -q "MISSES\|failed" $(BUILD)/sweeps/model-$$corner.command.log || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "model sweeps missed or failed at:$$failed"; exit 1; fi
