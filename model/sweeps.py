@@ -67,6 +67,7 @@ def main():
     # compare with the transistors
     model_at = {(round(pin, 3), round(supply, 3)): result for (_, pin, supply), result in zip(labels, results)}
     worst, missed = 0.0, 0
+    compared = []
     for (pin, supply), measured in zip(checks, transistors):
         key = (round(pin, 3), round(supply, 3))
         if key not in model_at:
@@ -76,9 +77,21 @@ def main():
         worst = max(worst, error)
         verdict = "agrees" if error <= AGREEMENT_DB else "MISSES"
         missed += error > AGREEMENT_DB
+        compared.append((pin, supply, model, measured, error, verdict))
         say(f"check {pin:+.0f} dBm, {supply:.2f} V: model {model['pout']:.2f} dBm "
             f"({'clamp' if model['clamp'] > 0.5 else 'loop'}), transistors {measured['pout']:.2f} dBm, "
             f"error {error:.2f} dB, {verdict}")
+
+    # write the checked points
+    points = folder / f"checks_{setting.corner}.csv"
+    with points.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pin_dbm", "supply_v", "model_pout_dbm", "model_pae_pct", "pout_dbm", "pae_pct",
+                         "error_db", "check"])
+        for pin, supply, model, measured, error, verdict in compared:
+            writer.writerow([f"{pin:g}", f"{supply:.3f}", f"{model['pout']:.4f}", f"{model['pae']:.3f}",
+                             f"{measured['pout']:.4f}", f"{measured['pae']:.3f}", f"{error:.4f}", verdict.lower()])
+    say(f"wrote {points.relative_to(ROOT)}")
     print(f"sweep_error_db = {worst:.4g}", flush=True)
     print(f"sweep_misses = {missed}", flush=True)
     say(f"done in {time.monotonic() - started:.0f} s")
