@@ -89,9 +89,10 @@ $(BUILD)/model/pa_class_c.osdi: model/pa_class_c.va
 test: all
 	$(PYTHON) -m pytest -v tests
 
-# Datasheet plots, from the last signoff run (needs matplotlib)
+# Datasheet plots, from the last signoff run and the last make sweeps (needs matplotlib)
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py signoff
+	$(PYTHON) doc/plots.py sweeps
 
 # Runs outside CI, each bench's shortest run at the crossings of the specification's ranges
 CROSSINGS := x_ss_cold_typical_passives x_ff_hot_low_supply x_ff_high_passives x_ss_low_passives

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # Datasheet plots
 
+import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -13,8 +15,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import raw  # noqa: E402
 from measure.cycles import Trace, dbm, phasors  # noqa: E402
 
-RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/burst_driver/spec")
+RUNS = Path("build/signoff/burst_driver/spec")
+SWEEPS = Path("build/sweeps")
 OUT = Path("doc/plots")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PERIOD = 1 / 1.75e9
 NOTE = "extracted output stage, other blocks schematic, signoff run"
 
@@ -76,10 +80,63 @@ def plot_corners():
     figure.savefig(OUT / "corners.png", dpi=100)
 
 
+def read_table(path):
+    if not path.exists():
+        raise SystemExit(f"plots: no {path}; run make sweeps first")
+    with path.open(newline="") as stream:
+        records = list(csv.DictReader(stream))
+    if not records:
+        raise SystemExit(f"plots: {path} holds no records")
+    return records
+
+
+def plot_sweep(sweep, axis_key, label, name):
+    """Model curves of one sweep at every corner, with the transistor points that make sweeps checked."""
+    print(f"plots: model over {sweep}")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        model = [record for record in read_table(SWEEPS / f"model_{corner}.csv") if record["sweep"] == sweep]
+        if not model:
+            raise SystemExit(f"plots: no {sweep} sweep at {corner}")
+        place = [float(record[axis_key]) for record in model]
+        top.plot(place, [float(record["pout_dbm"]) for record in model], color=colour, linewidth=1, label=corner)
+        bottom.plot(place, [float(record["pae_pct"]) for record in model], color=colour, linewidth=1)
+
+        # transistor points of this sweep
+        fixed = "supply_v" if sweep == "drive" else "pin_dbm"
+        held = model[0][fixed]
+        checks = [record for record in read_table(SWEEPS / f"checks_{corner}.csv")
+                  if abs(float(record[fixed]) - float(held)) < 1e-6]
+        top.plot([float(record[axis_key]) for record in checks], [float(record["pout_dbm"]) for record in checks],
+                 "o", color=colour, markersize=4)
+        bottom.plot([float(record[axis_key]) for record in checks], [float(record["pae_pct"]) for record in checks],
+                    "o", color=colour, markersize=4)
+    top.axhline(10, color="grey", linestyle=":", linewidth=1)
+    top.set_ylabel("output power (dBm)")
+    top.legend(loc="lower right", fontsize=8, ncol=2)
+    top.set_title(f"Model over {sweep} (lines) and transistors (dots), make sweeps", fontsize=9)
+    bottom.set_ylabel("PAE (%)")
+    bottom.set_xlabel(label)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=100)
+
+
 def main():
+    global RUNS
+    parser = argparse.ArgumentParser(description="Datasheet plots from a signoff run or from make sweeps.")
+    parser.add_argument("source", choices=["signoff", "sweeps"],
+                        help="signoff: burst and drive plots from the last signoff run; sweeps: model curves")
+    parser.add_argument("--runs", type=Path, default=RUNS, help=f"signoff's spec folder (default: {RUNS})")
+    options = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    plot_burst()
-    plot_corners()
+    if options.source == "signoff":
+        RUNS = options.runs
+        plot_burst()
+        plot_corners()
+    else:
+        plot_sweep("drive", "pin_dbm", "available drive (dBm)", "model_drive.png")
+        plot_sweep("supply", "supply_v", "supply (V), 0 dBm drive", "model_supply.png")
 
 
 if __name__ == "__main__":
