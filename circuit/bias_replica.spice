@@ -70,6 +70,10 @@ XMN3 REFH IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=1 ad=0.232 as=0.232 
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
+* Short the detector to its reference until en_drv, so the integrator holds
+* its lifted floor while the dividers still settle from VDDA.
+XMSH HOLD EN_DRV_LB REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * error amplifier
 XMP2 TAIL PB VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

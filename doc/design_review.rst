@@ -136,7 +136,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
    * - C1
      - The soft start had no signal to start from: before en_drv the integrator winds to its floor, so every burst started from the clamp.
      - high
-     - ``bias_replica`` takes EN_DRV_LB, which lifts the integrator's floor by a quarter of VDDL during the wake. The lift decays with about 25 ns once en_drv rises, so the drive starts low and rises to the loop's target. A preset switch was tried first and let the integrator wind down before the RF arrived. The error amplifier is not switched off during the wake.
+     - ``bias_replica`` takes EN_DRV_LB, which lifts the integrator's floor by a quarter of VDDL during the wake. The lift decays with about 25 ns once en_drv rises, so the drive starts low and rises to the loop's target. A preset switch was tried first and let the integrator wind down before the RF arrived. During the wake a switch shorts the detector's hold node to its reference, so the integrator cannot wind up while the dividers settle from VDDA (``doc/notes/wake-ss-cold.md``).
      - ``wake_rf`` at every corner, with the RF starting 20 ns after en_drv; ``burst`` at ff_cold
      - met for stress; at ff_cold the drain peak passes its settled value by 68 mV for about 70 ns (wake bench), and after a dip or a reset the output overshoots 0.65 dB briefly with no higher drain peak (``doc/notes/burst-disturbances.md``)
    * - C2

@@ -9,6 +9,14 @@ from pathlib import Path
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/burst_driver/spec")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
+# what each bench simulates
+VIEWS = {
+    "model": "model against extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "routed layout, OpenSTA",
+}
+CIRCUIT_VIEW = "extracted core, other blocks schematic"
+
 
 def rows():
     """The configuration's rows, locked ones first, as name: (figure, limit text, unit, max or min)."""
@@ -38,15 +46,16 @@ def main():
     table = rows()
 
     # worst over every corner and sample, for the datasheet
-    print("| Row | Figure | Limit | Worst | Where |")
-    print("| --- | --- | --- | --- | --- |")
+    print("| Row | Figure | Limit | Worst | Where | View |")
+    print("| --- | --- | --- | --- | --- | --- |")
     for name, (figure, bound, unit, is_max, stretch) in table.items():
         found = [(number, corner) for corner, numbers in measured.get(name, {}).items() for number in numbers]
+        view = VIEWS.get(figure.split(".")[0], CIRCUIT_VIEW)
         if found:
             number, corner = worst(found, is_max)
-            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | {number:.4g} | {corner} |")
+            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | {number:.4g} | {corner} | {view} |")
         else:
-            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | not measured | |")
+            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | not measured | | {view} |")
     print()
 
     # every corner, for the README

@@ -1,85 +1,80 @@
 # Burst driver datasheet
 
-The burst driver amplifies a 1.75 GHz differential drive of 0 dBm to at least 10 dBm into a 100 ohm differential load, in bursts that you start and stop with one asynchronous pin. It runs from 1.62 to 1.98 V and from -40 to 85 C on the SKY130 kit's 1.8 V devices only. Every figure here names the run that made it. The output stage is simulated from its drawn and extracted layout, and every other block from its schematic.
+The burst driver is a 1.75 GHz class-C power-amplifier driver for a SKY130 TDMA transceiver. It amplifies a differential drive of 0 dBm from a 100 ohm source to at least 10 dBm into a 100 ohm differential load, in bursts that you start and stop with one asynchronous pin. Between bursts it sleeps at a few microamperes, and a burst request brings the output within 1 dB of its final power in under 200 ns. It runs from 1.62 to 1.98 V and from -40 to 85 C, and uses only the kit's 1.8 V thin-oxide devices in its RF path.
+
+The output stage is a differential stacked cascode whose top gates follow part of the drain swing, so the two devices of each side share a drain peak of about 1.5 times the supply. A swing loop holds that peak at every corner by adjusting the pre-driver's bias, and a sequencer on an internal logic rail sequences the bias and the drive.
 
 ## Pins
 
 | Pin | Direction | Description |
 | --- | --- | --- |
 | VDDA | supply | RF and bias supply, 1.62 to 1.98 V |
-| VDDD | supply | sequencer supply, same range and nominally equal to VDDA |
+| VDDD | supply | logic supply, same range and nominally equal to VDDA |
 | VSS | ground | common ground |
-| RFIN_P, RFIN_N | input | differential drive, terminated in 100 ohm on chip, AC-coupled |
+| RFIN_P, RFIN_N | input | differential drive, terminated on chip and AC-coupled |
 | RFOUT_P, RFOUT_N | output | differential output for a 100 ohm load, DC-blocked on chip, so the load may be returned to ground |
-| CLK | input | 52 MHz sequencer clock |
-| RST_N | input | asynchronous reset, active low |
-| BURST_EN | input | asynchronous burst request |
-| READY | output | asserted while the drivers are enabled |
+| CLK | input | 52 MHz clock, VDDD level |
+| RST_N | input | asynchronous reset, active low, VDDD level |
+| BURST_EN | input | asynchronous burst request, VDDD level |
+| READY | output | high while the drivers are enabled, VDDD level |
 
-## Operation
+## Modes
 
-The driver sleeps while BURST_EN is low. Every bias current is off, the output gates and the pre-driver bias are held at VSS, the cascode gates rest at VDDA and the sequencer's clock is gated off. When you raise BURST_EN, the reference and the bias start at once, without waiting for the clock. The sequencer synchronises the request in two stages, counts four clock cycles and then enables the pre-driver and asserts READY, about 135 ns after BURST_EN in the burst bench at every corner. The output reaches its final power within a few cycles, while the swing loop holds the drain peaks near 1.6 times VDDA. When you lower BURST_EN, the sequencer disables the pre-driver first and the bias one clock cycle later.
+| Mode | Entered when | Bias and reference | Pre-driver | Swing loop | Supply current |
+| --- | --- | --- | --- | --- | --- |
+| Sleep | BURST_EN low, sequence ended | off, gates at their off rails, headers open | footer open | reset | a few uA |
+| Wake | BURST_EN rises | starting at once, without the clock | footer open | floor lifted, integrator held | bias only |
+| Burst | the settle count has passed | on | footer closed, READY high | regulating | about 30 mA |
 
-| Mode | en_bias | en_drv | Bias | Pre-driver |
-| --- | --- | --- | --- | --- |
-| Sleep | 0 | 0 | off, gates at their off rails | footer open |
-| Wake | 1 | 0 | starting, VB_PRE and VG_C settling | footer open |
-| Burst | 1 | 1 | on, swing loop active | footer closed |
+The logic rail VDDL (about 0.78 VDDD) is made by an always-on regulator and comes up within about 1.2 us of a 1 us supply ramp. The enables stay at their sleep levels while it comes up, so a supply ramp wakes nothing.
 
-Keep RST_N low until both supplies are up. The RF drive may run during sleep. The sequencer runs from an internal logic rail (about 0.78 VDDD) made by an always-on regulator, which comes up within 1.2 us of a 1 us supply ramp.
+## Using the burst driver
 
-## Characteristics
+Hold RST_N low until both supplies are up, then release it with CLK running. The RF drive may run in sleep.
 
-The table lists the worst value over the five corners of the locked limits, printed by `python3 doc/tables.py` (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C), from the CI run of `signoff run signoff/burst_driver.toml` named in `README.md`, with the output stage extracted from its layout. The per-corner values are in `README.md`.
+To send a burst, raise BURST_EN. The reference and the bias start at once. The sequencer synchronises the request in two clock stages, counts four clock cycles and then closes the pre-driver's footer and raises READY, 115 to 135 ns after BURST_EN in the RTL and up to about 145 ns at ss_cold with the cells' delays on the logic rail. The swing loop starts from a lifted floor, so the first RF cycles run below their final drive, and the output settles within 1 dB of its final power in the wake time of the table below.
 
-| Row | Figure | Limit | Worst | Where |
-| --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 11.28 | ss_hot |
-| pae | drive.pae_pct | at least 15 % | 29.56 | ss_hot |
-| device_stress | burst.vstress_v | at most 1.98 V | 1.94 | ff_hot |
-| wake_time | burst.wake_ns | at most 200 ns | 168 | tt |
-| sleep_current | burst.sleep_ua | at most 10 uA | 6.035 | ff_hot |
-| burst_current | burst.idd_ma | at most 40 mA | 31.39 | tt |
-| function_typical | burst.pout_dbm | at least 10 dBm | 13.17 | tt |
-| function | burst.pout_dbm | at least 10 dBm | 11.22 | ss_hot |
-| reference_startup | startup.time_ns | at most 100 ns | 62.05 | ss_cold |
-| stability | quiet.pout_dbm | at most -40 dBm | -106.8 | ff_cold |
-| loop_stability | loopstep.ringing_pct | at most 20 % | not measured | |
-| model_agreement | model.pout_error_db | at most 1 dB | not measured | |
-| sequencer_bench | logic.failures | at most 0  | not measured | |
-| sequencer_reset | logic.unknown_outputs | at most 0  | not measured | |
-| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | not measured | |
-| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | not measured | |
-| sequencer_route | flow.route_violations | at most 0  | not measured | |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -53.59 | tt |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 34.79 | tt |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 3.94e-05 | ff_cold |
-| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.39 | tt |
-| pae_mismatch | drive.pae_pct | at least 15 % | 32.61 | tt |
-| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.71 | tt |
-| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.94 | ff_hot |
-| logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.205 | ss_cold |
-| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.549 | ff_hot |
-| logic_rail_droop | rail.droop_mv | at most 20 mV | 38.32 | ss_cold |
-| logic_rail_ramp | rail.ramp_us | at most 2 us | 1.17 | ss_cold |
-| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.967 | ff_cold |
-| logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.215 | ss_cold |
-| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.939 | ss_cold |
+BURST_EN must stay high until READY rises. A request dropped earlier ends the wake, the driver returns to sleep, and the next request gets a wake of full length.
 
-The loop_stability row has no value because its run at ss_hot gave none: there the loop sits at its clamp and the drain envelope follows a 1 dB drive step by only 0.16 dB with no correction. The other four corners ring at most 12.8% (ff_cold).
+To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowers READY at the third clock edge after BURST_EN falls, and disables the bias one edge later. The sleep current in the table is read 300 ns after BURST_EN falls.
+
+| Timing | Value |
+| --- | --- |
+| BURST_EN high to READY high | the 7th clock edge after BURST_EN rises, plus cell delays |
+| BURST_EN high to output within 1 dB of final | wake_time below, at most 200 ns |
+| BURST_EN low to READY low | the 3rd clock edge after BURST_EN falls |
+| READY low to bias off | one clock edge |
+
+## Electrical characteristics
+
+The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run named in `README.md` (`signoff run signoff/burst_driver.toml`), printed by `python3 doc/tables.py`. The View column says what each bench simulates. The per-corner values are in `README.md`.
+
+TABLE
 
 ## Curves
+
+![Output power and PAE against drive at every corner, model and transistors](plots/model_drive.png)
+
+![Output power and PAE against supply at 0 dBm, model and transistors](plots/model_supply.png)
+
+The lines come from the Verilog-A model and the dots from the transistors (extracted output stage, every other block schematic), both from one run of `make sweeps` (`doc/notes/model-sweeps.md`). The model's parameters are fitted at each corner's own supply and at 0 dBm, so it is least accurate at -10 dBm and at the ends of the supply sweep.
 
 ![Output power of each RF cycle through a burst, with the enables](plots/burst.png)
 
 ![Output power and PAE of the drive bench at each corner](plots/corners.png)
 
-Both plots are made by `make plots` (which needs matplotlib) from the waveforms of the last `signoff run`, with the output stage extracted from its layout and every other block from its schematic. The ones shown come from the CI run whose figures are in `README.md`.
+The burst and drive plots are made by `make plots` from the waveforms of the CI run named in `README.md`, with the output stage extracted from its layout and every other block from its schematic.
 
 ![Output stage layout, 82 by 63 um](plots/layout.png)
 
 The layout is drawn by `layout/pa_core.tcl` and pictured by `doc/layout_plot.py`.
 
-## Known limits
+## Behavioural model
 
-The logic rail regulates only 10 mV above its 1.24 V floor at the slow corners and falls to 1.205 V during a burst at ss_cold. The sequencer still works there, but the rail's own rows are missed. With the rail and the boundary the IP draws 6.03 uA asleep at ff_hot, inside the 10 uA limit and above the 5 uA budget. At ss_hot the swing loop sits at its clamp, so the output power there (11.28 dBm) is set by the output stage's knee and not by the loop. The Verilog-A model, the sequencer's logic bench and its flow are not built yet. Each open item is on the pending list (`signoff/pending`).
+`model/pa_class_c.va` models the output stage with its swing loop for system simulation. Compile it with `make model` (OpenVAF) and load `build/model/pa_class_c.osdi` in ngspice. Its ports, parameters and equations are in `doc/model.md`. The `model` bench fits its parameters from block runs at each corner and compares it with the transistors at 0 dBm (row model_agreement).
+
+## Open items
+
+These rows are on the pending list (`signoff/pending`) and are printed as unmet in every run:
+
+OPEN
