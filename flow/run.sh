@@ -4,7 +4,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 
-: "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts}"
+: "${FLOW_HOME:=/opt/orfs/flow}"
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: FLOW_HOME ($FLOW_HOME) holds no OpenROAD-flow-scripts" >&2; exit 1; }
+export FLOW_HOME
 : "${PDK_ROOT:=/opt/pdk}"
 export PDK_ROOT
 export TMPDIR=/tmp
