@@ -18,13 +18,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - Swing loop in ``bias_replica``: drain dividers, a peak detector and an error amplifier hold the drain peak near 1.6 VDDA. The loop regulates the drive (it steals current from the pre-driver's bias replica) and VG_C stays below threshold, because moving VG_C alone drove the gate 0.7 V below ground at ff_cold (``doc/notes/swing-loop.md``).
      - drive bench at every corner, ``loopstep`` at every corner
-     - power met, 11.0 to 13.5 dBm on the extracted output stage with the lower target of ``doc/notes/loopstep-ss-hot.md``; ringing at most 6.2% (ff_cold) and 0% at ss_hot, where the loop now regulates (``signoff sim`` runs, not yet a CI run)
+     - met: power 10.97 to 13.53 dBm on the extracted output stage with the lower target of ``doc/notes/loopstep-ss-hot.md``; ringing at most 6.3% (ff_cold) and 0% at ss_hot, where the loop now regulates
    * - 2
      - VB_PRE starting at en_drv settles through a 25 ns input RC, so wake takes 209 to 255 ns.
      - high
      - VB_PRE settles during the wake; en_drv only closes the pre-driver's footer.
      - ``burst.wake_ns`` at every corner, burst_en just after a clock edge
-     - met, 153 to 168 ns
+     - met, 137 to 152 ns
    * - 3
      - A sub-threshold diode sources 1 to 10 uA into 1.5 pC of gate charge, so VG_C takes microseconds.
      - high
@@ -48,13 +48,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - medium
      - Loss budget of 0.6 dB. The low-pass network with Q = 8 loses 0.85 dB at 75 ohm a side, so the stage was widened to 640 um a side instead.
      - ``drive.pout_dbm`` at ss_hot
-     - met, 11.3 dBm on the extracted output stage; the network loss itself is over budget
+     - met, 10.97 dBm on the extracted output stage, 0.47 dB above the 10.5 dBm budget; the network loss itself is over budget
    * - 7
      - Supply ringing puts devices across the rail above 1.98 V at the fast corners.
      - high
      - Supplies are fed at the pins through 0.1 ohm and decoupled by the damped ``decap`` block. The burst bench prints vstress per block.
      - ``burst.vstress_v`` with the per-block figures
-     - met: at most 1.94 V at the fast corners, with the logic on VDDL (cases M1, M2)
+     - met: at most 1.916 V at the fast corners, with the logic on VDDL (cases M1, M2)
    * - 8
      - A 25 ns tail passes a 0.05 dB cycle-to-cycle test while still 2 dB from final.
      - medium
@@ -78,7 +78,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - The loop's start value is its clamp, and its integrator has a floor, so it cannot wind past where it acts.
      - ``burst.vstress_v`` and ``wake_rf.vstress_v``
-     - met: the soft start keyed to en_drv (case C1), and the ``wake_rf`` bench starts the RF 20 ns after en_drv, with its own stress row at every corner (at most 1.94 V)
+     - met: the soft start keyed to en_drv (case C1), and the ``wake_rf`` bench starts the RF 20 ns after en_drv, with its own stress row at every corner (at most 1.944 V)
    * - B3
      - Rail-to-rail logic on 1.98 V puts the full rail across off devices, so any overshoot fails the 1.98 V row.
      - high
@@ -102,25 +102,25 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - The sequencer runs from VDDL, about 0.78 VDDD, made by the always-on ``rail_logic``. Synthesis leaves out every cell with a series pmos stack, so the netlist holds only inverters, buffers, nand and and gates besides the flip-flops and the clock gate (``doc/notes/logic-rail.md``).
      - ``burst.vstress_burst_sequencer_v`` at every corner; ``rail`` bench
-     - met: the sequencer's worst device reads 1.61 V at tt and at most 1.87 V (ff_cold)
+     - met: the sequencer's worst device reads 1.68 V at tt and at most 1.87 V (ff_cold)
    * - M2
      - Devices spanning a 1.98 V rail read the rail plus coupling: the enable inverter's nmos 1.9803 V, the footer 2.008 V as EN_DRV fell.
      - high
      - Rail-to-rail nodes of VDDD and VDDA touch only thick-oxide devices (receivers, level shifters, headers). Thin nmos switches take VDDL-level enables, and the enable inverters inside ``ref_beta`` and ``bias_replica`` are gone.
      - ``burst.vstress_v`` per block at ff_cold and ff_hot; ``wake_rf`` at every corner
-     - met: device_stress at most 1.94 V at the fast corners
+     - met: device_stress at most 1.916 V at the fast corners
    * - M3
      - As the mirror gates fell at wake, VB_PRE and the IREF nodes were kicked 0.13 to 0.24 V below ground while nothing held them, so XMP5 read 2.21 V and XMout1 2.17 V at ff_cold.
      - high
      - The mirrors sit on a local rail behind a thick pmos header. The replica's header opens about 15 ns after en_bias, once the reference carries current, and XMP5's gate is fed through 20 kohm, so its own current outruns the charge coupled into VB_PRE (``doc/notes/enables-and-soft-start.md``).
      - ``wake_rf.vstress_v`` and ``burst.vstress_bias_replica_v`` at every corner
-     - met: bias_replica at most 1.92 V (ff_cold), ref_beta at most 1.82 V
+     - met: bias_replica at most 1.916 V (ff_cold), ref_beta at most 1.81 V
    * - M4
      - The loop started at its clamp, so the top device read 2.12 V at ff_cold in the first cycles after en_drv, and the ff_cold wake was the slowest.
      - high
      - Soft start from below the target (see C1).
      - ``wake_rf`` and ``burst`` at ff_cold
-     - met: the output stage reads at most 1.74 V at ff_cold, wake 166 ns
+     - met: the output stage reads at most 1.76 V at ff_cold in the burst, wake 137 ns
    * - M5
      - Every bench runs with Gear integration, which damps a high-Q tank numerically, and no run showed that it agrees with trapezoidal integration.
      - medium
@@ -138,13 +138,13 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - high
      - ``bias_replica`` takes EN_DRV_LB, which lifts the integrator's floor by a quarter of VDDL during the wake. The lift decays with about 25 ns once en_drv rises, so the drive starts low and rises to the loop's target. A preset switch was tried first and let the integrator wind down before the RF arrived. During the wake a switch shorts the detector's hold node to its reference, so the integrator cannot wind up while the dividers settle from VDDA (``doc/notes/wake-ss-cold.md``).
      - ``wake_rf`` at every corner, with the RF starting 20 ns after en_drv; ``burst`` at ff_cold
-     - met for stress; at ff_cold the drain peak passes its settled value by 68 mV for about 70 ns (wake bench), and after a dip or a reset the output overshoots 0.65 dB briefly with no higher drain peak (``doc/notes/burst-disturbances.md``)
+     - met for stress and wake (137 to 152 ns); in ``wake_rf`` the RF arrives 20 ns after en_drv, after the lift has partly decayed, so at ff_cold the first cycles pass the settled power by about 1.8 dB and the output stage reads 1.93 V; the dip and reset runs outside CI were made before the loop's target was lowered (``doc/notes/burst-disturbances.md``)
    * - C2
      - A thick pmos pull-up in the receivers has 0.1 V of overdrive at ss_cold, so the CLK receiver would take 2 to 16 ns.
      - high
      - ``level_in`` has a thick input inverter on VDDD, a thick nmos pair and a thin pmos latch on VDDL, with no static current.
      - ``rail.clk_delay_ns`` at every corner; ``burst.wake_ns`` at ss_cold
-     - met: CLK receiver at most 1.94 ns (ss_cold), wake 153 ns at ss_cold
+     - met: CLK receiver at most 1.94 ns (ss_cold), wake 152 ns at ss_cold
    * - C3
      - Thin devices rested across the whole 1.98 V supply in sleep (mirror outputs, followers), and a hold switch of 3 kohm still let VB_PRE dip 2 mV at wake.
      - high

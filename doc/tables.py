@@ -11,6 +11,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # what each bench simulates
 VIEWS = {
+    "burst": "extracted core and sequencer cells, other blocks schematic",
+    "startup": "schematic",
+    "rail": "schematic, sequencer cells extracted",
     "model": "model against extracted core",
     "logic": "RTL in Icarus",
     "flow": "routed layout, OpenSTA",

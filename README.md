@@ -1,6 +1,6 @@
 # 1.75 GHz class-C burst driver
 
-This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at a few microamperes (6.0 uA at 1.98 V, 85 C and fast devices), and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share the 1.6-times-supply drain peak.
+This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at a few microamperes (6.0 uA at 1.98 V, 85 C and fast devices), and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share a drain peak of about 1.5 times the supply.
 
 ```
                      analog domain (VDDA, thin-oxide devices and the kit's passives)
@@ -17,38 +17,38 @@ logic domain  burst_sequencer on VDDL (sky130_fd_sc_hd) -+  <- level_in (thick i
 
 The IP has three supply domains. The RF chain and its bias run from VDDA on thin-oxide devices. The burst sequencer runs from VDDL, about 0.78 VDDD, which the always-on regulator `rail_logic` makes, because the kit's standard cells pump their inner nodes up to 0.38 V past their rail and would pass the 1.98 V stress limit on a 1.98 V rail. Thick-oxide receivers (`level_in`) bring BURST_EN, CLK and RST_N down to VDDL, and thick-oxide level shifters (`level_up`) lift en_bias to VDDA and ready to VDDD. Every node that swings across a whole VDDA or VDDD rail touches only thick-oxide devices, and no thin-oxide device rests across a whole 1.98 V supply in any mode.
 
-A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the class-C gate bias VG_C from a replica of the output unit, the cascode gate VCAS and the pre-driver bias VB_PRE. The mirrors and followers of both blocks sit on local rails behind thick-oxide headers that close in sleep. A swing loop in `bias_replica` senses the drain peaks through capacitive dividers and lowers the pre-driver's bias until the drain peak is 1.6 times VDDA. During the wake the loop's floor is lifted, so each burst starts from a drive below its target and rises to it (soft start). The sequencer (SystemVerilog, synthesised onto sky130_fd_sc_hd without cells that have series pmos stacks, and simulated at transistor level) wakes the bias on burst_en, counts four 52 MHz cycles after its synchroniser and then enables the pre-driver. The output stage is drawn in Magic as a common-centroid array (`layout/pa_core.tcl`, `doc/plots/layout.png`), and every bench simulates its extracted netlist.
+A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the class-C gate bias VG_C from a replica of the output unit, the cascode gate VCAS and the pre-driver bias VB_PRE. The mirrors and followers of both blocks sit on local rails behind thick-oxide headers that close in sleep. A swing loop in `bias_replica` senses the drain peaks through capacitive dividers and lowers the pre-driver's bias until the drain peak is about 1.5 times VDDA (1.47 at ss_hot, where the stage's knee limits the swing, to 1.57 at ff_cold). During the wake the loop's floor is lifted and its detector is shorted to its reference, so each burst starts from a drive near or below its target (soft start). The sequencer (SystemVerilog, synthesised onto sky130_fd_sc_hd without cells that have series pmos stacks, and simulated at transistor level) wakes the bias on burst_en, counts four 52 MHz cycles after its synchroniser and then enables the pre-driver. The output stage is drawn in Magic as a common-centroid array (`layout/pa_core.tcl`, `doc/plots/layout.png`), and every bench simulates its extracted netlist.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision cf6dbd0, whose circuits, benches, configurations and pending list are those of this revision (only the documents have changed since), that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The output stage is simulated from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, or a row whose bench is not built yet.
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 8ea796a, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. The circuits, benches, configurations and pending list are those of this revision, and only the documents have changed since. The RF benches simulate the output stage from its extracted layout (capacitance only, fingers merged into devices of 32 by `layout/merge_fingers.py`), the burst and rail benches the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The model row compares the Verilog-A model with the same transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed sequencer timed in OpenSTA. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 13.2 | 12.27 | 11.28 | 13.93 | 13.91 |
-| pae | drive.pae_pct | at least 15 % | 34.79 | 33.94 | 29.56 | 35.58 | 33.64 |
-| device_stress | burst.vstress_v | at most 1.98 V | 1.749 | 1.626 | 1.586 | 1.92 | 1.94 |
-| wake_time | burst.wake_ns | at most 200 ns | 168 | 153.2 | 161.8 | 166.3 | 166.9 |
+| output_power | drive.pout_dbm | at least 10 dBm | 12.56 | 11.57 | 10.97 | 13.53 | 13.39 |
+| pae | drive.pae_pct | at least 15 % | 33.14 | 32.3 | 28.77 | 34.16 | 32.44 |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.749 | 1.627 | 1.586 | 1.916 | 1.916 |
+| wake_time | burst.wake_ns | at most 200 ns | 139.5 | 151.5 | 150.9 | 137.2 | 138.3 |
 | sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 6.035 |
-| burst_current | burst.idd_ma | at most 40 mA | 31.39 |  |  |  |  |
-| function_typical | burst.pout_dbm | at least 10 dBm | 13.17 |  |  |  |  |
-| function | burst.pout_dbm | at least 10 dBm | 13.17 | 12.23 | 11.22 | 13.92 | 13.87 |
+| burst_current | burst.idd_ma | at most 40 mA | 28.82 |  |  |  |  |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.54 |  |  |  |  |
+| function | burst.pout_dbm | at least 10 dBm | 12.54 | 11.55 | 10.94 | 13.52 | 13.37 |
 | reference_startup | startup.time_ns | at most 100 ns | 21.38 | 62.05 | 24.66 | 16.26 | 16.2 |
-| stability | quiet.pout_dbm | at most -40 dBm | -119.2 | -124.9 | -125.5 | -106.8 | -112.9 |
-| loop_stability | loopstep.ringing_pct | at most 20 % |  |  |  |  |  |
-| model_agreement | model.pout_error_db | at most 1 dB |  |  |  |  |  |
-| sequencer_bench | logic.failures | at most 0  |  |  |  |  |  |
-| sequencer_reset | logic.unknown_outputs | at most 0  |  |  |  |  |  |
-| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns |  |  |  |  |  |
-| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns |  |  |  |  |  |
-| sequencer_route | flow.route_violations | at most 0  |  |  |  |  |  |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -53.59 |  |  |  |  |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 34.79 |  |  |  |  |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 1.721e-05 | 2.795e-05 | 1.284e-05 | 3.94e-05 | 1.64e-05 |
-| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.39 |  |  |  |  |
-| pae_mismatch | drive.pae_pct | at least 15 % | 32.61 |  |  |  |  |
-| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.71 |  |  |  |  |
-| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.714 | 1.619 | 1.532 | 1.921 | 1.94 |
+| stability | quiet.pout_dbm | at most -40 dBm | -122.9 | -125 | -126.1 | -114.2 | -119 |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 0 | 6.295 | 0 |
+| model_agreement | model.pout_error_db | at most 1 dB | 0.5942 | 0.3798 | 0.08664 | 0.6275 | 0.8527 |
+| sequencer_bench | logic.failures | at most 0  | 0 |  |  |  |  |
+| sequencer_reset | logic.unknown_outputs | at most 0  | 0 |  |  |  |  |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 |  |  |  |  |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 |  |  |  |  |
+| sequencer_route | flow.route_violations | at most 0  | 0 |  |  |  |  |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -55.04 |  |  |  |  |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 33.14 |  |  |  |  |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 2.359e-05 | 4.098e-05 | 2.946e-05 | 3.473e-05 | 4.553e-06 |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.13 |  |  |  |  |
+| pae_mismatch | drive.pae_pct | at least 15 % | 31.82 |  |  |  |  |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.649 |  |  |  |  |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.711 | 1.619 | 1.543 | 1.93 | 1.944 |
 | logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.373 | 1.205 | 1.223 | 1.516 | 1.516 |
 | logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.398 | 1.251 | 1.25 | 1.547 | 1.549 |
 | logic_rail_droop | rail.droop_mv | at most 20 mV | 5.531 | 38.32 | 17.38 | 1.375 | 3.409 |
@@ -57,11 +57,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of revision 
 | logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.1577 | 0.215 | 0.1381 | 0.1794 | 0.1387 |
 | clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 0.8138 | 1.939 | 1.335 | 0.5217 | 0.5128 |
 
-The loop_stability row is blank because one of its five runs gave no value, and signoff then records none. The loopstep runs printed a ringing of 0% at tt, ss_cold and ff_hot and 12.8% at ff_cold.
+The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners and the planted gate-open fault, which LVS catches). Every locked row is met at every corner. The three planted faults of `burst_driver` are caught: the start-up gate tied off fails reference_startup, the settle count compared one state early fails sequencer_bench, and the swapped length in the loop's reference divider fails wake_rf_stress. The logic rail misses four of its own rows at the slow or fast corners (VDDL down to 1.205 V at ss_cold in a burst, 38 mV of droop at ss_cold, 4.97 uA with the boundary at ff_cold, and 0.215 V on EN_BIAS_H during the supply ramp at ss_cold), and these are on the pending list (`signoff/pending`) with their reasons. The stretch rows hd2 (-55.0 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
 
-The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners and the planted gate-open fault, which LVS catches). Every locked row that has a bench is met at every corner, except loop_stability at ss_hot. There the drain peak stays at 2.45 V, below the loop's 2.59 V target, so the loop sits at its clamp and the 1 dB step moves the envelope by 0.16 dB with no correction, which the loopstep measure rejects as no response. The logic rail misses four of its own rows at the slow or fast corners (VDDL down to 1.205 V at ss_cold in a burst, 38 mV of droop at ss_cold, 4.97 uA with the boundary at ff_cold, and 0.215 V on EN_BIAS_H during the supply ramp at ss_cold). The logic and flow rows have no bench yet. All of them are on the pending list (`signoff/pending`) with their reasons. The model row had no bench in that run, and its runs since are in `doc/model.md`. The stretch rows hd2 (-53.6 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
-
-Device stress is met at every corner: 1.749 V at tt and at most 1.94 V at the fast corners, where the output stage (ff_hot) and the VG_C follower (ff_cold) are the worst devices (`doc/notes/device-stress.md`). Outside CI, each block's shortest bench was run at four crossings of the specification's ranges (`doc/notes/crossings.md`), and the whole IP at ff_cold with a dip of burst_en and a reset mid-burst (`doc/notes/burst-disturbances.md`).
+Device stress is met at every corner: 1.749 V at tt (a `level_in` device) and 1.916 V at both fast corners, where the worst devices are in `bias_replica` (ff_cold) and `level_in` (ff_hot) (`doc/notes/device-stress.md`). The swing loop's target was lowered so that the loop regulates at ss_hot too, which costs 0.3 to 0.7 dB of output power at every corner (`doc/notes/loopstep-ss-hot.md`), and its detector is held at its reference during the wake (`doc/notes/wake-ss-cold.md`). Outside CI, each block's shortest bench was run at four crossings of the specification's ranges (`doc/notes/crossings.md`), the whole IP at ff_cold with a dip of burst_en and a reset mid-burst (`doc/notes/burst-disturbances.md`), and the model over drive and supply (`make sweeps`, `doc/notes/model-sweeps.md`). The crossings and the disturbance runs were made on the circuit before the loop's target was lowered, and were not repeated.
 
 ## Getting started
 
@@ -84,12 +82,12 @@ python3 -m pip install -r requirements.txt && make test
 | Folder | Contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit a block, and the top levels `burst_rf` and `burst_driver` |
-| `bench/` | ngspice testbenches for the locked and own rows, and a burst with disturbances run outside CI |
+| `bench/` | ngspice testbenches for the locked and own rows, and a burst with disturbances run outside CI; the model, logic and flow benches are commands (`model/bench.py`, `rtl/logic_bench.sh`, `flow/run.sh`) |
 | `flow/` | the sequencer's run of the stock OpenROAD flow (`flow/run.sh`), its configuration, constraints and timing script, and the reader that prints its figures |
 | `layout/` | the Magic script that draws `pa_core` and the script that merges its extracted fingers |
 | `sweeps/` | configurations for runs outside CI (`make crossings`, `make disturb`, `make sweeps`) |
 | `measure/` | the settled-cycle measurement that the benches run as their post script |
-| `rtl/` | the burst sequencer, its synthesis script and its netlist writer |
+| `rtl/` | the burst sequencer, its self-checking testbench and the script that runs it in Icarus, its synthesis script and its netlist writer |
 | `model/` | the conduction-angle sizing calculation, the Verilog-A class-C model of the output stage, and the model bench and sweeps that fit it from block runs (`doc/model.md`) |
 | `signoff/` | the sign-off configurations (`burst_driver` of kind models, `pa_core` of kind analog), the locked limits and the pending list |
 | `tests/` | tests of the project's own code, test inputs and planted faults |
@@ -101,12 +99,15 @@ Wall time of one run of each bench in that CI run, with one ngspice thread a run
 
 | Bench | Runs | Time of one run |
 | --- | --- | --- |
-| burst | 5 corners | 1653 to 1783 s |
-| rail | 5 corners | 289 to 370 s |
-| drive | 5 corners and 8 mismatch samples | 60 to 107 s |
-| wake_rf | 5 corners | 45 to 86 s |
-| loopstep | 5 corners | 43 to 69 s |
-| startup | 5 corners, and 5 more for the planted fault | 43 to 60 s |
-| quiet | 5 corners | 25 to 37 s |
+| burst | 5 corners | 1380 to 1420 s |
+| rail | 5 corners | 244 to 264 s |
+| flow | once | 108 s (two threads) |
+| model | 5 corners | 83 to 100 s (two ngspice at a time) |
+| drive | 5 corners and 8 mismatch samples | 58 to 71 s |
+| loopstep | 5 corners | 41 to 50 s |
+| wake_rf | 5 corners, and 5 more for a planted fault | 37 to 50 s |
+| startup | 5 corners, and 5 more for a planted fault | 29 to 45 s |
+| quiet | 5 corners | 17 to 25 s |
+| logic | once, and once more for a planted fault | 2 s |
 
-The spec check of `burst_driver` took 1849 s, the pa_core configuration under a minute, and the whole of `.ci/run` about 33 minutes, above the 30-minute aim. The burst bench is about four times slower than on the first circuit. It now holds the logic domain and the extracted output stage, and which of them costs the time has not been measured. One burst run alone at tt took about 25 minutes in runs outside CI.
+The spec check of `burst_driver` took 1489 s and its fault check 144 s, the pa_core configuration under a minute, and the whole of `.ci/run` 27 minutes 50 seconds, inside the 30-minute aim. `make sweeps`, outside CI, took 1457 s.

@@ -47,9 +47,41 @@ To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowe
 
 ## Electrical characteristics
 
-The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run named in `README.md` (`signoff run signoff/burst_driver.toml`), printed by `python3 doc/tables.py`. The View column says what each bench simulates. The per-corner values are in `README.md`.
+The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run named in `README.md` (`signoff run signoff/burst_driver.toml`), printed by `python3 doc/tables.py`. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
 
-TABLE
+| Row | Figure | Limit | Worst | Where | View |
+| --- | --- | --- | --- | --- | --- |
+| output_power | drive.pout_dbm | at least 10 dBm | 10.97 | ss_hot | extracted core, other blocks schematic |
+| pae | drive.pae_pct | at least 15 % | 28.77 | ss_hot | extracted core, other blocks schematic |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.916 | ff_cold | extracted core and sequencer cells, other blocks schematic |
+| wake_time | burst.wake_ns | at most 200 ns | 151.5 | ss_cold | extracted core and sequencer cells, other blocks schematic |
+| sleep_current | burst.sleep_ua | at most 10 uA | 6.035 | ff_hot | extracted core and sequencer cells, other blocks schematic |
+| burst_current | burst.idd_ma | at most 40 mA | 28.82 | tt | extracted core and sequencer cells, other blocks schematic |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.54 | tt | extracted core and sequencer cells, other blocks schematic |
+| function | burst.pout_dbm | at least 10 dBm | 10.94 | ss_hot | extracted core and sequencer cells, other blocks schematic |
+| reference_startup | startup.time_ns | at most 100 ns | 62.05 | ss_cold | schematic |
+| stability | quiet.pout_dbm | at most -40 dBm | -114.2 | ff_cold | extracted core, other blocks schematic |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 6.295 | ff_cold | extracted core, other blocks schematic |
+| model_agreement | model.pout_error_db | at most 1 dB | 0.8527 | ff_hot | model against extracted core |
+| sequencer_bench | logic.failures | at most 0  | 0 | tt | RTL in Icarus |
+| sequencer_reset | logic.unknown_outputs | at most 0  | 0 | tt | RTL in Icarus |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 | tt | routed layout, OpenSTA |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 | tt | routed layout, OpenSTA |
+| sequencer_route | flow.route_violations | at most 0  | 0 | tt | routed layout, OpenSTA |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -55.04 | tt | extracted core, other blocks schematic |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 33.14 | tt | extracted core, other blocks schematic |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 4.098e-05 | ss_cold | extracted core, other blocks schematic |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.13 | tt | extracted core, other blocks schematic |
+| pae_mismatch | drive.pae_pct | at least 15 % | 31.82 | tt | extracted core, other blocks schematic |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.649 | tt | extracted core, other blocks schematic |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.944 | ff_hot | extracted core, other blocks schematic |
+| logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.205 | ss_cold | schematic, sequencer cells extracted |
+| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.549 | ff_hot | schematic, sequencer cells extracted |
+| logic_rail_droop | rail.droop_mv | at most 20 mV | 38.32 | ss_cold | schematic, sequencer cells extracted |
+| logic_rail_ramp | rail.ramp_us | at most 2 us | 1.17 | ss_cold | schematic, sequencer cells extracted |
+| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.967 | ff_cold | schematic, sequencer cells extracted |
+| logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.215 | ss_cold | schematic, sequencer cells extracted |
+| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.939 | ss_cold | schematic, sequencer cells extracted |
 
 ## Curves
 
@@ -75,6 +107,17 @@ The layout is drawn by `layout/pa_core.tcl` and pictured by `doc/layout_plot.py`
 
 ## Open items
 
-These rows are on the pending list (`signoff/pending`) and are printed as unmet in every run:
+These rows of the project's own are on the pending list (`signoff/pending`) and are printed as unmet in every run. The attempts so far and their figures are in `doc/notes/logic-rail.md`. Every locked row of the specification is met.
 
-OPEN
+| Row | Limit | Worst figure | Reason |
+| --- | --- | --- | --- |
+| logic_rail_min | VDDL at least 1.24 V | 1.205 V (ss_cold) | the regulator sits about 10 mV above the floor at the slow corners, and its loop is too slow for the clock gate's load step on the sleep budget's bias |
+| logic_rail_droop | at most 20 mV | 38.32 mV (ss_cold) | the same cause as logic_rail_min |
+| logic_sleep_current | regulator and boundary at most 3 uA | 4.967 uA (ff_cold) | the receivers, the sequencer and the regulator with the clock running; the whole IP's 10 uA limit is met |
+| logic_enables_at_ramp | at most 0.2 V | 0.215 V (ss_cold) | EN_BIAS_H at ss_cold; the cause is not traced |
+
+## Known limits
+
+- At ff_cold the class-C gate bias VG_C lies about 140 mV above the output stage's fitted threshold, so the stage conducts for about 230 degrees there and idles at about 0.39 mA a side (`doc/notes/class-c-bias-ff-cold.md`). No row is missed.
+- The model reads 0.1 to 0.9 dB low at 0 dBm, where the loop settles, and more than 1 dB off at -10 dBm and at some corners at 1.5 V and +6 dBm (`doc/notes/model-sweeps.md`). Its PAE reads 2 to 7 points high, because the square law underestimates the stage's mean current.
+- The burst and rail benches simulate the sequencer as synthesised by `rtl/synth.tcl`, not the routed netlist of the flow, whose clock tree and hold buffer are therefore not simulated at transistor level. BURST_EN reaches the clock gate's latch without a synchroniser, which static timing does not cover (`doc/notes/sequencer-flow.md`).

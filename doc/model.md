@@ -71,16 +71,18 @@ make all && signoff sim signoff/burst_driver.toml model --corner tt --samples 0
 
 ## Results
 
-Runs of `signoff sim signoff/burst_driver.toml model --corner X --samples 0` at revision f639199, one corner after the other. pa_core is its extracted layout and every other block is schematic. The time is the wall time of one run with two ngspice in parallel on a shared machine. A later run at tt (revision 03a252e, the same figures) took 129 s of CPU in 67 s.
+From the model bench in the CI run named in `README.md` (revision 8ea796a, `signoff run signoff/burst_driver.toml`). pa_core is its extracted layout and every other block is schematic. The time is the wall time of one run, as the script printed it, with two ngspice in parallel beside the rest of CI.
 
 | Corner | pout_dbm (transistors) | model_pout_dbm | pout_error_db | drive_v | model_drive_v | pae_pct | model_pae_pct | model_conduction_deg | model_clamp | Time |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 13.197 | 12.723 | 0.474 | 0.656 | 0.577 | 34.79 | 39.47 | 172.5 | 0 | 108 s |
-| ss_cold | 12.269 | 11.882 | 0.386 | 0.657 | 0.606 | 33.94 | 38.80 | 166.6 | 0 | 96 s |
-| ss_hot | 11.286 | 11.570 | 0.284 | 0.716 | 0.724 | 29.57 | 36.07 | 158.7 | 1 | 95 s |
-| ff_cold | 13.930 | 13.435 | 0.496 | 0.472 | 0.320 | 35.58 | 38.03 | 231.7 | 0 | 76 s |
-| ff_hot | 13.914 | 13.428 | 0.486 | 0.700 | 0.604 | 33.65 | 36.61 | 183.2 | 0 | 98 s |
+| tt | 12.558 | 11.963 | 0.594 | 0.596 | 0.489 | 33.14 | 37.89 | 171.2 | 0 | 98 s |
+| ss_cold | 11.569 | 11.189 | 0.380 | 0.590 | 0.517 | 32.30 | 37.66 | 164.3 | 0 | 90 s |
+| ss_hot | 10.989 | 10.903 | 0.087 | 0.690 | 0.630 | 28.83 | 35.08 | 154.9 | 0 | 93 s |
+| ff_cold | 13.531 | 12.903 | 0.628 | 0.450 | 0.278 | 34.16 | 36.03 | 240.2 | 0 | 98 s |
+| ff_hot | 13.395 | 12.542 | 0.853 | 0.646 | 0.500 | 32.44 | 34.71 | 183.8 | 0 | 82 s |
 
-The row model_agreement is met at every corner. Where the loop settles, the model reads 0.39 to 0.50 dB low. The detector is characterised with a sine, but the chain's drain carries a second harmonic (0.196 V beside 1.374 V of fundamental at tt, drive bench run), so its peak is only 1.234 V above its mean when the loop balances, while the sine balances at 1.29 V. The model holds the sine's target and reaches it with less drive and less fundamental. At ss_hot the model, like the transistors, sits at the clamp, and it reads 0.28 dB high. The model's PAE is 2.5 to 6.5 points high, because the square law underestimates the mean current of the short-channel stack. At ff_cold VG_C lies above the fitted threshold, and the stage conducts for 232 degrees (`notes/class-c-bias-ff-cold.md`).
+The row model_agreement is met at every corner, with the least margin at ff_hot (0.85 dB). The model reads 0.09 to 0.85 dB low wherever the loop settles, and the loop now settles at every corner, ss_hot included. The detector is characterised with a sine, but the chain's drain carries a second harmonic, so its peak lies closer to its mean when the loop balances than the sine's does. The model holds the sine's target and reaches it with less drive and less fundamental. The model's PAE is 2 to 6 points high, because the square law underestimates the mean current of the short-channel stack. At ff_cold VG_C lies above the fitted threshold, and the stage conducts for 240 degrees (`notes/class-c-bias-ff-cold.md`).
+
+An earlier set of runs at revision f639199, on the circuit before the loop's target was lowered, gave errors of 0.28 to 0.50 dB, with the model and the transistors both at the clamp at ss_hot.
 
 `make sweeps` runs the model over drive and supply and checks it against the transistors (`notes/model-sweeps.md`).
