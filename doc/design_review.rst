@@ -16,7 +16,7 @@ The plan was reviewed twice before design work, by hand calculation and without 
    * - 1
      - Open loop, output power spreads 6 to 9.5 dB from ss_hot to ff_cold, so either ss_hot misses 10 dBm or ff_cold clips with a 3.6 V drain peak.
      - high
-     - Swing loop in ``bias_replica``: drain dividers, a peak detector and an error amplifier hold the drain peak near 1.6 VDDA. The loop regulates the drive (it steals current from the pre-driver's bias replica) and VG_C stays below threshold, because moving VG_C alone drove the gate 0.7 V below ground at ff_cold (``doc/notes/swing-loop.md``).
+     - Swing loop in ``bias_replica``: drain dividers, a peak detector and an error amplifier hold the drain peak near 1.5 VDDA (1.6 VDDA in the plan, lowered so that the loop also regulates at ss_hot). The loop regulates the drive (it steals current from the pre-driver's bias replica) and VG_C stays below threshold, because moving VG_C alone drove the gate 0.7 V below ground at ff_cold (``doc/notes/swing-loop.md``).
      - drive bench at every corner, ``loopstep`` at every corner
      - met: power 10.97 to 13.53 dBm on the extracted output stage with the lower target of ``doc/notes/loopstep-ss-hot.md``; ringing at most 6.3% (ff_cold) and 0% at ss_hot, where the loop now regulates
    * - 2

@@ -4,7 +4,7 @@ The output stage is sized from the Fourier coefficients of its drain current, be
 
 ## Load and swing
 
-Each drain sees the 50 ohm half-load raised to 75 ohm by the output network, in parallel with the choke's own loss. A 10 nH choke at Q = 8 is a parallel loss of 880 ohm at 1.75 GHz, so the drain load is 69 ohm a side. The swing loop holds the drain peak near 1.6 times VDDA, which is a fundamental swing of about 1.08 V a side at 1.8 V. The stage must therefore deliver 15.6 mA of fundamental current a side.
+Each drain sees the 50 ohm half-load raised to 75 ohm by the output network, in parallel with the choke's own loss. A 10 nH choke at Q = 8 is a parallel loss of 880 ohm at 1.75 GHz, so the drain load is 69 ohm a side. The swing loop holds the drain peak near 1.6 times VDDA, which is a fundamental swing of about 1.08 V a side at 1.8 V. The stage must therefore deliver 15.6 mA of fundamental current a side. The loop's target was later lowered to about 1.53 times VDDA at tt, so that the loop regulates at ss_hot too (`notes/loopstep-ss-hot.md`). The stage was sized for 1.6 and was not changed.
 
 ## Drain pulse
 
