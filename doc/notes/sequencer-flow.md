@@ -69,3 +69,5 @@ The burst and rail benches simulate the netlist from `rtl/synth.tcl`, not the ro
 The slow library lies above the VDDL floor. The rail bench gives VDDL down to 1.205 V at ss_cold during a burst, 75 mV under the 1.28 V library, and no slower Liberty exists. The 8.2 ns of setup slack is the margin for that difference, and the burst bench at ss_cold checks the sequencer at its true rail.
 
 STA does not cover the asynchronous `burst_en` on the clock gate's GATE pin. It reaches the gate's latch directly, so a request that changes just before a rising clock edge, as the latch closes, can leave it metastable. The synchroniser follows the gate and does not protect it.
+
+Reading the RTL gives the case its bounds, though no simulation covers it. A runt pulse from the gate can reach only flip-flops whose input equals their output in idle (sync[1], active and drive hold 0), besides sync[0], which samples burst_en and is the synchroniser's first stage in any case. The settle count is the exception after a reset, because it rests at 0 and loads 1 at its first clock, but it loads 1 again at every edge until the request has passed the synchroniser, so a half-clocked count is overwritten before it is used.
