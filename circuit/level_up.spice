@@ -21,4 +21,9 @@ XMYP Y P VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 XMYN Y P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBP YB Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN YB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ramp hold
+* Hold Y near ground through a supply ramp, because XMYP's drain couples it up with VDDH
+* before MF has lifted P (READY reached 0.21 V at ss and -40 C with a light load).
+XCY Y VSS sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 .ends level_up

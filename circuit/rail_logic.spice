@@ -8,9 +8,9 @@ XRDT VDDD VREF VSS sky130_fd_pr__res_high_po W=0.35 L=7397
 XRDB VREF VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4931
 XCDT VDDD VREF sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
 
-* feedback, 0.512 VDDL, set 0.4% above the bare ratio so that ff_hot stays under 1.55 V
+* feedback, 0.513 VDDL, set above the bare ratio so that ff_hot stays under 1.55 V
 XRLT VDDL VFB VSS sky130_fd_pr__res_high_po W=0.35 L=4649
-XRLB VFB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4879
+XRLB VFB VSS VSS sky130_fd_pr__res_high_po W=0.35 L=4901
 XCLT VDDL VFB sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2   ; flat divider against the resistors' own capacitance
 
 * seed bias
@@ -33,8 +33,10 @@ XMP VDDL PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=20 ad=2.9 as=3.19
 * adaptive tail, 0.3 of the pass current
 XMPS1 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPS2 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MNS and MT1 are wide to keep them near weak inversion, because TAIL falls to about 45 mV at
+* ss and -40 C during a burst and a 2 um device left the tail current in triode there.
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * burst boost
 * Add about forty times the seed to the tail while en_bias is high, because the clock gate steps
