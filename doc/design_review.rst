@@ -156,10 +156,10 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - medium
      - Poly dividers, each with a MIM across its top resistor sized against the resistors' own capacitance. ``level_up`` holds its sleep state while VDDL is low.
      - ``rail.ramp_us`` and ``rail.ramp_enable_v`` at every corner
-     - ramp met (at most 1.17 us); EN_BIAS_H reaches 0.215 V during the ramp at ss_cold against 0.2 V, pending
+     - met: ramp at most 1.16 us, enables at most 0.14 V through the ramp (READY, not EN_BIAS_H, had reached 0.215 V at ss_cold until it got a 20 fF load, ``doc/notes/logic-rail.md``)
    * - C5
      - The VDDL window did not fit the kit's Liberty files, and the CLK receiver toggles about 1.6 uA in idle.
      - medium
-     - Droop budget of 20 mV, hold timed at the two 1.65 V fast libraries (flow bench, not built yet), 3 uA for the regulator and the boundary.
-     - ``rail`` rows at every corner; ``burst.sleep_ua`` at ff_hot
-     - open, pending: VDDL falls to 1.205 V at ss_cold in a burst with 38 mV of droop, and the regulator with the boundary draws 4.97 uA at ff_cold; the flow bench is not built
+     - Droop budget of 20 mV, hold timed at the two 1.65 V fast libraries in the flow bench, 3 uA for the regulator and the boundary.
+     - ``rail`` rows at every corner; ``flow`` bench; ``burst.sleep_ua`` at ff_hot
+     - open, pending: VDDL falls to 1.213 V at ss_cold in a burst with 36.9 mV of droop, and the regulator with the boundary draws 4.83 uA at ff_cold; the flow meets setup by 8.2 ns at ss_n40C_1v28 and hold by 0.29 ns at ff_100C_1v65

@@ -55,8 +55,8 @@ The limits are the specification's, apart from the rows from output_dc down, whi
 | pae | drive.pae_pct | at least 15 % | 28.77 | ss_hot | extracted core, other blocks schematic |
 | device_stress | burst.vstress_v | at most 1.98 V | 1.916 | ff_cold | extracted core and sequencer cells, other blocks schematic |
 | wake_time | burst.wake_ns | at most 200 ns | 151.5 | ss_cold | extracted core and sequencer cells, other blocks schematic |
-| sleep_current | burst.sleep_ua | at most 10 uA | 6.035 | ff_hot | extracted core and sequencer cells, other blocks schematic |
-| burst_current | burst.idd_ma | at most 40 mA | 28.82 | tt | extracted core and sequencer cells, other blocks schematic |
+| sleep_current | burst.sleep_ua | at most 10 uA | 6.256 | ff_hot | extracted core and sequencer cells, other blocks schematic |
+| burst_current | burst.idd_ma | at most 40 mA | 28.81 | tt | extracted core and sequencer cells, other blocks schematic |
 | function_typical | burst.pout_dbm | at least 10 dBm | 12.54 | tt | extracted core and sequencer cells, other blocks schematic |
 | function | burst.pout_dbm | at least 10 dBm | 10.94 | ss_hot | extracted core and sequencer cells, other blocks schematic |
 | reference_startup | startup.time_ns | at most 100 ns | 62.05 | ss_cold | schematic |
@@ -75,13 +75,13 @@ The limits are the specification's, apart from the rows from output_dc down, whi
 | pae_mismatch | drive.pae_pct | at least 15 % | 31.82 | tt | extracted core, other blocks schematic |
 | stress_mismatch | drive.vstress_v | at most 1.98 V | 1.649 | tt | extracted core, other blocks schematic |
 | wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.944 | ff_hot | extracted core, other blocks schematic |
-| logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.205 | ss_cold | schematic, sequencer cells extracted |
-| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.549 | ff_hot | schematic, sequencer cells extracted |
-| logic_rail_droop | rail.droop_mv | at most 20 mV | 38.32 | ss_cold | schematic, sequencer cells extracted |
-| logic_rail_ramp | rail.ramp_us | at most 2 us | 1.17 | ss_cold | schematic, sequencer cells extracted |
-| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.967 | ff_cold | schematic, sequencer cells extracted |
-| logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.215 | ss_cold | schematic, sequencer cells extracted |
-| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.939 | ss_cold | schematic, sequencer cells extracted |
+| logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.213 | ss_cold | schematic, sequencer cells extracted |
+| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.55 | ff_hot | schematic, sequencer cells extracted |
+| logic_rail_droop | rail.droop_mv | at most 20 mV | 36.86 | ss_cold | schematic, sequencer cells extracted |
+| logic_rail_ramp | rail.ramp_us | at most 2 us | 1.157 | ss_cold | schematic, sequencer cells extracted |
+| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.834 | ff_cold | schematic, sequencer cells extracted |
+| logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.1375 | ff_hot | schematic, sequencer cells extracted |
+| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.881 | ss_cold | schematic, sequencer cells extracted |
 
 ## Curves
 
@@ -111,10 +111,9 @@ These rows of the project's own are on the pending list (`signoff/pending`) and 
 
 | Row | Limit | Worst figure | Reason |
 | --- | --- | --- | --- |
-| logic_rail_min | VDDL at least 1.24 V | 1.205 V (ss_cold) | the regulator sits about 10 mV above the floor at the slow corners, and its loop is too slow for the clock gate's load step on the sleep budget's bias |
-| logic_rail_droop | at most 20 mV | 38.32 mV (ss_cold) | the same cause as logic_rail_min |
-| logic_sleep_current | regulator and boundary at most 3 uA | 4.967 uA (ff_cold) | the receivers, the sequencer and the regulator with the clock running; the whole IP's 10 uA limit is met |
-| logic_enables_at_ramp | at most 0.2 V | 0.215 V (ss_cold) | EN_BIAS_H at ss_cold; the cause is not traced |
+| logic_rail_min | VDDL at least 1.24 V | 1.213 V (ss_cold) | the regulator sits about 15 mV above the floor at the slow corners, and the input pair's offset grows when the clock gate steps the load from about 1.5 to 25 uA |
+| logic_rail_droop | at most 20 mV | 36.86 mV (ss_cold) | the same cause as logic_rail_min |
+| logic_sleep_current | regulator and boundary at most 3 uA | 4.834 uA (ff_cold) | the receivers, the sequencer and the regulator with the clock running; the whole IP's 10 uA limit is met |
 
 ## Known limits
 

@@ -71,7 +71,7 @@ make all && signoff sim signoff/burst_driver.toml model --corner tt --samples 0
 
 ## Results
 
-From the model bench in the CI run named in `README.md` (revision 8ea796a, `signoff run signoff/burst_driver.toml`). pa_core is its extracted layout and every other block is schematic. The time is the wall time of one run, as the script printed it, with two ngspice in parallel beside the rest of CI.
+From the model bench in the CI run of revision 8ea796a (`signoff run signoff/burst_driver.toml`). The CI run of f929442 named in `README.md` printed the same figures, in 113 to 153 s a corner. pa_core is its extracted layout and every other block is schematic. The time is the wall time of one run, as the script printed it, with two ngspice in parallel beside the rest of CI.
 
 | Corner | pout_dbm (transistors) | model_pout_dbm | pout_error_db | drive_v | model_drive_v | pae_pct | model_pae_pct | model_conduction_deg | model_clamp | Time |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
