@@ -12,4 +12,4 @@ The model bench fits a square law to the output stage's DC curves between VG_C a
 
 The figures come from the model bench runs listed in `../model.md` (revision f639199, extracted pa_core, schematic bias). core_idle_ua is one side's stack current at VG_C with VDDA on the drain, against about 50 uA that the replica's ratio (640 um to 64 um at 5 uA) aims at. The idle current spans a factor of 25 over the corners. Why the replica's ratio does not carry over was not traced. Note that the replica is one diode-connected device, while the stage is a stack with a top device, and that the follower MFO lies between the replica's VR and VG_C.
 
-No row is missed because of it. At ff_cold the loop lowers the drive to 0.47 V a side, the PAE is 35.6% and the stress 1.92 V (CI run in `README.md`). The circuit was not changed. If a later version needs true class C at the fast corners, VG_C must track the stack rather than a single device, for example with a stacked replica.
+No row is missed because of it. At ff_cold the loop lowers the drive to 0.47 V a side, the PAE is 35.6% and the stress 1.92 V (CI run of revision cf6dbd0). The circuit was not changed. If a later version needs true class C at the fast corners, VG_C must track the stack rather than a single device, for example with a stacked replica.

@@ -40,7 +40,7 @@ Run it with `signoff sim signoff/burst_driver.toml rail --corner tt`. It takes a
 
 ## Results
 
-From `signoff sim signoff/burst_driver.toml rail --corner C --samples 0` at each corner, on the schematic with the sequencer's cells from their extracted layouts. A full CI run of this version has not been made yet.
+From `signoff sim signoff/burst_driver.toml rail --corner C --samples 0` at each corner, on the schematic with the sequencer's cells from their extracted layouts. The CI run of revision f929442 named in `README.md` printed the same figures within their rounding.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- | --- | --- |

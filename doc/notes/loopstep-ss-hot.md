@@ -16,7 +16,7 @@ These are the xdut.dp levels printed by the loopstep measure. The old finals com
 
 ## Failure
 
-In the CI run named in `README.md`, the loopstep bench gave no figure at ss_hot, and the row loop_stability had no value there. The measure stopped with "the envelope of xdut.dp does not respond to the step". The drain peak was 2.404 V before the 1 dB drive step and 2.448 V after it. The loop's target at 1.62 V was about 2.51 V (1.07 V above a drain DC of 1.44 V, the detector's offset included), so the loop sat at its clamp before and after the step.
+In the CI run of revision cf6dbd0, the loopstep bench gave no figure at ss_hot, and the row loop_stability had no value there. The measure stopped with "the envelope of xdut.dp does not respond to the step". The drain peak was 2.404 V before the 1 dB drive step and 2.448 V after it. The loop's target at 1.62 V was about 2.51 V (1.07 V above a drain DC of 1.44 V, the detector's offset included), so the loop sat at its clamp before and after the step.
 
 ## Cause
 
@@ -80,5 +80,5 @@ The burst bench was then run once at tt, ff_cold and ff_hot on this circuit (`si
 | ff_cold | 13.52 | 148.6 | 1.916 | bias_replica | 1.839 |
 | ff_hot | 13.37 | 137.8 | 1.916 | level_in | 1.908 |
 
-In the whole burst the first cycles at ff_cold stay below the wake_rf figure, and the wake is 18 to 29 ns shorter than in the CI run named in `README.md`.
+In the whole burst the first cycles at ff_cold stay below the wake_rf figure, and the wake is 18 to 29 ns shorter than in the CI run of revision cf6dbd0.
 

@@ -8,7 +8,7 @@ Both slips below were run in a copy of this tree with the patch applied, outside
 
 | Slip | Run | Clean | With the slip |
 | --- | --- | --- | --- |
-| XRL2 L=21 | wake_rf at ff_hot, vstress_v | 1.94 V (CI run in `README.md`) | 1.990 V, row missed |
+| XRL2 L=21 | wake_rf at ff_hot, vstress_v | 1.94 V (CI run of revision cf6dbd0) | 1.990 V, row missed |
 | XRL2 L=21 | model at ff_hot: model_pout_dbm, model_clamp, model_drive_v | 13.428 dBm, 0, 0.604 V | 14.302 dBm, 1, 0.740 V |
 | XRL2 L=21 | model at ff_hot: pout_dbm (transistors) | 13.914 dBm | 14.167 dBm |
 | XMRP doubled (W=128, nf=32) | model at tt: VG_C, model_drive_v, core_idle_ua | 0.5266 V, 0.577 V, 96.3 uA | 0.5004 V, 0.615 V, 53.7 uA |

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the swing loop's lower target and its faster integrator (`loopstep-ss-hot.md`), the burst bench at ss_cold gave a wake of 193.8 ns, against 153.2 ns in the CI run named in `README.md` and the 180 ns budget of the architecture (`signoff sim signoff/burst_driver.toml burst --corner ss_cold --samples 0`, extracted core, every other block schematic). The wake_rf bench at ss_cold took 52.7 ns from en_drv to within 1 dB, against a soft-start budget of 40 ns. Right after en_drv the output rose to -10 dBm, fell to -43 dBm and only then rose to its final 11.6 dBm.
+With the swing loop's lower target and its faster integrator (`loopstep-ss-hot.md`), the burst bench at ss_cold gave a wake of 193.8 ns, against 153.2 ns in the CI run of revision cf6dbd0 and the 180 ns budget of the architecture (`signoff sim signoff/burst_driver.toml burst --corner ss_cold --samples 0`, extracted core, every other block schematic). The wake_rf bench at ss_cold took 52.7 ns from en_drv to within 1 dB, against a soft-start budget of 40 ns. Right after en_drv the output rose to -10 dBm, fell to -43 dBm and only then rose to its final 11.6 dBm.
 
 ## Cause
 
