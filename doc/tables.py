@@ -54,11 +54,11 @@ def main():
     for name, (figure, bound, unit, is_max, stretch) in table.items():
         found = [(number, corner) for corner, numbers in measured.get(name, {}).items() for number in numbers]
         view = VIEWS.get(figure.split(".")[0], CIRCUIT_VIEW)
+        value, where = "not measured", ""
         if found:
-            number, corner = worst(found, is_max)
-            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | {number:.4g} | {corner} | {view} |")
-        else:
-            print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | not measured | | {view} |")
+            number, where = worst(found, is_max)
+            value = f"{number:.4g}"
+        print(f"| {name + ' (stretch)' * stretch} | {figure} | {bound} {unit} | {value} | {where} | {view} |")
     print()
 
     # every corner, for the README
