@@ -1,12 +1,12 @@
 Whole burst from sleep
 .include ../circuit/burst_driver.spice
 .include ../build/burst_sequencer.spice
+.include package.sp
 
-* supplies at the pins
-Vdda vdda_src 0 {vdd}
-Rdda vdda_src vdda 0.1
-Vddd vddd_src 0 {vddd}
-Rddd vddd_src vddd 0.1
+* supplies on the board, through the package
+Vdda vdda_board 0 {vdd}
+Vddd vddd_board 0 {vddd}
+Xpackage vdda_board vddd_board vdda vddd vss package
 
 * 52 MHz clock through 50 ohm
 Vclk clk_src 0 pulse(0 {vddd} 0 100p 100p 9.515n 19.231n)
@@ -24,7 +24,7 @@ Vsn src_n 0 dc 0 sin(0 0.447 1.75g 0 0 180)
 Rsp src_p rfin_p 50
 Rsn src_n rfin_n 50
 
-Xdut vdda vddd 0 rfin_p rfin_n rfout_p rfout_n clk rst_n burst_en ready burst_driver
+Xdut vdda vddd vss rfin_p rfin_n rfout_p rfout_n clk rst_n burst_en ready burst_driver
 
 * load
 Rlp rfout_p 0 50

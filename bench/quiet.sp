@@ -1,22 +1,22 @@
 RF chain with a quiet source
 .include ../circuit/burst_rf.spice
+.include package.sp
 .param vddl={0.78*vddd}
 
-* supplies at the pins
-Vdda vdda_src 0 {vdd}
-Rdda vdda_src vdda 0.1
-Vddd vddd_src 0 {vddd}
-Rddd vddd_src vddd 0.1
-Vddl vddl_src 0 {vddl}
+* supplies on the board, through the package
+Vdda vdda_board 0 {vdd}
+Vddd vddd_board 0 {vddd}
+Xpackage vdda_board vddd_board vdda vddd vss package
+Vddl vddl_src vss {vddl}
 Rddl vddl_src vddl 0.1
 
 * wake, then drive enable
-Vbias_l bias_l_src 0 pwl(0 0 5n 0 5.1n {vddl})
-Vbias_lb bias_lb_src 0 pwl(0 {vddl} 5n {vddl} 5.1n 0)
-Vbias_h bias_h_src 0 pwl(0 0 5n 0 5.1n {vdd})
-Vbias_hb bias_hb_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
-Vdrv_l drv_l_src 0 pwl(0 0 140n 0 140.1n {vddl})
-Vdrv_lb drv_lb_src 0 pwl(0 {vddl} 140n {vddl} 140.1n 0)
+Vbias_l bias_l_src vss pwl(0 0 5n 0 5.1n {vddl})
+Vbias_lb bias_lb_src vss pwl(0 {vddl} 5n {vddl} 5.1n 0)
+Vbias_h bias_h_src vss pwl(0 0 5n 0 5.1n {vdd})
+Vbias_hb bias_hb_src vss pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Vdrv_l drv_l_src vss pwl(0 0 140n 0 140.1n {vddl})
+Vdrv_lb drv_lb_src vss pwl(0 {vddl} 140n {vddl} 140.1n 0)
 Rbias_l bias_l_src en_bias_l 1k
 Rbias_lb bias_lb_src en_bias_lb 1k
 Rbias_h bias_h_src en_bias_h 1k
@@ -30,7 +30,7 @@ Vsn src_n 0 pwl(0 0 160n 0 160.1n -0.02 160.3n -0.02 160.4n 0)
 Rsp src_p rfin_p 50
 Rsn src_n rfin_n 50
 
-Xdut vdda vddd vddl 0 rfin_p rfin_n rfout_p rfout_n en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb burst_rf
+Xdut vdda vddd vddl vss rfin_p rfin_n rfout_p rfout_n en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb burst_rf
 
 * load
 Rlp rfout_p 0 50
