@@ -10,7 +10,7 @@ SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
 .PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps
 
-all: sequencer saves layout core_netlist model
+all: sequencer layout core_netlist saves model
 
 # Burst sequencer
 sequencer: $(BUILD)/burst_sequencer.spice
@@ -31,8 +31,9 @@ logic:
 # Node lists for the stress measure
 saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
 
-$(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
-	$(PYTHON) -m measure.savelist $< $@
+# The drive bench also saves the bottom devices' currents, named as in the merged extraction that it simulates.
+$(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/stack.py $(BUILD)/layout/pa_core_merged.spice
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/layout/pa_core_merged.spice --stack xdut.dp,xdut.dn
 
 $(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py
 	$(PYTHON) -m measure.savelist $< $@

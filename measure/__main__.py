@@ -43,6 +43,11 @@ def parser():
     supply(sub)
     drains(sub)
     sub.add_argument("--pin-dbm", type=float, default=0.0, help="available input power in dBm (default: 0)")
+    sub.add_argument("--enable", help="drive enable node, which rises once; device stress is read from its rise "
+                                      "(default: the whole record)")
+    sub.add_argument("--stack", action="store_true",
+                     help="also print the bottom devices' conduction angle and the stack's sharing, from the "
+                          "stacks on the drains and their saved bottom-device currents")
 
     sub = bench("burst", "Burst power, wake time, burst and sleep current and device stress of a whole burst.")
     outputs(sub)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, ns, say
-from . import raw, stress
+from . import raw, stack, stress
 from .cycles import (POINTS_PER_CYCLE, READ_CYCLES, Trace, check_settled, crossings, dbm, grid, phasors,
                      reference_shift, settled_power, whole_cycles_before)
 
@@ -126,29 +126,50 @@ def drive(options):
         say(f"drain {label}: mean {mean:.4f} V, minimum {low:.4f} V")
     lowest_mean = min(levels, key=lambda level: level[0])
     lowest_min = min(levels, key=lambda level: level[1])
+    highest_peak = max(trace.maximum(reading.start, reading.stop) for trace in drains)
 
-    worst, _ = stress.device_stress(waves, folder(options) / options.deck)
+    # read stress from the drive enable on, so the bench's own start-up does not set it
+    devices = stress.flatten(stress.read_netlist(folder(options) / options.deck))
+    start = enable_edges(waves, options.enable, falls=False)[0] if options.enable else None
+    worst, _ = stress.device_stress(waves, folder(options) / options.deck, start, devices)
+
+    if options.stack:
+        sides = stack.find_sides(devices, names(options.drains))
+        starts = reading.start + period * np.arange(READ_CYCLES)
+        conduction = stack.conduction(waves, sides, starts, period)
+        sharing = stack.sharing(waves, sides, reading.start, reading.stop)
 
     figure("pout_dbm", reading.pout_dbm)
     figure("pae_pct", pae)
     figure("hd2_dbc", reading.hd2_dbc)
     figure("idd_ma", current * 1e3)
     figure("vstress_v", worst.volts)
+    figure("vstress_ns", worst.time * 1e9)
     figure("drain_dc_v", lowest_mean[0])
     figure("drain_min_v", lowest_min[1])
+    figure("drain_peak_v", highest_peak)
+    if options.stack:
+        figure("conduction_deg", conduction)
+        figure("sharing_v", sharing)
 
 
-def enable_edges(waves, node):
+def enable_edges(waves, node, falls=True):
     values = waves.voltage(node)
     low, high = float(np.min(values)), float(np.max(values))
     if high - low < ENABLE_SWING_V:
         raise MeasureError(f"{node} swings {high - low:.3f} V only, so it carries no enable edge")
     edges = crossings(waves.time, values, 0.5 * (low + high))
     shown = ", ".join(f"{'rising' if rising else 'falling'} at {ns(time)}" for time, rising in edges)
-    if len(edges) != 2 or not edges[0][1] or edges[1][1]:
-        raise MeasureError(f"{node} must rise once and then fall once, but its 50% crossings are: {shown or 'none'}")
-    say(f"{node} rises at {ns(edges[0][0])} and falls at {ns(edges[1][0])}")
-    return edges[0][0], edges[1][0]
+    if falls:
+        if len(edges) != 2 or not edges[0][1] or edges[1][1]:
+            raise MeasureError(f"{node} must rise once and then fall once, but its 50% crossings are: "
+                               f"{shown or 'none'}")
+        say(f"{node} rises at {ns(edges[0][0])} and falls at {ns(edges[1][0])}")
+        return edges[0][0], edges[1][0]
+    if len(edges) != 1 or not edges[0][1]:
+        raise MeasureError(f"{node} must rise once and stay high, but its 50% crossings are: {shown or 'none'}")
+    say(f"{node} rises at {ns(edges[0][0])}")
+    return edges[0][0], None
 
 
 def clock_window(start, stop, period, what):

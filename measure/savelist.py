@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, fail, say
+from . import stack
 from .stress import flatten, read_netlist
 
 CELL_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -30,7 +31,7 @@ def top_level(deck):
     return nodes - {"0", "gnd"}, sources
 
 
-def save_lines(deck, cells):
+def save_lines(deck, cells, drains=()):
     netlist = read_netlist(deck)
 
     # take the cells' own definitions first, as signoff puts them ahead of the deck
@@ -43,7 +44,10 @@ def save_lines(deck, cells):
     nodes |= {node for device in devices for node in (device.drain, device.gate, device.source)}
     nodes.discard("0")
     say(f"{len(devices)} devices, {len(nodes)} nodes to save")
-    return [f".save v({node})" for node in sorted(nodes)] + [f".save i({source})" for source in sources]
+    currents = stack.save_lines(stack.find_sides(devices, drains)) if drains else []
+    if drains:
+        say(f"{len(currents)} bottom-device currents to save")
+    return [f".save v({node})" for node in sorted(nodes)] + [f".save i({source})" for source in sources] + currents
 
 
 def read_netlist_file(path):
@@ -65,6 +69,9 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="*",
                         help="SPICE of the standard cells as simulated; none after the option reads only the deck "
                              "(default: the kit's sky130_fd_sc_hd)")
+    parser.add_argument("--stack", metavar="DRAINS",
+                        help="drain nodes of the output stacks, separated by commas, whose bottom-device currents "
+                             "are saved too")
     options = parser.parse_args(argv)
     output = Path(options.output)
     cells = options.cells
@@ -75,7 +82,8 @@ def main(argv=None):
         output.parent.mkdir(parents=True, exist_ok=True)
         if not output.exists():
             output.write_text("")
-        lines = save_lines(options.deck, cells)
+        drains = [name.strip().lower() for name in (options.stack or "").split(",") if name.strip()]
+        lines = save_lines(options.deck, cells, drains)
     except (MeasureError, OSError) as error:
         fail(str(error))
         return 1

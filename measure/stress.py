@@ -230,7 +230,7 @@ def _expand(netlist, lines, prefix, ports, types, devices, stack):
             raise MeasureError(f"{path} uses subcircuit {model}, which no file of the run defines")
 
 
-def worst_stress(waves, devices):
+def worst_stress(waves, devices, start=None):
     needed = sorted({node for device in devices for node in (device.drain, device.gate, device.source)})
     missing = [node for node in needed if not waves.has_voltage(node)]
     if missing:
@@ -239,6 +239,10 @@ def worst_stress(waves, devices):
                            f"({shown}); the deck must save them")
 
     # compute each node pair once
+    keep = slice(None) if start is None else waves.time >= start
+    times = waves.time[keep]
+    if not len(times):
+        raise MeasureError(f"vstress can't run: the record ends before {ns(start)}")
     peaks = {}
     results = []
     for device in devices:
@@ -247,9 +251,9 @@ def worst_stress(waves, devices):
         for label, first, second in PAIRS:
             key = (terminals[first], terminals[second])
             if key not in peaks:
-                difference = np.abs(waves.voltage(key[0]) - waves.voltage(key[1]))
+                difference = np.abs(waves.voltage(key[0])[keep] - waves.voltage(key[1])[keep])
                 index = int(np.argmax(difference))
-                peaks[key] = (float(difference[index]), float(waves.time[index]))
+                peaks[key] = (float(difference[index]), float(times[index]))
             volts, time = peaks[key]
             if best is None or volts > best.volts:
                 best = Stress(device, volts, label, time)
@@ -274,11 +278,14 @@ def by_block(results):
     return blocks
 
 
-def device_stress(waves, deck):
-    devices = flatten(read_netlist(deck))
+def device_stress(waves, deck, start=None, devices=None):
+    if devices is None:
+        devices = flatten(read_netlist(deck))
     if not devices:
         raise MeasureError(f"vstress can't run: {Path(deck).name} and its includes hold no thin-oxide MOSFET")
-    results = worst_stress(waves, devices)
+    if start is not None:
+        say(f"device stress read from {ns(start)} on")
+    results = worst_stress(waves, devices, start)
     blocks = by_block(results)
     say(f"{len(devices)} thin-oxide MOSFETs in {len(blocks)} blocks ({', '.join(sorted(blocks))})")
     worst = largest(results)

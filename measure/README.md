@@ -23,7 +23,11 @@ The read window is ten whole cycles. A record is rejected when the power of two 
 | drive | `hd2_dbc` | differential second harmonic relative to the fundamental |
 | drive | `idd_ma` | mean current of every supply over the read window |
 | drive | `drain_dc_v`, `drain_min_v` | lowest mean and lowest minimum of the drain nodes in the read window |
-| drive, burst | `vstress_v` | largest \|Vgd\|, \|Vgs\| or \|Vds\| of any thin-oxide MOSFET over the whole record |
+| drive | `drain_peak_v` | highest drain voltage in the read window, the regulated drain peak of the worse side |
+| drive | `conduction_deg` | with `--stack`: mean share of the read cycles, in degrees, in which the summed bottom-device current of a side exceeds 2% of that cycle's peak, worse side |
+| drive | `sharing_v` | with `--stack`: \|peak bottom \|Vgd\| less peak top \|Vds\|\| in the read window, worse side |
+| drive | `vstress_v`, `vstress_ns` | largest \|Vgd\|, \|Vgs\| or \|Vds\| of any thin-oxide MOSFET from the rise of `--enable` on (the whole record without it), and its time |
+| burst | `vstress_v` | largest \|Vgd\|, \|Vgs\| or \|Vds\| of any thin-oxide MOSFET over the whole record |
 | burst | `pout_dbm` | ten cycles ending at least 5 ns before `burst_en` falls |
 | burst | `wake_ns` | from the rising 50% crossing of `burst_en` to the start of the first cycle after which every cycle stays within 1 dB of `pout_dbm` |
 | burst | `idd_ma` | whole 52 MHz clock cycles from the end of the wake to the end of the read window |
@@ -49,7 +53,9 @@ Each drain node is judged on its own in loopstep, and the worse side is printed.
 | `--supply SOURCE=VOLTAGE` | `vdda=SIGNOFF_VDD`, `vddd=SIGNOFF_VDDD` | drive, burst |
 | `--drains` | `xdut.dp,xdut.dn` | drive, loopstep |
 | `--pin-dbm` | 0 | drive |
-| `--enable`, `--guard-ns` | `burst_en`, 5 | burst |
+| `--enable` | none (drive), `burst_en` (burst) | drive, burst |
+| `--stack` | off | drive |
+| `--guard-ns` | 5 | burst |
 | `--clock-mhz`, `--sleep-delay-ns` | 52, 300 | burst |
 | `--window-ns` | 50 | quiet |
 | `--step-ns` or `--step-node` | none, one is required | loopstep |
@@ -66,7 +72,11 @@ The deck is flattened the way ngspice names its nodes. `run.sp` and every file t
 
 A device belongs to the block whose instance lies directly under the bench's top instance (`xdut`), for example `pa_core` or `burst_sequencer`. A subcircuit that only groups blocks is looked through, so `burst_rf` under `burst_driver` gives the blocks `ref_beta`, `bias_replica`, `predriver` and `pa_core`. A subcircuit groups blocks when it holds no thin-oxide MOSFET of its own and instantiates at least two different project subcircuits that hold some. Standard cells are never blocks, so a gate-level netlist is one block. Devices placed directly in the top instance belong to its own type, and devices at the deck's top level to the block `bench`.
 
-Every drain, gate and source node must be in `waves.raw`, so the deck must save them. The progress output names the worst device of each block and of the run, with its terminal pair, value and time.
+Every drain, gate and source node must be in `waves.raw`, so the deck must save them.
+
+## Output stacks
+
+With `--stack`, each drain node's stack is found in the flattened netlist: the top devices are those with a channel terminal on the drain, their other terminal must be one middle node, and the bottom devices are the other devices on that middle node. Their drain currents are read from the vectors `@m.PATH.mMODEL[id]`, the MOSFET inside the kit's subcircuit, which `python3 -m measure.savelist --stack xdut.dp,xdut.dn` adds to a bench's node list. ngspice gives `id` as a magnitude in the channel's own direction, so a device drawn with its source and drain exchanged adds the same current. A missing current or a drain without one clear stack fails the run. The progress output names the worst device of each block and of the run, with its terminal pair, value and time.
 
 ## Tests
 
