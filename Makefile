@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps
+.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps reltol
 
 all: sequencer layout core_netlist saves model
 
@@ -126,3 +126,15 @@ sweeps: all
 			&& ! grep -q "MISSES\|failed" $(BUILD)/sweeps/model-$$corner.command.log || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "model sweeps missed or failed at:$$failed"; exit 1; fi
+
+# Drive at ss_hot at the configured reltol and ten times tighter, outside CI
+RELTOL_CONFIG := $(BUILD)/reltol/burst_driver_tight.toml
+
+reltol: all
+	@mkdir -p $(BUILD)/reltol
+	sed 's/reltol=1e-3/reltol=1e-4/' signoff/burst_driver.toml > $(RELTOL_CONFIG)
+	@grep -q 'reltol=1e-4' $(RELTOL_CONFIG) || { echo "reltol: signoff/burst_driver.toml holds no reltol=1e-3"; exit 1; }
+	signoff sim signoff/burst_driver.toml drive --corner ss_hot --samples 0 --out $(BUILD)/reltol/loose > $(BUILD)/reltol/loose.log 2>&1
+	signoff sim $(RELTOL_CONFIG) drive --corner ss_hot --samples 0 --out $(BUILD)/reltol/tight > $(BUILD)/reltol/tight.log 2>&1
+	@for run in loose tight; do echo "$$run:"; grep -hE "^[a-z_]+ = " $(BUILD)/reltol/$$run/spec/drive/ss_hot/post.log \
+		|| { echo "reltol: the $$run run printed no figures"; exit 1; }; done
