@@ -95,3 +95,79 @@ def test_missing_file_fails(tmp_path):
     result = merge(tmp_path / "absent.spice", target)
     assert result.returncode != 0
     assert not target.exists()
+
+
+def resistors(path):
+    return {line.split()[0]: line.split() for line in path.read_text().splitlines() if line.startswith("R")}
+
+
+def gate_merge(tmp_path, network, *options):
+    target = tmp_path / "merged.spice"
+    result = merge(CASES / "gate_fingers.spice", target, "--gate-network", str(network), *options)
+    return result, target
+
+
+def test_gate_resistance_of_known_network(tmp_path):
+    print("merge_fingers: gate network with a known answer")
+    result, target = gate_merge(tmp_path, CASES / "gate_network.spice")
+    assert result.returncode == 0
+    found = resistors(target)
+
+    # 1 A through 2 ohm, 0.5 A through each 4 ohm branch, 0.25 A through the 3 ohm end of the split finger
+    wire, _, inner, value = found["Rwire_G"]
+    assert (wire, inner) == ("Rwire_G", "G_wiring")
+    assert abs(float(value) - 4.1875) < 0.01
+
+    # the gate net of a capacitor plate is measured from the plate
+    assert abs(float(found["Rwire_B"][3]) - 1.0) < 0.01
+
+    # two fingers of 5 um by 0.15 um, both ends contacted: 48.2 * (5 / 12 + 0.11 / 2) / 0.15 / 2
+    assert found["RX0_gate"][1:3] == ["G_wiring", "X0_gate"]
+    assert abs(float(found["RX0_gate"][3]) - 75.78) < 0.1
+    assert devices(target)["X0"].startswith("X0 D X0_gate mid VSS ")
+
+
+def test_gate_resistance_one_end(tmp_path):
+    print("merge_fingers: fingers contacted at one end")
+    result, target = gate_merge(tmp_path, CASES / "gate_network.spice", "--gate-ends", "1")
+    assert result.returncode == 0
+
+    # 48.2 * (5 / 3 + 0.11) / 0.15 / 2
+    assert abs(float(resistors(target)["RX2_gate"][3]) - 285.5) < 0.5
+
+
+def test_gate_network_missing_fails(tmp_path):
+    print("merge_fingers: missing gate network")
+    result, target = gate_merge(tmp_path, tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert not target.exists()
+
+
+def test_gate_network_garbled_fails(tmp_path):
+    print("merge_fingers: garbled gate network")
+    network = tmp_path / "garbled.spice"
+    network.write_text((CASES / "gate_network.spice").read_text().replace("R1 G.n0 G.n1 4", "R1 G.n0 G.n1 4x"))
+    result, target = gate_merge(tmp_path, network)
+    assert result.returncode != 0
+    assert "line 9" in result.stderr
+    assert not target.exists()
+
+
+def test_gate_network_open_fails(tmp_path):
+    print("merge_fingers: gate network with a branch cut off")
+    network = tmp_path / "open.spice"
+    network.write_text((CASES / "gate_network.spice").read_text().replace("R1 G.n0 G.n1", "R1 G.n9 G.n1"))
+    result, target = gate_merge(tmp_path, network)
+    assert result.returncode != 0
+    assert "not connected" in result.stderr
+    assert not target.exists()
+
+
+def test_gate_network_of_other_netlist_fails(tmp_path):
+    print("merge_fingers: gate network of another netlist")
+    network = tmp_path / "other.spice"
+    network.write_text((CASES / "gate_network.spice").read_text().replace("B.", "Q."))
+    result, target = gate_merge(tmp_path, network)
+    assert result.returncode != 0
+    assert "drives no transistor" in result.stderr
+    assert not target.exists()
