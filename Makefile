@@ -75,8 +75,16 @@ $(BUILD)/layout/magic/pa_core.spice: $(BUILD)/layout/pa_core.gds signoff/burst_d
 
 # Stop at 32 fingers a device, as in the schematic's units. The kit's body resistors (rbodymod 1) do not
 # scale with nf, so one device of 128 fingers gives 0.08 dB less in the core bench than the separate fingers.
-$(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py --most-fingers 32 $< $@
+# Resistance of the gate nets alone, whose fingers the merge counts from the drawn poly instead
+$(BUILD)/layout/gates/pa_core_gates.spice: $(BUILD)/layout/pa_core.gds layout/gate_wiring.tcl
+	@mkdir -p $(BUILD)/layout/gates
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gate_wiring.tcl < /dev/null > $(BUILD)/layout/gates/magic.log 2>&1 \
+		|| { cat $(BUILD)/layout/gates/magic.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/gates/magic.log; echo "magic wrote no $@"; exit 1; }
+
+$(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice $(BUILD)/layout/gates/pa_core_gates.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py --most-fingers 32 --gate-network $(BUILD)/layout/gates/pa_core_gates.spice $< $@
 
 # Class-C output stage model
 model: $(BUILD)/model/pa_class_c.osdi

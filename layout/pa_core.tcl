@@ -9,8 +9,15 @@ proc snap_um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [snap_um $x1] [snap_um $y1] [snap_um $x2] [snap_um $y2]
+    box values [snap_um [expr {min($x1, $x2)}]] [snap_um [expr {min($y1, $y2)}]] \
+        [snap_um [expr {max($x1, $x2)}]] [snap_um [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+# Paint a via or contact area inside a rectangle, inset on every side
+proc cut {layer x1 y1 x2 y2 {inset 0.1}} {
+    rect $layer [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
 }
 
 proc place {cell name x y {orient ""}} {
@@ -24,19 +31,78 @@ proc place {cell name x y {orient ""}} {
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
-    box values [snap_um $x1] [snap_um $y1] [snap_um $x2] [snap_um $y2]
+    box values [snap_um [expr {min($x1, $x2)}]] [snap_um [expr {min($y1, $y2)}]] \
+        [snap_um [expr {max($x1, $x2)}]] [snap_um [expr {max($y1, $y2)}]]
     label $name c $layer
     port make $index
 }
 
-# Unit devices and passives from the PDK generators
-load pa_core_unit
-sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    {w 5 l 0.15 nf 32 guard 0}]
+proc tag {name layer x1 y1 x2 y2} {
+    box values [snap_um $x1] [snap_um $y1] [snap_um $x2] [snap_um $y2]
+    label $name c $layer
+}
 
-load pa_core_dummy
-sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-    {w 5 l 0.15 nf 2 guard 0}]
+# Via stack from metal 1 to metal 4 over a rectangle
+proc stack {x1 y1 x2 y2} {
+    foreach layer {m2 m3 m4} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach layer {via1 via2 via3} {
+        cut $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# Finger pitch of the generator at L = 0.15 um
+set pitch 0.48
+
+# Contact every finger at both ends. At this length the generator gives each finger one contact,
+# at alternate ends, so each end gets a poly bar across every finger with a licon row on it.
+proc gate_end {fingers sign} {
+    global pitch
+    set half [expr {($fingers - 1) / 2.0 * $pitch + 0.16}]
+    set s $sign
+
+    rect poly [expr {-$half}] [expr {$s * 2.61}] $half [expr {$s * 2.94}]
+    rect npc [expr {-$half - 0.1}] [expr {$s * 2.59}] [expr {$half + 0.1}] [expr {$s * 2.96}]
+    rect li [expr {-$half - 0.01}] [expr {$s * 2.69}] [expr {$half + 0.01}] [expr {$s * 2.86}]
+    rect m1 [expr {-$half - 0.01}] [expr {$s * 2.66}] [expr {$half + 0.01}] [expr {$s * 2.95}]
+
+    # Licon and mcon over every finger, in line with the generator's own
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set x [expr {($finger - ($fingers - 1) / 2.0) * $pitch}]
+        rect pc [expr {$x - 0.085}] [expr {$s * 2.69}] [expr {$x + 0.085}] [expr {$s * 2.86}]
+        rect mcon [expr {$x - 0.085}] [expr {$s * 2.69}] [expr {$x + 0.085}] [expr {$s * 2.86}]
+    }
+}
+
+# Unit of the array from the PDK generator, with its gate ends
+proc unit_cell {name fingers} {
+    load $name
+    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        [list w 5 l 0.15 nf $fingers guard 0]]
+    gate_end $fingers 1
+    gate_end $fingers -1
+}
+
+# Two-finger dummy whose gate pads are tied to its strips on li, so that the gate bars of its row
+# can pass over it on metal 1
+proc dummy_cell {name} {
+    load $name
+    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+        {w 5 l 0.15 nf 2 guard 0}]
+    foreach sign {-1 1} {
+        box values [snap_um -0.7] [snap_um [expr {$sign > 0 ? 2.55 : -3.0}]] \
+            [snap_um 0.7] [snap_um [expr {$sign > 0 ? 3.0 : -2.55}]]
+        erase m1
+        erase mcon
+        rect li -0.565 [expr {$sign * 2.52}] 0.565 [expr {$sign * 2.86}]
+    }
+}
+
+# Unit devices and passives from the PDK generators
+set fingers 16
+unit_cell pa_core_unit $fingers
+dummy_cell pa_core_dummy
 
 load pa_core_ccas
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
@@ -51,296 +117,424 @@ load pa_core
 box values 0 0 0 0
 
 # Array geometry
-set pitch 0.48
-set half_width 7.825
-set half_fingers 7.68
-set xc(0) -28.055
-set xc(1) -8.305
-set xc(2) 8.305
-set xc(3) 28.055
-set yc(0) -12.6
-set yc(1) -4.2
-set yc(2) 4.2
-set yc(3) 12.6
-set x_dummy 37.105
-set ring_outer 39.7
-set ring_inner 38.2
+# Every row holds four units of one device, so that its gate bars run the whole row to tracks at
+# both edges. A segment is a bottom unit and the top unit beside it, eight a side, and each
+# device's two rows lie symmetric about the centre, so both sides share one centroid.
+set columns 4
+set column_gap 0.96
+set row_pitch 8.4
+set rows {
+    {bottom P below}
+    {top P below}
+    {top N above}
+    {bottom N above}
+    {bottom N below}
+    {top N below}
+    {top P above}
+    {bottom P above}
+}
+set unit_half [expr {$fingers / 2 * $pitch + 0.145}]
+for {set col 0} {$col < $columns} {incr col} {
+    set xc($col) [expr {($col - ($columns - 1) / 2.0) * (2 * $unit_half + $column_gap)}]
+}
+for {set row 0} {$row < 8} {incr row} {
+    set yc($row) [expr {($row - 3.5) * $row_pitch}]
+    lassign [lindex $rows $row] level($row) side($row) source($row)
+    set gate_net($row) [expr {$level($row) eq "bottom" ? "G$side($row)" : "GT$side($row)"}]
+}
+set array_edge [expr {$xc([expr {$columns - 1}]) + $unit_half}]
+set x_dummy [expr {$array_edge + 0.6 + 0.625}]
 
-# Columns 0 and 3 are the positive side, 1 and 2 the negative side.
-# Rows 0 and 3 hold the bottom devices, rows 1 and 2 the top devices.
-set side(0) P
-set side(1) N
-set side(2) N
-set side(3) P
+# Gate tracks outside the dummies, from the array outwards, each with its width and the space before it.
+# Bottom gates run on metal 3 and top gates on metal 2. The top gates are returned by C_CAS, and their
+# resistance costs nothing measurable, so their tracks are narrow and keep the two bottom gates, which
+# swing in opposite phase, apart. The order is mirrored between the edges so that each device's bars
+# cross the same tracks in all.
+set tracks(-1) {{GP 2.0 0.6} {GTP 1.0 0.6} {GTN 1.0 0.6} {GN 2.0 0.6}}
+set tracks(1) {{GN 2.0 0.6} {GTN 1.0 0.6} {GTP 1.0 0.6} {GP 2.0 0.6}}
+set track_inner [expr {$x_dummy + 0.625}]
+set track_outer $track_inner
+foreach entry $tracks(1) {
+    lassign $entry net width space
+    set track_outer [expr {$track_outer + $space + $width}]
+}
+set ring_x [expr {$track_outer + 0.7}]
+set ring_y [expr {$yc(7) + 4.2}]
+set edge_x [expr {$ring_x + 2.0}]
+set drain_x [expr {$edge_x + 3.5}]
+
+# Gate bar width beyond the unit's own 0.29 um, to cut its resistance along the row
+set bar_outer 3.11
+
+proc track_span {net sign} {
+    global tracks track_inner
+    set x2 $track_inner
+    foreach entry $tracks($sign) {
+        lassign $entry name width space
+        set x1 [expr {$x2 + $space}]
+        set x2 [expr {$x1 + $width}]
+        if {$name eq $net} {
+            return [list [expr {$sign * $x1}] [expr {$sign * $x2}]]
+        }
+    }
+    error "no track for $net"
+}
 
 # Place the units and the end dummies
-for {set row 0} {$row < 4} {incr row} {
-    for {set col 0} {$col < 4} {incr col} {
-        place pa_core_unit unit_r${row}_c${col} $xc($col) $yc($row)
-    }
-    place pa_core_dummy dummy_r${row}_w [expr {-$x_dummy}] $yc($row)
-    place pa_core_dummy dummy_r${row}_e $x_dummy $yc($row)
-}
-
-# Widen the finger straps and drop via1 on the half that faces each strap's channel.
-# Even strips are sources. Rows 0 and 1 have their sources below the row centre.
-for {set row 0} {$row < 4} {incr row} {
-    set y $yc($row)
-    set source_below [expr {$row < 2}]
-    for {set col 0} {$col < 4} {incr col} {
-        for {set strip 0} {$strip <= 32} {incr strip} {
-            set x [expr {$xc($col) - $half_fingers + $pitch * $strip}]
-            rect m1 [expr {$x - 0.145}] [expr {$y - 2.5}] [expr {$x + 0.145}] [expr {$y + 2.5}]
-            set below [expr {($strip % 2 == 0) == $source_below}]
-            if {$below} {
-                set via_y1 [expr {$y - 2.4}]
-                set via_y2 [expr {$y - 0.35}]
-            } else {
-                set via_y1 [expr {$y + 0.35}]
-                set via_y2 [expr {$y + 2.4}]
-            }
-            rect m2 [expr {$x - 0.145}] $via_y1 [expr {$x + 0.145}] $via_y2
-            rect via1 [expr {$x - 0.13}] $via_y1 [expr {$x + 0.13}] $via_y2
+proc array {} {
+    global columns xc yc x_dummy
+    for {set row 0} {$row < 8} {incr row} {
+        for {set col 0} {$col < $columns} {incr col} {
+            place pa_core_unit unit_r${row}_c${col} $xc($col) $yc($row)
         }
+        place pa_core_dummy dummy_r${row}_w [expr {-$x_dummy}] $yc($row)
+        place pa_core_dummy dummy_r${row}_e $x_dummy $yc($row)
     }
 }
 
-# Substrate ring, with the channel taps at the bottom and top as its long sides
-foreach sign {-1 1} {
-    set tap_y1 [expr {$sign * 17.0}]
-    set tap_y2 [expr {$sign * 17.6}]
-    rect psd -39.6 $tap_y1 39.6 $tap_y2
-    rect li -39.7 [expr {$sign * 16.9}] 39.7 [expr {$sign * 17.7}]
-    rect m1 -39.7 [expr {$sign * 16.1}] 39.7 [expr {$sign * 17.7}]
-    rect psc -39.5 [expr {$sign * 17.15}] 39.5 [expr {$sign * 17.45}]
-    rect mcon -39.5 [expr {$sign * 17.15}] 39.5 [expr {$sign * 17.45}]
-
-    set x1 [expr {$sign * 39.6}]
-    set x2 [expr {$sign * 39.0}]
-    rect psd $x1 -17.6 $x2 17.6
-    rect li [expr {$sign * $ring_outer}] -17.7 [expr {$sign * 38.9}] 17.7
-    rect m1 [expr {$sign * $ring_outer}] -17.7 [expr {$sign * $ring_inner}] 17.7
-    rect psc [expr {$sign * 39.45}] -17.45 [expr {$sign * 39.15}] 17.45
-    rect mcon [expr {$sign * 39.45}] -17.45 [expr {$sign * 39.15}] 17.45
-}
-
-# Tap the substrate along the drain channel, which is over 15 um from the ring
-rect psd -39.6 -0.3 39.6 0.3
-rect li -39.7 -0.35 39.7 0.35
-rect m1 -39.7 -0.35 39.7 0.35
-rect psc -39.5 -0.15 39.5 0.15
-rect mcon -39.5 -0.15 39.5 0.15
-
-# Tie every dummy terminal to the ring
-for {set row 0} {$row < 4} {incr row} {
+# Widen a unit's finger straps and drop via1 on the half that faces each strap's channel.
+# Even strips are sources.
+proc finger_straps {row col} {
+    global yc xc fingers pitch source
     set y $yc($row)
-    rect m1 [expr {-$ring_inner}] [expr {$y - 2.95}] [expr {-$x_dummy + 0.6}] [expr {$y + 2.95}]
-    rect m1 [expr {$x_dummy - 0.6}] [expr {$y - 2.95}] $ring_inner [expr {$y + 2.95}]
-}
-
-# Gate bars and spines. Each unit's spine faces the gap that holds its gate tracks.
-# The bars are kept to 0.29 um, just over the poly contact pads, to avoid wiring capacitance on the gate nets.
-set spine_east(0) 1
-set spine_east(1) 0
-set spine_east(2) 1
-set spine_east(3) 0
-for {set row 0} {$row < 4} {incr row} {
-    set y $yc($row)
-    for {set col 0} {$col < 4} {incr col} {
-        set x $xc($col)
-        if {$spine_east($col)} {
-            set bar_x1 [expr {$x - 7.585}]
-            set bar_x2 [expr {$x + 8.4}]
-            set spine_x1 [expr {$x + 8.0}]
+    set source_below [expr {$source($row) eq "below"}]
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$xc($col) - $fingers / 2 * $pitch + $pitch * $strip}]
+        rect m1 [expr {$x - 0.145}] [expr {$y - 2.5}] [expr {$x + 0.145}] [expr {$y + 2.5}]
+        if {($strip % 2 == 0) == $source_below} {
+            set via_y1 [expr {$y - 2.4}]
+            set via_y2 [expr {$y - 0.35}]
         } else {
-            set bar_x1 [expr {$x - 8.4}]
-            set bar_x2 [expr {$x + 7.585}]
-            set spine_x1 [expr {$x - 8.4}]
+            set via_y1 [expr {$y + 0.35}]
+            set via_y2 [expr {$y + 2.4}]
         }
-        rect m1 $bar_x1 [expr {$y - 2.95}] $bar_x2 [expr {$y - 2.66}]
-        rect m1 $bar_x1 [expr {$y + 2.66}] $bar_x2 [expr {$y + 2.95}]
-        rect m1 $spine_x1 [expr {$y - 3.2}] [expr {$spine_x1 + 0.4}] [expr {$y + 3.2}]
+        rect m2 [expr {$x - 0.145}] $via_y1 [expr {$x + 0.145}] $via_y2
+        rect via1 [expr {$x - 0.13}] $via_y1 [expr {$x + 0.13}] $via_y2
     }
 }
 
-# Gate tracks on metal 2 in the two gaps, mirrored about the centre line.
-# Track 1 carries GP, 2 GTP, 3 GTN, 4 GN, counted from the positive column.
-set track_x1(1) 19.23
-set track_x1(2) 18.33
-set track_x1(3) 17.43
-set track_x1(4) 16.53
-set track_span(1) {-20.0 12.9}
-set track_span(2) {-4.5 20.0}
-set track_span(3) {-4.5 21.8}
-set track_span(4) {-21.8 12.9}
-foreach sign {-1 1} {
-    foreach track {1 2 3 4} {
-        lassign $track_span($track) y1 y2
-        set x1 [expr {$sign * ($track_x1($track) + 0.1)}]
-        set x2 [expr {$sign * ($track_x1($track) + 0.5)}]
-        rect m2 $x1 $y1 $x2 $y2
-    }
-}
-
-# Feed each unit's spine to its gate track: column, row, track
-set gate_feeds {
-    {0 0 1}
-    {0 3 1}
-    {3 0 1}
-    {3 3 1}
-    {1 0 4}
-    {1 3 4}
-    {2 0 4}
-    {2 3 4}
-    {0 1 2}
-    {0 2 2}
-    {3 1 2}
-    {3 2 2}
-    {1 1 3}
-    {1 2 3}
-    {2 1 3}
-    {2 2 3}
-}
-foreach feed $gate_feeds {
-    lassign $feed col row track
+# Run a row's two gate bars across the row to its track at each edge
+proc feed {row} {
+    global yc gate_net bar_outer
     set y $yc($row)
-    set sign [expr {$col < 2 ? -1 : 1}]
-    set track_near [expr {$sign * ($track_x1($track) + 0.1)}]
-    set track_far [expr {$sign * ($track_x1($track) + 0.5)}]
-    if {$spine_east($col)} {
-        set spine_x [expr {$xc($col) + 8.0}]
-    } else {
-        set spine_x [expr {$xc($col) - 8.0}]
-    }
-    if {abs($spine_x - $track_near) < abs($spine_x - $track_far)} {
-        set stub_end $track_far
-    } else {
-        set stub_end $track_near
-    }
-    rect m1 [expr {min($spine_x, $stub_end)}] [expr {$y - 0.3}] [expr {max($spine_x, $stub_end)}] [expr {$y + 0.3}]
-    set track_mid [expr {($track_near + $track_far) / 2.0}]
-    rect via1 [expr {$track_mid - 0.13}] [expr {$y - 0.13}] [expr {$track_mid + 0.13}] [expr {$y + 0.13}]
-}
-
-# Channel plates on metal 2, one per column group and channel
-set groups {{-35.88 -20.23} {-16.13 16.13} {20.23 35.88}}
-set plate_spans {{-16.6 -12.8} {-12.4 -4.4} {-4.0 4.0} {4.4 12.4} {12.8 16.6}}
-foreach group $groups {
-    lassign $group x1 x2
-    foreach span $plate_spans {
-        lassign $span y1 y2
-        rect m2 $x1 $y1 $x2 $y2
+    foreach sign {-1 1} {
+        set y1 [expr {$y + $sign * 2.66}]
+        set y2 [expr {$y + $sign * $bar_outer}]
+        lassign [track_span $gate_net($row) -1] west_inner west_outer
+        lassign [track_span $gate_net($row) 1] east_inner east_outer
+        rect m1 $west_outer $y1 $east_outer $y2
+        foreach {inner outer} [list $west_inner $west_outer $east_inner $east_outer] {
+            cut via1 $inner $y1 $outer $y2 0.08
+            if {[track_layer $gate_net($row)] eq "m3"} {
+                rect m2 $inner $y1 $outer $y2
+                cut via2 $inner $y1 $outer $y2 0.08
+            }
+        }
     }
 }
 
-# Join the source plates to the channel taps
-foreach group $groups {
-    lassign $group x1 x2
-    rect via1 [expr {$x1 + 0.1}] -16.5 [expr {$x2 - 0.1}] -16.2
-    rect via1 [expr {$x1 + 0.1}] 16.2 [expr {$x2 - 0.1}] 16.5
+# Gate track on both edges, between two heights: bottom gates on metal 3, top gates on metal 2
+proc track {net y1 y2} {
+    foreach sign {-1 1} {
+        lassign [track_span $net $sign] x1 x2
+        rect [track_layer $net] $x1 $y1 $x2 $y2
+    }
 }
 
-# Channel straps on metal 3
-set p_groups {{-35.88 -20.23} {20.23 35.88}}
-set n_groups {{-16.13 16.13}}
-proc strap {net x1 y1 x2 y2 groups} {
+proc track_layer {net} {
+    return [expr {[string match GT* $net] ? "m2" : "m3"}]
+}
+
+# Channel plate on metal 2 across the array
+proc plate {y1 y2} {
+    global array_edge
+    rect m2 [expr {-$array_edge}] $y1 $array_edge $y2
+}
+
+# Channel strap on metal 3 across the array, with via2 onto its plate
+proc strap {x1 y1 x2 y2 plate_y1 plate_y2} {
+    global array_edge
     rect m3 $x1 $y1 $x2 $y2
-    foreach group $groups {
-        lassign $group gx1 gx2
-        rect via2 [expr {max($x1, $gx1) + 0.15}] [expr {$y1 + 0.15}] [expr {min($x2, $gx2) - 0.15}] [expr {$y2 - 0.15}]
+    cut via2 [expr {-$array_edge}] [expr {max($y1, $plate_y1)}] $array_edge [expr {min($y2, $plate_y2)}] 0.15
+}
+
+# Substrate tap row in metal 1, from one side of the ring to the other
+proc tap_row {y} {
+    global ring_x
+    set x [expr {$ring_x + 0.5}]
+    rect psd [expr {-$x}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    rect li [expr {-$x}] [expr {$y - 0.35}] $x [expr {$y + 0.35}]
+    rect m1 [expr {-$x}] [expr {$y - 0.35}] $x [expr {$y + 0.35}]
+    rect psc [expr {-$x + 0.1}] [expr {$y - 0.15}] [expr {$x - 0.1}] [expr {$y + 0.15}]
+    rect mcon [expr {-$x + 0.1}] [expr {$y - 0.15}] [expr {$x - 0.1}] [expr {$y + 0.15}]
+}
+
+# Substrate ring with its tap in the outer part of a metal 1 band
+proc ring {x y} {
+    foreach sign {-1 1} {
+        set y_in [expr {$sign * $y}]
+        set y_out [expr {$sign * ($y + 1.7)}]
+        rect m1 [expr {-$x - 1.5}] $y_in [expr {$x + 1.5}] $y_out
+        rect li [expr {-$x - 1.5}] [expr {$sign * ($y + 0.9)}] [expr {$x + 1.5}] $y_out
+        rect psd [expr {-$x - 1.4}] [expr {$sign * ($y + 1.0)}] [expr {$x + 1.4}] [expr {$sign * ($y + 1.6)}]
+        rect psc [expr {-$x - 1.3}] [expr {$sign * ($y + 1.15)}] [expr {$x + 1.3}] [expr {$sign * ($y + 1.45)}]
+        rect mcon [expr {-$x - 1.3}] [expr {$sign * ($y + 1.15)}] [expr {$x + 1.3}] [expr {$sign * ($y + 1.45)}]
+
+        set x_in [expr {$sign * $x}]
+        rect m1 $x_in [expr {-$y - 1.7}] [expr {$sign * ($x + 1.5)}] [expr {$y + 1.7}]
+        rect li [expr {$sign * ($x + 0.7)}] [expr {-$y - 1.7}] [expr {$sign * ($x + 1.5)}] [expr {$y + 1.7}]
+        rect psd [expr {$sign * ($x + 0.8)}] [expr {-$y - 1.6}] [expr {$sign * ($x + 1.4)}] [expr {$y + 1.6}]
+        rect psc [expr {$sign * ($x + 0.95)}] [expr {-$y - 1.45}] [expr {$sign * ($x + 1.25)}] [expr {$y + 1.45}]
+        rect mcon [expr {$sign * ($x + 0.95)}] [expr {-$y - 1.45}] [expr {$sign * ($x + 1.25)}] [expr {$y + 1.45}]
     }
 }
-strap VSS [expr {-$ring_outer}] -16.5 $ring_outer -13.5 $groups
-strap VSS [expr {-$ring_outer}] 13.5 $ring_outer 16.5 $groups
-strap MIDN -16.13 -11.9 16.13 -8.7 $n_groups
-strap MIDP -35.88 -8.1 35.88 -4.9 $p_groups
-strap DN -16.13 -3.5 41.0 -0.3 $n_groups
-strap DP -41.0 0.3 35.88 3.5 $p_groups
-strap MIDP -35.88 4.9 35.88 8.1 $p_groups
-strap MIDN -16.13 8.7 16.13 11.9 $n_groups
 
-# Join the ground straps to the ring
-foreach sign {-1 1} {
-    foreach {y1 y2} {-16.5 -13.5 13.5 16.5} {
-        set x1 [expr {$sign * $ring_outer}]
-        set x2 [expr {$sign * $ring_inner}]
-        rect m2 [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
-        rect via1 [expr {min($x1, $x2) + 0.1}] [expr {$y1 + 0.1}] [expr {max($x1, $x2) - 0.1}] [expr {$y2 - 0.1}]
-        rect via2 [expr {min($x1, $x2) + 0.15}] [expr {$y1 + 0.15}] [expr {max($x1, $x2) - 0.15}] [expr {$y2 - 0.15}]
+array
+
+for {set row 0} {$row < 8} {incr row} {
+    for {set col 0} {$col < $columns} {incr col} {
+        finger_straps $row $col
     }
 }
 
-# Join the two mid channels of each side on metal 4
-foreach x1 {-35.055 21.055} {
-    set x2 [expr {$x1 + 14.0}]
-    rect m4 $x1 -8.1 $x2 8.1
-    rect via3 [expr {$x1 + 0.1}] -8.0 [expr {$x2 - 0.1}] -5.0
-    rect via3 [expr {$x1 + 0.1}] 5.0 [expr {$x2 - 0.1}] 8.0
-}
-rect m4 -15.9 -11.9 15.9 11.9
-rect via3 -15.8 -11.8 15.8 -8.8
-rect via3 -15.8 8.8 15.8 11.8
+ring $ring_x $ring_y
 
-# Bottom-gate buses
-rect m3 -19.83 -20.0 19.83 -19.0
-rect m3 -17.13 -21.8 17.13 -20.8
+# Tap the substrate along the drain channels and the middle ground channel, which are over 15 um from the ring
+foreach y [list [expr {($yc(1) + $yc(2)) / 2}] 0 [expr {($yc(5) + $yc(6)) / 2}]] {
+    tap_row $y
+}
+
+# Tie every dummy terminal to the ring on li, under the gate bars that pass over it
+for {set row 0} {$row < 8} {incr row} {
+    set y $yc($row)
+    foreach sign {-1 1} {
+        rect li [expr {$sign * ($x_dummy - 0.565)}] [expr {$y - 1.0}] [expr {$sign * ($ring_x + 1.0)}] [expr {$y + 1.0}]
+    }
+}
+
+# Gate bars of every row
+for {set row 0} {$row < 8} {incr row} {
+    feed $row
+}
+
+# Channels: plates on metal 2 and straps on metal 3. A drain channel holds the drains of a P row and of an
+# N row, each on its own half.
+set edge_plate [expr {$ring_y - 0.7}]
+set plate(0) [list [expr {-$edge_plate}] [expr {$yc(0) - 0.2}]]
+set plate(8) [list [expr {$yc(7) + 0.2}] $edge_plate]
+for {set channel 1} {$channel < 8} {incr channel} {
+    set plate($channel) [list [expr {$yc([expr {$channel - 1}]) + 0.2}] [expr {$yc($channel) - 0.2}]]
+}
+foreach channel {0 1 3 4 5 7 8} {
+    plate {*}$plate($channel)
+}
+foreach channel {2 6} {
+    set middle [expr {($yc([expr {$channel - 1}]) + $yc($channel)) / 2}]
+    plate [lindex $plate($channel) 0] [expr {$middle - 0.2}]
+    plate [expr {$middle + 0.2}] [lindex $plate($channel) 1]
+}
+
+# Straps leave the array over the gate tracks on upper metal, so that the bottom-gate tracks can run on
+# metal 3. Each strap ends on a landing over the dummies, ground rises to metal 4 and out to the edge
+# straps, and a drain rises to metal 5 and drops to its pin beyond the edge straps.
+set west [expr {-$array_edge}]
+set east $array_edge
+set landing_x1 [expr {$array_edge + 0.35}]
+set landing_x2 [expr {$x_dummy + 0.625 + 0.15}]
+
+proc landing {sign y1 y2 layers} {
+    global landing_x1 landing_x2
+    set x1 [expr {$sign * $landing_x1}]
+    set x2 [expr {$sign * $landing_x2}]
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach via {via3 via4} layer {m4 m5} {
+        if {[lsearch $layers $layer] >= 0} {
+            cut $via $x1 $y1 $x2 $y2 [expr {$via eq "via4" ? 0.2 : 0.1}]
+        }
+    }
+}
+
+proc ground_strap {y1 y2 plate_y1 plate_y2} {
+    global landing_x2 edge_x
+    strap [expr {-$landing_x2}] $y1 $landing_x2 $y2 $plate_y1 $plate_y2
+    foreach sign {-1 1} {
+        landing $sign $y1 $y2 {m4}
+        rect m4 [expr {$sign * $landing_x2}] $y1 [expr {$sign * ($edge_x + 3.0)}] $y2
+    }
+}
+
+proc drain_strap {net y1 y2 plate_y1 plate_y2} {
+    global landing_x1 landing_x2 array_edge drain_x
+    set sign [expr {$net eq "DP" ? -1 : 1}]
+    set x1 [expr {-$sign * $array_edge}]
+    strap $x1 $y1 [expr {$sign * $landing_x2}] $y2 $plate_y1 $plate_y2
+    landing $sign $y1 $y2 {m4 m5}
+    rect m5 [expr {$sign * $landing_x1}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2
+    foreach layer {m4 m5} {
+        rect $layer [expr {$sign * $drain_x}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2
+    }
+    cut via4 [expr {$sign * $drain_x}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2 0.2
+    cut via3 [expr {$sign * $drain_x}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2
+}
+
+ground_strap [expr {$yc(0) - 3.7}] [expr {$yc(0) - 1.2}] {*}$plate(0)
+ground_strap -2.0 2.0 {*}$plate(4)
+ground_strap [expr {$yc(7) + 1.2}] [expr {$yc(7) + 3.7}] {*}$plate(8)
+foreach channel {1 3 5 7} {
+    lassign $plate($channel) y1 y2
+    strap $west [expr {$y1 + 0.8}] $east [expr {$y2 - 0.8}] $y1 $y2
+}
+foreach {channel lower upper} {2 DP DN 6 DN DP} {
+    set middle [expr {($yc([expr {$channel - 1}]) + $yc($channel)) / 2}]
+    lassign $plate($channel) y1 y2
+    drain_strap $lower [expr {$y1 + 0.8}] [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}]
+    drain_strap $upper [expr {$middle + 0.3}] [expr {$y2 - 0.8}] [expr {$middle + 0.2}] $y2
+}
+
+# Drain pins join their two channels at the outer edge
+set drain_y1 [expr {($yc(1) + $yc(2)) / 2 - 4.0}]
+set drain_y2 [expr {($yc(5) + $yc(6)) / 2 + 4.0}]
 foreach sign {-1 1} {
-    set x [expr {$sign * 19.53}]
-    rect via2 [expr {$x - 0.2}] -19.9 [expr {$x + 0.2}] -19.1
-    set x [expr {$sign * 16.83}]
-    rect via2 [expr {$x - 0.2}] -21.7 [expr {$x + 0.2}] -20.9
+    rect m3 [expr {$sign * $drain_x}] $drain_y1 [expr {$sign * ($drain_x + 2.0)}] $drain_y2
 }
 
-# Top-gate buses, each running out to its own side's capacitor
-rect m3 -24.6 19.0 18.93 20.0
-rect m3 -18.03 20.8 24.6 21.8
+# Join the mid channels of each side on metal 4, P over the inner columns and N over the outer ones,
+# all over the same height so that both sides see the same crossings
+set mid_y1 [expr {[lindex $plate(1) 0] + 0.8}]
+set mid_y2 [expr {[lindex $plate(7) 1] - 0.8}]
+for {set col 0} {$col < $columns} {incr col} {
+    set x1 [expr {$xc($col) - $unit_half + 0.1}]
+    set x2 [expr {$xc($col) + $unit_half - 0.1}]
+    rect m4 $x1 $mid_y1 $x2 $mid_y2
+    set joined [expr {$col == 0 || $col == $columns - 1 ? {3 5} : {1 7}}]
+    foreach channel $joined {
+        lassign $plate($channel) y1 y2
+        cut via3 $x1 [expr {$y1 + 0.8}] $x2 [expr {$y2 - 0.8}]
+    }
+}
+
+# Ground edge straps on metal 4, which carry the pin
 foreach sign {-1 1} {
-    set x [expr {$sign * 18.63}]
-    rect via2 [expr {$x - 0.2}] 19.1 [expr {$x + 0.2}] 19.9
-    set x [expr {$sign * 17.73}]
-    rect via2 [expr {$x - 0.2}] 20.9 [expr {$x + 0.2}] 21.7
+    set x1 [expr {$sign * $edge_x}]
+    set x2 [expr {$sign * ($edge_x + 3.0)}]
+    rect m4 $x1 [expr {-$ring_y - 1.7}] $x2 [expr {$ring_y + 1.7}]
 }
-rect via3 -24.5 19.1 -22.7 19.9
-rect m4 -24.6 19.0 -22.6 27.0
-rect m3 22.6 20.8 24.6 21.8
-rect via3 22.7 20.9 24.5 21.7
-rect m4 22.6 20.8 24.6 27.0
 
-# Cascode return capacitors, bottom plates on the ground straps
-set y_cap 33.0
-place pa_core_ccas ccas_p $xc(0) $y_cap h
-place pa_core_ccas ccas_n $xc(3) $y_cap
-rect m3 -36.9 16.5 -25.4 25.5
-rect m3 25.4 16.5 36.9 25.5
-
-# Cascode feed resistors, body rings tied down to the top tap
-set y_res 30.0
-place pa_core_rcas rcas_p -3.0 $y_res h
-place pa_core_rcas rcas_n 3.0 $y_res
-foreach x {-3.0 3.0} {
-    rect li [expr {$x - 0.4}] 23.7 [expr {$x + 0.4}] 24.44
-    rect mcon [expr {$x - 0.2}] 23.8 [expr {$x + 0.2}] 24.2
-    rect m1 [expr {$x - 0.4}] 17.0 [expr {$x + 0.4}] 24.3
-    rect m2 [expr {$x - 0.3}] 33.1 [expr {$x + 0.3}] 34.9
-    rect via1 [expr {$x - 0.2}] 33.2 [expr {$x + 0.2}] 34.8
+# Give the substrate ring its own way to the edge straps, apart from the source straps
+foreach sign {-1 1} {
+    foreach y {-8.5 7.0} {
+        set x1 [expr {$sign * $ring_x}]
+        set x2 [expr {$sign * ($ring_x + 1.5)}]
+        stack $x1 $y $x2 [expr {$y + 1.5}]
+        rect m4 $x2 $y [expr {$sign * $edge_x}] [expr {$y + 1.5}]
+    }
 }
-rect m2 -3.3 33.1 3.3 34.9
+
+# Gate buses: bottom gates below the ring, top gates above it
+set bottom_bus(GN) [list [expr {-$ring_y - 5.0}] [expr {-$ring_y - 2.5}]]
+set bottom_bus(GP) [list [expr {-$ring_y - 9.0}] [expr {-$ring_y - 6.5}]]
+set top_bus(GTN) [list [expr {$ring_y + 2.5}] [expr {$ring_y + 4.5}]]
+set top_bus(GTP) [list [expr {$ring_y + 6.0}] [expr {$ring_y + 8.0}]]
+
+# Tracks from the buses to the farthest row of their level. Both tracks of a level span the same
+# height, so that P and N carry the same track capacitance.
+set bottom_reach -1000
+set top_reach 1000
+for {set row 0} {$row < 8} {incr row} {
+    if {$level($row) eq "bottom"} {
+        set bottom_reach [expr {max($bottom_reach, $yc($row) + $bar_outer)}]
+    } else {
+        set top_reach [expr {min($top_reach, $yc($row) - $bar_outer)}]
+    }
+}
+set bottom_end [expr {min([lindex $bottom_bus(GP) 0], [lindex $bottom_bus(GN) 0])}]
+set top_end [expr {max([lindex $top_bus(GTP) 1], [lindex $top_bus(GTN) 1])}]
+foreach net {GP GN} {
+    track $net $bottom_end $bottom_reach
+}
+foreach net {GTP GTN} {
+    track $net $top_reach $top_end
+}
+
+# Gate buses across both edges, one for each net: metal 4 over the metal 3 bottom-gate tracks, which cross
+# each other's buses, and metal 3 for the top gates
+foreach net {GP GN GTP GTN} {
+    if {[info exists bottom_bus($net)]} {
+        lassign $bottom_bus($net) y1 y2
+    } else {
+        lassign $top_bus($net) y1 y2
+    }
+    lassign [track_span $net -1] west_inner west_outer
+    lassign [track_span $net 1] east_inner east_outer
+    if {[track_layer $net] eq "m3"} {
+        rect m4 $west_outer $y1 $east_outer $y2
+        cut via3 $west_outer $y1 $west_inner $y2
+        cut via3 $east_inner $y1 $east_outer $y2
+    } else {
+        rect m3 $west_outer $y1 $east_outer $y2
+        cut via2 $west_outer $y1 $west_inner $y2 0.1
+        cut via2 $east_inner $y1 $east_outer $y2 0.1
+    }
+}
+foreach net {GTP GTN} {
+    tag $net metal3 -1.0 [lindex $top_bus($net) 0] 1.0 [lindex $top_bus($net) 1]
+}
+
+# Cascode return capacitors above the top-gate buses, bottom plates down to the top ground strap
+set x_cap 12.0
+set y_cap [expr {[lindex $top_bus(GTP) 1] + 11.3}]
+place pa_core_ccas ccas_p [expr {-$x_cap}] $y_cap h
+place pa_core_ccas ccas_n $x_cap $y_cap
+foreach sign {-1 1} {
+    set x1 [expr {$sign * ($x_cap + 8.43)}]
+    set x2 [expr {$sign * ($x_cap + 10.43)}]
+    rect m4 $x1 [expr {$yc(7) + 1.2}] $x2 [expr {$y_cap - 6.0}]
+}
+
+# Top plates down to their own top-gate bus
+foreach {net sign} {GTP -1 GTN 1} {
+    lassign $top_bus($net) y1 y2
+    set x1 [expr {$sign * ($x_cap - 4.0)}]
+    set x2 [expr {$sign * ($x_cap - 2.0)}]
+    rect m4 $x1 $y1 $x2 [expr {$y_cap - 7.0}]
+    cut via3 $x1 $y1 $x2 $y2
+}
+
+# Cascode feed resistors between the capacitors, body rings tied down to the top of the substrate ring
+set x_res 1.6
+set y_res [expr {[lindex $top_bus(GTP) 1] + 5.6}]
+place pa_core_rcas rcas_p [expr {-$x_res}] $y_res h
+place pa_core_rcas rcas_n $x_res $y_res
+foreach sign {-1 1} {
+    set x [expr {$sign * $x_res}]
+    rect li [expr {$x - 0.4}] [expr {$y_res - 6.3}] [expr {$x + 0.4}] [expr {$y_res - 5.56}]
+    rect mcon [expr {$x - 0.2}] [expr {$y_res - 6.2}] [expr {$x + 0.2}] [expr {$y_res - 5.8}]
+    rect m1 [expr {$x - 0.4}] [expr {$ring_y + 1.0}] [expr {$x + 0.4}] [expr {$y_res - 5.7}]
+    rect m2 [expr {$x - 0.3}] [expr {$y_res + 3.1}] [expr {$x + 0.3}] [expr {$y_res + 4.9}]
+    rect via1 [expr {$x - 0.2}] [expr {$y_res + 3.2}] [expr {$x + 0.2}] [expr {$y_res + 4.8}]
+}
+rect m2 [expr {-$x_res - 0.3}] [expr {$y_res + 3.1}] [expr {$x_res + 0.3}] [expr {$y_res + 4.9}]
 
 # Drop the resistor ends onto the top-gate buses
-rect m2 -3.3 19.0 -2.7 26.9
-rect via1 -3.2 25.2 -2.8 26.8
-rect via2 -3.2 19.1 -2.8 19.9
-rect m2 2.7 20.8 3.3 26.9
-rect via1 2.8 25.2 3.2 26.8
-rect via2 2.8 20.9 3.2 21.7
+foreach {net sign} {GTP -1 GTN 1} {
+    lassign $top_bus($net) y1 y2
+    set x [expr {$sign * $x_res}]
+    rect m2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y_res - 3.1}]
+    rect via1 [expr {$x - 0.2}] [expr {$y_res - 4.8}] [expr {$x + 0.2}] [expr {$y_res - 3.2}]
+    cut via2 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2 0.05
+}
 
 # Ports in the schematic's order
-pin VSS metal1 -39.7 -1.0 -38.2 1.0 1
-pin GP metal3 -1.0 -20.0 1.0 -19.0 2
-pin GN metal3 -1.0 -21.8 1.0 -20.8 3
-pin VCAS metal2 -1.0 33.1 1.0 34.9 4
-pin DP metal3 -41.0 0.3 -40.0 3.5 5
-pin DN metal3 40.0 -3.5 41.0 -0.3 6
+foreach sign {-1 1} {
+    pin VSS metal4 [expr {$sign * ($edge_x + 3.0)}] [expr {-$ring_y - 1.7}] [expr {$sign * $edge_x}] [expr {$ring_y + 1.7}] 1
+}
+pin GP metal4 -1.0 [lindex $bottom_bus(GP) 0] 1.0 [lindex $bottom_bus(GP) 1] 2
+pin GN metal4 -1.0 [lindex $bottom_bus(GN) 0] 1.0 [lindex $bottom_bus(GN) 1] 3
+pin VCAS metal2 -1.0 [expr {$y_res + 3.1}] 1.0 [expr {$y_res + 4.9}] 4
+pin DP metal3 [expr {-$drain_x - 2.0}] $drain_y1 [expr {-$drain_x}] $drain_y2 5
+pin DN metal3 $drain_x $drain_y1 [expr {$drain_x + 2.0}] $drain_y2 6
 
 # Write, then check, because the full DRC style loads its own CIF output style
 select top cell
