@@ -152,7 +152,7 @@ set x_dummy [expr {$array_edge + 0.6 + 0.625}]
 # cross the same tracks in all.
 set tracks(-1) {{GP 2.0 0.6} {GTP 1.0 0.6} {GTN 1.0 0.6} {GN 2.0 0.6}}
 set tracks(1) {{GN 2.0 0.6} {GTN 1.0 0.6} {GTP 1.0 0.6} {GP 2.0 0.6}}
-set track_inner [expr {$x_dummy + 0.625}]
+set track_inner [expr {$x_dummy + 0.925}]
 set track_outer $track_inner
 foreach entry $tracks(1) {
     lassign $entry net width space
@@ -162,6 +162,7 @@ set ring_x [expr {$track_outer + 0.7}]
 set ring_y [expr {$yc(7) + 4.2}]
 set edge_x [expr {$ring_x + 2.0}]
 set drain_x [expr {$edge_x + 3.5}]
+set drain_width 3.0
 
 # Gate bar width beyond the unit's own 0.29 um, to cut its resistance along the row
 set bar_outer 3.11
@@ -339,44 +340,41 @@ foreach channel {2 6} {
 # straps, and a drain rises to metal 5 and drops to its pin beyond the edge straps.
 set west [expr {-$array_edge}]
 set east $array_edge
-set landing_x1 [expr {$array_edge + 0.35}]
-set landing_x2 [expr {$x_dummy + 0.625 + 0.15}]
+set landing_x1 [expr {$array_edge + 0.45}]
+set landing_x2 [expr {$track_inner + 0.15}]
 
-proc landing {sign y1 y2 layers} {
+proc landing {sign y1 y2} {
     global landing_x1 landing_x2
     set x1 [expr {$sign * $landing_x1}]
     set x2 [expr {$sign * $landing_x2}]
-    foreach layer $layers {
-        rect $layer $x1 $y1 $x2 $y2
-    }
-    foreach via {via3 via4} layer {m4 m5} {
-        if {[lsearch $layers $layer] >= 0} {
-            cut $via $x1 $y1 $x2 $y2 [expr {$via eq "via4" ? 0.2 : 0.1}]
-        }
-    }
+    rect m4 $x1 $y1 $x2 $y2
+    cut via3 $x1 $y1 $x2 $y2
 }
 
 proc ground_strap {y1 y2 plate_y1 plate_y2} {
     global landing_x2 edge_x
     strap [expr {-$landing_x2}] $y1 $landing_x2 $y2 $plate_y1 $plate_y2
     foreach sign {-1 1} {
-        landing $sign $y1 $y2 {m4}
+        landing $sign $y1 $y2
         rect m4 [expr {$sign * $landing_x2}] $y1 [expr {$sign * ($edge_x + 3.0)}] $y2
     }
 }
 
-proc drain_strap {net y1 y2 plate_y1 plate_y2} {
-    global landing_x1 landing_x2 array_edge drain_x
+# A drain's run carries a whole row's current, so its ends sit on pads as tall as the channel, which
+# hold five via4 cuts at 2.49 mA each and enough via3 cuts at 0.48 mA each.
+proc drain_strap {net y1 y2 plate_y1 plate_y2 channel_y1 channel_y2} {
+    global landing_x1 landing_x2 array_edge drain_x drain_width
     set sign [expr {$net eq "DP" ? -1 : 1}]
-    set x1 [expr {-$sign * $array_edge}]
-    strap $x1 $y1 [expr {$sign * $landing_x2}] $y2 $plate_y1 $plate_y2
-    landing $sign $y1 $y2 {m4 m5}
-    rect m5 [expr {$sign * $landing_x1}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2
-    foreach layer {m4 m5} {
-        rect $layer [expr {$sign * $drain_x}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2
+    strap [expr {-$sign * $array_edge}] $y1 [expr {$sign * $landing_x2}] $y2 $plate_y1 $plate_y2
+    landing $sign $y1 $y2
+    rect m5 [expr {$sign * $landing_x1}] $y1 [expr {$sign * ($drain_x + $drain_width)}] $y2
+    foreach {x1 x2} [list $landing_x1 $landing_x2 $drain_x [expr {$drain_x + $drain_width}]] {
+        foreach layer {m3 m4 m5} {
+            rect $layer [expr {$sign * $x1}] $channel_y1 [expr {$sign * $x2}] $channel_y2
+        }
+        cut via3 [expr {$sign * $x1}] $channel_y1 [expr {$sign * $x2}] $channel_y2
+        cut via4 [expr {$sign * $x1}] $channel_y1 [expr {$sign * $x2}] $channel_y2 0.2
     }
-    cut via4 [expr {$sign * $drain_x}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2 0.2
-    cut via3 [expr {$sign * $drain_x}] $y1 [expr {$sign * ($drain_x + 2.0)}] $y2
 }
 
 ground_strap [expr {$yc(0) - 3.7}] [expr {$yc(0) - 1.2}] {*}$plate(0)
@@ -389,15 +387,15 @@ foreach channel {1 3 5 7} {
 foreach {channel lower upper} {2 DP DN 6 DN DP} {
     set middle [expr {($yc([expr {$channel - 1}]) + $yc($channel)) / 2}]
     lassign $plate($channel) y1 y2
-    drain_strap $lower [expr {$y1 + 0.8}] [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}]
-    drain_strap $upper [expr {$middle + 0.3}] [expr {$y2 - 0.8}] [expr {$middle + 0.2}] $y2
+    drain_strap $lower [expr {$y1 + 0.8}] [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}] $y1 $y2
+    drain_strap $upper [expr {$middle + 0.3}] [expr {$y2 - 0.8}] [expr {$middle + 0.2}] $y2 $y1 $y2
 }
 
 # Drain pins join their two channels at the outer edge
 set drain_y1 [expr {($yc(1) + $yc(2)) / 2 - 4.0}]
 set drain_y2 [expr {($yc(5) + $yc(6)) / 2 + 4.0}]
 foreach sign {-1 1} {
-    rect m3 [expr {$sign * $drain_x}] $drain_y1 [expr {$sign * ($drain_x + 2.0)}] $drain_y2
+    rect m3 [expr {$sign * $drain_x}] $drain_y1 [expr {$sign * ($drain_x + $drain_width)}] $drain_y2
 }
 
 # Join the mid channels of each side on metal 4, P over the inner columns and N over the outer ones,
@@ -533,8 +531,8 @@ foreach sign {-1 1} {
 pin GP metal4 -1.0 [lindex $bottom_bus(GP) 0] 1.0 [lindex $bottom_bus(GP) 1] 2
 pin GN metal4 -1.0 [lindex $bottom_bus(GN) 0] 1.0 [lindex $bottom_bus(GN) 1] 3
 pin VCAS metal2 -1.0 [expr {$y_res + 3.1}] 1.0 [expr {$y_res + 4.9}] 4
-pin DP metal3 [expr {-$drain_x - 2.0}] $drain_y1 [expr {-$drain_x}] $drain_y2 5
-pin DN metal3 $drain_x $drain_y1 [expr {$drain_x + 2.0}] $drain_y2 6
+pin DP metal3 [expr {-$drain_x - $drain_width}] $drain_y1 [expr {-$drain_x}] $drain_y2 5
+pin DN metal3 $drain_x $drain_y1 [expr {$drain_x + $drain_width}] $drain_y2 6
 
 # Write, then check, because the full DRC style loads its own CIF output style
 select top cell
