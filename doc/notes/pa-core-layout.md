@@ -1,48 +1,135 @@
 # Output stage layout
 
-`layout/pa_core.tcl` draws `pa_core` in Magic from the PDK's generators. You build it with `make layout`, which writes `build/layout/pa_core.gds` and fails when Magic writes no GDS or finds a DRC error. The layout is 82 um by 63 um (5166 um2).
+`layout/pa_core.tcl` draws `pa_core` in Magic from the PDK's generators. You build it with `make layout`, which writes `build/layout/pa_core.gds` and fails when Magic writes no GDS or finds a DRC error. The layout is 74.3 um by 103.7 um (7701 um2). `doc/plots/layout.png` shows it with its row names and pins.
+
+![pa_core](../plots/layout.png)
 
 ## Array
 
-Every unit is one generator device of 32 fingers, 5 um wide and 0.15 um long (W = 160 um), as in the schematic. The sixteen units sit in four rows and four columns. Columns 0 and 3 hold the positive side and columns 1 and 2 the negative side, so the two sides share one centroid in x. Rows 0 and 3 hold the bottom devices and rows 1 and 2 the top devices, so the two stack levels share one centroid in y. A two-finger dummy with every terminal on VSS ends each row.
+Every unit is one generator device of 16 fingers, 5 um wide and 0.15 um long (W = 80 um). Each row holds four units of one device, and the eight rows are stacked as in the table, from the bottom up. A segment is a bottom unit with the top unit of the same column in the next row, so each side has eight segments of 80 um a level, two rows of four. The rows of each device lie symmetric about the centre of the array, so both sides and both levels share one centroid. A two-finger dummy with every terminal on the substrate ring ends each row.
 
-| Channel | Between rows | Net on the metal 2 plates | Metal 3 straps |
+| Row | Device | Gate net | Sources face | Drains face |
+| --- | --- | --- | --- | --- |
+| 0 | bottom P | GP | ground channel below | MIDP channel |
+| 1 | top P | GTP | MIDP channel | drain channel |
+| 2 | top N | GTN | MIDN channel | drain channel |
+| 3 | bottom N | GN | middle ground channel | MIDN channel |
+| 4 | bottom N | GN | middle ground channel | MIDN channel |
+| 5 | top N | GTN | MIDN channel | drain channel |
+| 6 | top P | GTP | MIDP channel | drain channel |
+| 7 | bottom P | GP | ground channel above | MIDP channel |
+
+The finger straps of each row rise on metal 1 to a metal 2 plate that spans the array over the channel they face, through via1 along the half of the finger that faces that channel. A metal 3 strap over each plate joins it through via2. Each drain channel holds a P row's drains on one half and an N row's drains on the other, with a plate and a strap for each. Metal 4 over the columns joins the two MIDP channels (over the inner columns) and the two MIDN channels (over the outer columns), all over the same height.
+
+The schematic keeps its four units of 32 fingers a device. LVS merges the parallel units, so it matches the drawn eight units of 16 fingers.
+
+## Gates
+
+The generator contacts each finger at one end only at this length, alternating between ends. `gate_end` adds a poly bar across every finger at both ends of each unit, with a licon and an mcon over every finger, and li and metal 1 bars over them, so every finger is contacted at both ends. A second licon row was tried: it lowered the bottom-gate wiring by 0.48 ohm but added 10 fF to each gate, and it lost 0.07 dB at ss_hot with the gate resistance included, so it was left out.
+
+Each row's two gate bars run on metal 1 (0.45 um) across the row and over its dummies to the row's gate track at each edge. The tracks lie outside the dummies, mirrored between the edges, and each level's two tracks span the same height so that P and N carry the same track capacitance.
+
+| Track | Layer | Width | Bus |
 | --- | --- | --- | --- |
-| bottom tap | below 0 | VSS | VSS |
-| lower mid | 0 and 1 | MIDP, MIDN | MIDP, MIDN |
-| drain | 1 and 2 | DP, DN | DP, DN, with a substrate tap under them |
-| upper mid | 2 and 3 | MIDP, MIDN | MIDP, MIDN |
-| top tap | above 3 | VSS | VSS |
+| GP, GN | metal 3 | 2.0 um | metal 4, 2.5 um, below the ring |
+| GTP, GTN | metal 2 | 1.0 um | metal 3, 2.0 um, above the ring |
 
-The finger straps of each row rise or fall on metal 1 to the channel plates through via1 along the half of the finger that faces the channel. Each plate spans the width of its column, so the current of a unit runs vertically through at most 8 um of metal 2. Metal 4 joins the two mid channels of each side. DP leaves on its metal 3 strap at the left edge and DN at the right edge.
+The two narrow top-gate tracks lie between the two bottom-gate tracks, which swing in opposite phase. The ground and drain straps leave the array over the tracks on metal 4 and metal 5, so the bottom-gate tracks meet no crossing on metal 3.
 
-Each unit has metal 1 gate bars (0.29 um) over its alternating top and bottom poly contacts, joined by a spine on the side that faces its gap. Short metal 1 stubs take the spines to four metal 2 tracks (0.4 um wide, 0.5 um apart) in each of the two gaps between columns 0 and 1 and between columns 2 and 3 (GP, GTP, GTN, GN), mirrored about the centre line. GP and GN are joined on metal 3 below the array, GTP and GTN above it.
+## Ground, substrate and drains
 
-## Passives and substrate
+The bottom devices' sources land on three ground channels: below row 0, between rows 3 and 4, and above row 7. Each channel's metal 3 strap ends on a landing over the dummies at both edges, where via3 takes it to metal 4 and out over the tracks to a metal 4 edge strap on each side (3.0 um by 70.6 um). Both edge straps carry the VSS pin and are meant to be joined by the level above.
 
-C_CAS of each side sits above the outer column of its side, with its bottom plate on the top VSS strap, and R_CAS of both sides sits between them on the centre line, with VCAS joining their upper ends on metal 2. The resistors are drawn at W = 1 um inside their own tap ring, because Magic extracts no res_high_po at that width without one. A p-tap ring surrounds the array, and a third tap row runs along the drain channel because the kit allows no n-diffusion more than 15 um from a tap (LU.2). VSS is the only ground and taps the substrate.
+The p-tap ring, the tap rows along the two drain channels and the middle ground channel, the dummies and the resistors' body rings form the substrate connection. It touches the source straps nowhere in the array: it reaches the edge straps through its own via stacks, two on each side of the ring. It is still the one net VSS, because two grounds that both tap the substrate would be shorted.
+
+DP leaves both of its drain straps at the west edge and DN at the east edge, each on metal 5 from a landing over the dummies to a metal 3 pin (3.0 um by 41.6 um) beyond the edge straps. The two sides mirror each other, so their extracted capacitances are equal.
+
+| Net | Before (fF) | Now (fF) |
+| --- | --- | --- |
+| DP | 220.1 | 236.7 |
+| DN | 211.1 | 236.7 |
+| GP | 88.7 | 136.3 |
+| GN | 88.7 | 138.7 |
+| GTP | 115.7 | 158.2 |
+| GTN | 115.1 | 160.1 |
+
+These are sums of every capacitor on the net in Magic's extraction (`build/layout/magic/pa_core.spice`). The drain landings and pins, sized for the via limits, add about 9 fF to each drain. The gate nets carry more than before because every finger has a contact and a bar at both ends and because the tracks run the height of eight rows. `layout-gate-track-capacitance.md` describes the floorplan that was tried first.
+
+## Passives
+
+C_CAS of each side sits above the top-gate buses, with its bottom plate on a metal 4 lead down to the top ground channel's exit, and R_CAS of both sides sits between the capacitors, with VCAS joining their upper ends on metal 2. The resistors are drawn at W = 1 um inside their own tap ring, because Magic extracts no res_high_po at that width without one.
 
 ## Ports
 
 | Port | Layer | Place |
 | --- | --- | --- |
-| VSS | metal 1 | left side of the ring |
-| GP | metal 3 | lower bus below the array |
-| GN | metal 3 | lowest bus |
+| VSS | metal 4 | both edge straps |
+| GP | metal 4 | bottom-gate bus, lower |
+| GN | metal 4 | bottom-gate bus, upper |
 | VCAS | metal 2 | between the resistors |
-| DP | metal 3 | left edge |
-| DN | metal 3 | right edge |
+| DP | metal 3 | west edge, beyond the edge strap |
+| DN | metal 3 | east edge, beyond the edge strap |
+
+## Gate resistance
+
+The kit's models have no gate resistance and `parasitics = "c"` extracts none, so `make core_netlist` adds it to the merged netlist. `layout/gate_wiring.tcl` runs Magic's extresist on the four gate nets alone (`build/layout/gates/pa_core_gates.spice`), and `layout/merge_fingers.py --gate-network` reduces each net to the series resistance that dissipates the power of its fingers' currents, each finger drawing current in proportion to its width. The resistors that extresist puts inside each finger are dropped, and the finger's poly is counted from the drawn geometry instead: a finger contacted at both ends acts as a twelfth of its poly (48.2 ohm a square, 5 um by 0.15 um), and the 0.11 um of poly between the diffusion and each contact bar adds in parallel from both ends. The merged netlist feeds each net through its wiring resistor and each merged device through its share of the finger poly. A top-gate net is measured from its C_CAS plate, which returns its RF current.
+
+| Net | Finger poly (ohm) | Wiring (ohm) | Total a side (ohm) |
+| --- | --- | --- | --- |
+| GP | 1.18 | 1.87 | 3.05 |
+| GN | 1.18 | 1.97 | 3.16 |
+| GTP | 1.18 | 4.01 | 5.19 |
+| GTN | 1.18 | 4.13 | 5.32 |
+
+Of the 1.87 ohm of GP wiring, the licon contacts (152 ohm each, one a finger end) give 0.59 ohm, the bus and tracks about 0.9 ohm and the gate bars 0.17 ohm. Note that extresist counts only one layer where metals are stacked and joined by vias, so a track doubled on another metal reads no lower. The tracks are therefore drawn on a single layer.
+
+### Cost at ss_hot
+
+The drive bench was run at ss_hot on the merged core with and without its gate resistors, from a private copy of `bench/drive.sp` with the package made harmless (`l_supply=1p l_ground=1p`), because the chain does not settle in the package yet. The copy with the resistors saves their internal gate nodes, which the stress measure needs (`gate-resistance-saves.md`).
+
+| Core | pout_dbm | pae_pct | idd_ma |
+| --- | --- | --- | --- |
+| Before: one contact a finger, no gate resistance | 10.96 | 28.7 | 24.6 |
+| Now, no gate resistance | 10.64 | 27.4 | 23.9 |
+| Now, with gate resistance | 10.16 | 25.6 | 22.6 |
+
+The gate resistance costs 0.48 dB, against a budget of 0.15 dB, so the budget is not met. On an earlier revision of this floorplan, the top-gate resistors alone cost 0.003 dB and the bottom-gate resistors alone 0.56 dB, about 0.15 dB an ohm of bottom-gate resistance. The finger poly and the licon contacts alone, 1.77 ohm, would already cost about 0.27 dB, so the budget needs narrower fingers (each halving of the finger width quarters the finger poly's share) or a gate drive that tolerates the loss. With the gate resistance the drive bench gave 12.42 dBm and 32.1% at tt and 13.15 dBm and 30.7% at ff_hot, on the same private deck.
+
+## Current density
+
+Bottom and top device currents were saved from the drive bench at ff_hot, on the same private deck with the package made harmless and the gate resistance included (`.save @m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[id]` and the others of the merged netlist). Over the last ten cycles each side's bottom devices carry 13.8 mA on average and 21.6 mA RMS, and each side's top devices 13.8 mA and 20.1 mA. Each row carries half of its side, by symmetry. The limits are those of the kit's hd technology LEF at 90 C. A via's current is given for each cut.
+
+| Wire | Width or cuts | Average | RMS | Limit (average, RMS) |
+| --- | --- | --- | --- | --- |
+| Source finger strap, metal 1 | 0.29 um | 0.22 mA (0.74 mA/um) | 0.34 mA (1.16 mA/um) | 2.8, 6.1 mA/um |
+| Source strap mcon | 14 cuts | 0.015 mA | | 0.36 mA |
+| Source strap via1 | 6 cuts | 0.036 mA | | 0.29 mA |
+| Ground plate to strap via2, outer channel | 430 cuts | 0.016 mA | | 0.48 mA |
+| Ground plate to strap via2, middle channel | 774 cuts | 0.018 mA | | 0.48 mA |
+| Ground strap and exit, outer channel, metal 3 and 4 | 2.5 um | 3.5 mA (1.38 mA/um) | 5.4 mA (2.16 mA/um) | 6.8, 14.9 mA/um |
+| Ground strap and exit, middle channel, metal 3 and 4 | 4.0 um | 6.9 mA (1.72 mA/um) | 10.7 mA (2.69 mA/um) | 6.8, 14.9 mA/um |
+| Ground landing via3, outer channel | 20 cuts | 0.17 mA | | 0.48 mA |
+| Ground landing via3, middle channel | 36 cuts | 0.19 mA | | 0.48 mA |
+| Ground edge strap, metal 4 | 3.0 um | 10.3 mA (3.44 mA/um) | 16.1 mA (5.38 mA/um) | 6.8, 14.9 mA/um |
+| Drain finger strap, metal 1 | 0.29 um | 0.22 mA (0.74 mA/um) | 0.31 mA (1.08 mA/um) | 2.8, 6.1 mA/um |
+| Drain strap mcon | 14 cuts | 0.015 mA | | 0.36 mA |
+| Drain strap via1 | 6 cuts | 0.036 mA | | 0.29 mA |
+| Drain plate to strap via2 | 516 cuts | 0.013 mA | | 0.48 mA |
+| Drain strap, metal 3 | 2.9 um | 6.9 mA (2.38 mA/um) | 10.0 mA (3.46 mA/um) | 6.8, 14.9 mA/um |
+| Drain landing via3 | 76 cuts | 0.091 mA | | 0.48 mA |
+| Drain landing and pin via4 | 5 cuts | 1.38 mA | | 2.49 mA |
+| Drain run, metal 5 | 2.9 um | 6.9 mA (2.38 mA/um) | 10.0 mA (3.46 mA/um) | 10.17, 22.34 mA/um |
+| Drain pin via3 | 133 cuts | 0.052 mA | | 0.48 mA |
+| Drain pin, metal 3 | 3.0 um | 13.8 mA (4.61 mA/um) | 20.1 mA (6.69 mA/um) | 6.8, 14.9 mA/um |
+
+A finger strap carries the current of the two fingers beside it, 1/64 of its side. The ground straps and exits are given with both edge straps joined by the level above, each end taking half of its channel. If only one edge strap is joined, every ground strap, exit and landing carries twice the figure in the table, which stays within the limits (at most 3.44 mA/um, 5.37 mA/um RMS and 0.38 mA a cut). The edge strap and the drain pin are given for the level above joining them at one end, the worst place. Every wire is within both limits. Before, all of the ground current left through one 1.5 um metal 1 pin, about 3.4 times its average limit.
 
 ## Results
 
-`signoff run signoff/pa_core.toml -j 2` ends SIGNOFF PASS in 23 s: DRC and LVS clean, 1096 fF of extracted wiring capacitance, and the planted gate-open fault caught by LVS. Both configurations simulate the merged extraction (`make core_netlist`, see `extracted-core-merge.md`). The core bench (`bench/core.sp`), with a fixed gate drive of 0.7 V peak on 0.45 V through 10 ohm and `match_net` into 50 ohm a side, gives these figures on it.
+`signoff run signoff/pa_core.toml` ends SIGNOFF PASS in 9 s: DRC clean in KLayout and Magic, LVS matching 20 devices and 6 ports, 1318 fF of wiring in the merged netlist with its 20 gate resistors, and the planted gate-open fault caught by LVS. The core bench (`bench/core.sp`), with a fixed gate drive of 0.7 V peak on 0.45 V through 10 ohm and `match_net` into 50 ohm a side, gives these figures on the merged netlist with its gate resistance.
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| pout_dbm | 12.34 | 10.66 | 10.74 | 13.99 | 13.38 |
+| pout_dbm | 12.33 | 10.64 | 10.73 | 13.99 | 13.38 |
 
-The schematic gives 12.36 dBm at tt in the same bench, so the drawn wiring costs the core 0.02 dB under a fixed drive. Mismatch was not simulated.
-
-## Extracted capacitance
-
-The largest coupling capacitances are between each drain and its mid node (about 150 fF), from each mid node to VSS (about 147 fF), and from each gate input to VSS (about 52 fF) and to its mid node (about 26 fF). The two sides agree within 3%. The gate inputs and what limits their capacitance are described in `extracted-core-drive.md`.
+Mismatch was not simulated. The whole `signoff run signoff/burst_driver.toml` was not run.
