@@ -16,4 +16,4 @@ The save list must be built with the merged core in place of the schematic's, as
 python3 -m measure.savelist bench/drive.sp build/save/drive.spice --cells build/layout/pa_core_merged.spice
 ```
 
-with `build/layout/pa_core_merged.spice` among the target's prerequisites, for every bench that simulates the core (drive, wake_rf, burst, burst_disturb, rail). The runs in `pa-core-layout.md` used a private copy of the drive deck with such a list. The `saves` targets are not changed on this branch, so until they are, the RF benches of `signoff/burst_driver.toml` fail their stress measure on the merged core with its gate resistance.
+with `build/layout/pa_core_merged.spice` among the target's prerequisites, for every bench whose measure checks the stress of the core's devices (the drive and burst measures, used by the drive, wake_rf, burst and burst_disturb decks). The runs in `pa-core-layout.md` used a private copy of the drive deck with such a list. The `saves` targets are not changed on this branch, so until they are, the drive, wake_rf and burst benches of `signoff/burst_driver.toml` fail their stress measure on the merged core with its gate resistance.
