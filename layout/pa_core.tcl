@@ -430,7 +430,7 @@ foreach sign {-1 1} {
     }
 }
 
-# Gate buses: bottom gates below the ring, top gates above it
+# Bus heights: bottom gates below the ring, top gates above it
 set bottom_bus(GN) [list [expr {-$ring_y - 5.0}] [expr {-$ring_y - 2.5}]]
 set bottom_bus(GP) [list [expr {-$ring_y - 9.0}] [expr {-$ring_y - 6.5}]]
 set top_bus(GTN) [list [expr {$ring_y + 2.5}] [expr {$ring_y + 4.5}]]
