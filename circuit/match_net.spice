@@ -5,6 +5,16 @@
 XLCP VDDA DP ind_q8 l=10n   ; 14 ohm series loss drops under 0.15 V
 XLCN VDDA DN ind_q8 l=10n
 
+* choke supply return
+XCVC_1 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 15 pF, carries the drains' even harmonics
+XCVC_2 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVC_3 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVC_4 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVC_5 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVC_6 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVC_7 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVC_8 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
 * shunt capacitors
 XCHP DP VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25   ; 1.3 pF with 0.35 pF of drain and the choke gives 75 ohm
 XCHN DN VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
