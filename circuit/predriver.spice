@@ -15,8 +15,14 @@ XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=3
 XM1N CN XN FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
 
 * cascodes
-XM2P TP VDDA CP VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XM2N TN VDDA CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+XM2P TP VCG CP VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+XM2N TN VCG CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+
+* Return the cascode gates to VSS beside the pair, because VDDA bounces on its
+* bond wire. No DC flows, so VCG rests at VDDA in every mode.
+XRCG VDDA VCG VSS sky130_fd_pr__res_high_po W=0.35 L=10   ; 11 kohm, 40 ns with the MIMs
+XCGP VCG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCGN VCG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * footer
 XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=84.6 ps=89.9   ; twice the first width, because its gate now sits at VDDL
@@ -24,6 +30,14 @@ XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=1
 * drain tanks
 XLTP VDDA TP ind_q8 l=11n   ; resonates the extracted output gates through the coupling capacitors, highest power at ss_hot
 XLTN VDDA TN ind_q8 l=11n
+
+* tank supply return
+XCVA_1 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 11 pF of the 25 pF undamped on VDDA
+XCVA_2 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_3 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_4 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_5 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_6 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * output coupling
 XCCP_1 TP GP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -40,6 +54,7 @@ CWTP TP VSS 30f   ; tank nodes run out to the inductors
 CWTN TN VSS 30f
 CWCP CP VSS 5f
 CWCN CN VSS 5f
+CWCG VCG VSS 5f
 CWXP XP VSS 5f
 CWXN XN VSS 5f
 CWF FOOT VSS 10f
