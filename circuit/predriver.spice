@@ -28,16 +28,19 @@ XCGN VCG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=84.6 ps=89.9   ; twice the first width, because its gate now sits at VDDL
 
 * drain tanks
-XLTP VDDA TP ind_q8 l=11n   ; resonates the extracted output gates through the coupling capacitors, highest power at ss_hot
-XLTN VDDA TN ind_q8 l=11n
+XLTP VDDP TP ind_q8 l=11n   ; resonates the extracted output gates through the coupling capacitors, highest power at ss_hot
+XLTN VDDP TN ind_q8 l=11n
 
-* tank supply return
-XCVA_1 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 11 pF of the 25 pF undamped on VDDA
-XCVA_2 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCVA_3 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCVA_4 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCVA_5 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
-XCVA_6 VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* Feed the tanks through 10 ohm onto their own MIMs. Tied straight to VDDA,
+* they take up the output stage's common-mode current on VDDA, and the chain
+* oscillates in common mode near 1.6 GHz at ff_cold under drive.
+XRPS VDDA VDDP VSS sky130_fd_pr__res_high_po W=50 L=0.3   ; 10 ohm, about 20 mV drop
+XCVA_1 VDDP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   ; 11 pF, corner at 1.45 GHz with the feed
+XCVA_2 VDDP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_3 VDDP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_4 VDDP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_5 VDDP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCVA_6 VDDP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * output coupling
 XCCP_1 TP GP sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -55,6 +58,7 @@ CWTN TN VSS 30f
 CWCP CP VSS 5f
 CWCN CN VSS 5f
 CWCG VCG VSS 5f
+CWPS VDDP VSS 10f
 CWXP XP VSS 5f
 CWXN XN VSS 5f
 CWF FOOT VSS 10f
