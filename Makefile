@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps
+.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps package-sweep
 
 all: sequencer saves layout core_netlist model
 
@@ -125,3 +125,21 @@ sweeps: all
 			&& ! grep -q "MISSES\|failed" $(BUILD)/sweeps/model-$$corner.command.log || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "model sweeps missed or failed at:$$failed"; exit 1; fi
+
+# Quiet and drive benches with 0.5, 1 and 2 nH bond wires (half on VSS) at tt and ff_cold, outside CI
+PACKAGE_WIRES := 0p5n 1n 2n
+PACKAGE_BENCHES := quiet drive
+PACKAGE_CORNERS := tt ff_cold
+
+# Every run goes ahead, and the target fails at the end if any row was missed or any run could not be measured.
+package-sweep: all
+	$(PYTHON) sweeps/package_decks.py --out $(BUILD)/package_sweep
+	@failed=""; for wire in $(PACKAGE_WIRES); do for bench in $(PACKAGE_BENCHES); do for corner in $(PACKAGE_CORNERS); do \
+		run=$${bench}_$$wire; log=$(BUILD)/package_sweep/$$run-$$corner.log; \
+		echo "running $$run at $$corner"; \
+		signoff sim sweeps/package.toml $$run --corner $$corner --samples 0 --out $(BUILD)/package_sweep/$$run-$$corner > $$log 2>&1 \
+			|| failed="$$failed $$run/$$corner"; \
+		grep -h "^$$run $$corner\|^row " $$log || echo "$$run $$corner: no figures"; \
+	done; done; done; \
+	if [ -n "$$failed" ]; then echo "package sweep missed or failed at:$$failed"; exit 1; fi; \
+	echo "package sweep: every row met"
