@@ -1,0 +1,60 @@
+# Decoupling against the package
+
+## Design
+
+Every RF bench feeds VDDA and VDDD through one bond wire each (1 nH and 0.1 ohm) and returns the chip's VSS to the board through 0.5 nH and 0.05 ohm (`bench/package.sp`). The IP therefore holds its own supplies at RF. VDDA loops through 1.5 nH of wire, so its decoupling must put the wire's resonance well below 1.75 GHz and damp it.
+
+VDDA carries two kinds of capacitance. Undamped MIMs at the chokes in `match_net` return the output stage's supply current at the chokes, where the drains' even harmonics flow. A bank in `decap`, about four times larger and behind 7 ohm in all, damps the resonance of the wire with every capacitor on the rail. One 210 ohm resistor (res_high_po, W 3, L 0.68) sits in series with each 1.82 pF unit of the bank, so the damping is spread over the bank and no unit rings on its own.
+
+The pre-driver's tanks sit on their own node, VDDP, fed from VDDA through 10 ohm (res_high_po, W 50, L 0.3) and held to VSS by six MIMs beside the tanks. The feed keeps the output stage's common-mode current on VDDA away from the tanks (see `common-mode-oscillation-ff-cold.md`). It drops 17.6 mV at ff_cold with the 2 nH wire, and it costs 0.006 dB at ss_hot.
+
+The cascode gates of the pre-driver (XM2P, XM2N) share the node VCG, fed from VDDA through 11 kohm and held to VSS by two MIMs beside the pair. No DC flows into the gates, so VCG rests at VDDA in sleep, in the wake and in the burst, exactly as the gates did when they were tied to VDDA. The node is a virtual ground for the differential signal, and the MIMs hold it for the common mode.
+
+VDDD feeds only the logic supply's regulator, the receivers and the level shifters, and carries no RF. Its 20 pF sit behind 8 ohm, half the wire's characteristic impedance, so the VDDD loop is damped with no resonant peak. VDDL keeps its 16 pF, which set the logic regulator's dominant pole, so the rail bench was not run again.
+
+## Capacitors
+
+Every decoupling MIM is cap_mim_m3_1 (2 fF/um2 and 0.19 fF/um of edge at typical). None is stacked with the second MIM. No thin-oxide device sits across any supply in this decoupling.
+
+| Block | Rail | Instances | Unit (um) | Capacitance at tt | Series resistance | Area (um2) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `decap` | VDDA | XCA1 to XCA30 | 30 x 30 | 54.5 pF | 210 ohm a unit, 7 ohm in all | 27,000 |
+| `decap` | VDDD | XCD1 to XCD11 | 30 x 30 | 20.0 pF | 88 ohm a unit, 8 ohm in all | 9,900 |
+| `decap` | VDDL | XCL1 to XCL8 | 31.5 x 31.5 | 16.0 pF | 29 ohm a unit | 7,938 |
+| `match_net` | VDDA | XCVC_1 to XCVC_8 | 30 x 30 | 14.5 pF | none | 7,200 |
+| `predriver` | VDDP | XCVA_1 to XCVA_6 | 30 x 30 | 10.9 pF | 10 ohm feed from VDDA | 5,400 |
+| `predriver` | VCG | XCGP, XCGN | 30 x 30 | 3.6 pF | 11 kohm feed from VDDA | 1,800 |
+| Total | | | | 119.5 pF | | 59,238 |
+
+The total of 0.0592 mm2 is within the 0.06 mm2 budget, with 762 um2 to spare. If you need more capacitance, stack cap_mim_m3_2 (the kit's second MIM, between metal 4 and metal 5) over the bank, which doubles it on the same area.
+
+## Supply impedance
+
+`sweeps/supply_impedance.py` takes a drive run folder that `signoff sim` wrote, holds both enables on with the RF source quiet, and runs an AC analysis of a 1 A current between each supply and VSS on the chip. The chain is therefore biased, and its devices load the rails. Q is the peak's frequency over its 3 dB bandwidth. These figures come from the tt run of revision 278204f (`python3 sweeps/supply_impedance.py RUN/spec/drive/tt`).
+
+| Rail | Supply wire | Ground wire | Peak | Peak \|Z\| | Q | \|Z\| at 1.75 GHz | \|Z\| at 3.5 GHz |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| VDDA | 0.5 nH | 0.25 nH | 884 MHz | 5.08 ohm | 0.49 | 3.92 ohm | 2.68 ohm |
+| VDDA | 1 nH | 0.5 nH | 514 MHz | 7.02 ohm | 0.89 | 3.69 ohm | 2.51 ohm |
+| VDDA | 2 nH | 1 nH | 324 MHz | 10.80 ohm | 1.32 | 3.50 ohm | 2.43 ohm |
+| VDDD | 0.5 nH | 0.25 nH | none | 8.13 ohm | no peak | 7.31 ohm | 8.12 ohm |
+| VDDD | 1 nH | 0.5 nH | none | 10.99 ohm | no peak | 10.11 ohm | 8.60 ohm |
+| VDDD | 2 nH | 1 nH | 744 MHz | 17.79 ohm | 0.98 | 10.20 ohm | 8.56 ohm |
+
+On VDDD at 0.5 and 1 nH the impedance rises to the bank's series resistance and stays there, with no band 3 dB down on both sides, so it has no resonance to quote a Q for.
+
+## Results
+
+Each figure comes from one `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run on revision 278204f, with the package at its default (1 nH on each supply, 0.5 nH on VSS). The output stage is the extracted core, and every other block is schematic.
+
+| Corner | drive pout_dbm | drive pae_pct | drive vstress_v | drive idd_ma | quiet pout_dbm | loopstep ringing_pct | wake_rf vstress_v |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 12.53 | 32.96 | 1.643 | 28.48 | -117.2 | 0 | 1.711 |
+| ss_cold | 11.54 | 32.16 | 1.553 | 25.46 | -123.5 | not run | not run |
+| ss_hot | 10.92 | 28.55 | 1.479 | 24.56 | -122.4 | not run | not run |
+| ff_cold | 13.50 | 33.92 | 1.770 | 31.88 | -107.8 | not run | not run |
+| ff_hot | 13.36 | 32.22 | 1.913 | 32.39 | -112.6 | not run | 1.947 |
+
+Every row that was run is met at every corner that was run. At ff_hot the wake_rf bench reads 1.947 V on an output-stage device (xcore.x0, |Vgs| at 178.8 ns), within the 1.98 V row but above the 1.93 V budget at ff_hot. The same bench read 1.946 V on ideal supplies before the package was added (`loopstep-ss-hot.md`), so the package does not cause it. The pre-driver's worst device reads at most 1.754 V (XM1N, |Vgd| in the wake at ff_hot), and its cascodes at most 1.48 V.
+
+The burst bench was not run on this revision unless `package-sweep.md` says otherwise.
