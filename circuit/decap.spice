@@ -2,8 +2,8 @@
 .subckt decap VDDA VDDD VDDL VSS
 
 * Damp the analog supply's bond-wire resonance. The undamped MIMs sit at the
-* pre-driver and at the chokes, and this bank of twice their size behind
-* 7 ohm holds the peak below a Q of 2 from 0.5 to 2 nH.
+* chokes, and this bank, nearly four times their size and behind 7 ohm in
+* all, holds the peak below a Q of 2 from 0.5 to 2 nH.
 XRA1 VDDA DA1 VSS sky130_fd_pr__res_high_po W=3 L=0.68   ; 210 ohm a unit, 7 ohm for the bank
 XCA1 DA1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XRA2 VDDA DA2 VSS sky130_fd_pr__res_high_po W=3 L=0.68
