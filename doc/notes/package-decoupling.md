@@ -45,16 +45,29 @@ On VDDD at 0.5 and 1 nH the impedance rises to the bank's series resistance and 
 
 ## Results
 
-Each figure comes from one `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run on revision 278204f, with the package at its default (1 nH on each supply, 0.5 nH on VSS). The output stage is the extracted core, and every other block is schematic.
+Each figure comes from one `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run on revision 278204f (d60523a for loopstep at the four outer corners, wake_rf at ss_cold, ss_hot and ff_cold, and burst, with the same circuit), with the package at its default (1 nH on each supply, 0.5 nH on VSS). The output stage is the extracted core, and every other block is schematic.
 
-| Corner | drive pout_dbm | drive pae_pct | drive vstress_v | drive idd_ma | quiet pout_dbm | loopstep ringing_pct | wake_rf vstress_v |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 12.53 | 32.96 | 1.643 | 28.48 | -117.2 | 0 | 1.711 |
-| ss_cold | 11.54 | 32.16 | 1.553 | 25.46 | -123.5 | not run | not run |
-| ss_hot | 10.92 | 28.55 | 1.479 | 24.56 | -122.4 | not run | not run |
-| ff_cold | 13.50 | 33.92 | 1.770 | 31.88 | -107.8 | not run | not run |
-| ff_hot | 13.36 | 32.22 | 1.913 | 32.39 | -112.6 | not run | 1.947 |
+| Corner | drive pout_dbm | drive pae_pct | drive vstress_v | drive idd_ma | quiet pout_dbm | loopstep ringing_pct | wake_rf vstress_v | wake_rf wake_ns |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 12.53 | 32.96 | 1.643 | 28.48 | -117.2 | 0 | 1.711 | 21.9 |
+| ss_cold | 11.54 | 32.16 | 1.553 | 25.46 | -123.5 | 0.53 | 1.619 | 23.0 |
+| ss_hot | 10.92 | 28.55 | 1.479 | 24.56 | -122.4 | 0 | 1.514, see Open | 25.3 |
+| ff_cold | 13.50 | 33.92 | 1.770 | 31.88 | -107.8 | 8.10 | 1.935, see Open | 42.5 |
+| ff_hot | 13.36 | 32.22 | 1.913 | 32.39 | -112.6 | 0 | 1.947 | 21.9 |
 
-Every row that was run is met at every corner that was run. At ff_hot the wake_rf bench reads 1.947 V on an output-stage device (xcore.x0, |Vgs| at 178.8 ns), within the 1.98 V row but above the 1.93 V budget at ff_hot. The same bench read 1.946 V on ideal supplies before the package was added (`loopstep-ss-hot.md`), so the package does not cause it. The pre-driver's worst device reads at most 1.754 V (XM1N, |Vgd| in the wake at ff_hot), and its cascodes at most 1.48 V.
+The burst bench at tt reads 12.51 dBm, a wake of 140.0 ns, 28.78 mA in the burst, 6.06 uA in sleep and 1.744 V on the worst thin-oxide device (the CLK receiver's pmos in `level_in`). Every row at tt is met there.
 
-The burst bench was not run on this revision unless `package-sweep.md` says otherwise.
+Every row that was measured is met at every corner that was run. At ff_hot the wake_rf bench reads 1.947 V on an output-stage device (xcore.x0, |Vgs| at 178.8 ns), within the 1.98 V row but above the 1.93 V budget at ff_hot. The same bench read 1.946 V on ideal supplies before the package was added (`loopstep-ss-hot.md`), so the package does not cause it. At ff_cold the output stage reads 1.935 V, against 1.933 V on ideal supplies. The pre-driver's worst device reads at most 1.754 V (XM1N, |Vgd| in the wake at ff_hot), and its cascodes at most 1.51 V.
+
+## Open
+
+In the drive and wake_rf benches VDDD feeds nothing but its decoupling, because the logic rail is a source there. The VSS bounce at 3.5 GHz (about 21 mV at ss_hot) drives about 1.07 mA peak through the VDDD wire and bank, and the charge on the bank at the two ends of a measurement window differs by up to some tens of fC. The measure fails a run whose supply absorbs more than 1 nA on average, so a run can give no figure although the circuit is fine.
+
+| Run | Window | Mean VDDD current | Outcome |
+| --- | --- | --- | --- |
+| drive, ss_hot, nominal | ten RF cycles | 4.1 to 7.9 nA delivered | passes |
+| drive, ss_hot, cascode-gate MIMs left out | ten RF cycles | 4.2 nA absorbed | no figure |
+| wake_rf, ss_hot | burst, 183.6 to 395.1 ns | 299 nA absorbed | no figure |
+| wake_rf, ff_cold | sleep, 450.8 to 470.0 ns | 1.08 nA absorbed | no figure |
+
+The drive windows hold whole RF cycles, so the 3.5 GHz charge nearly cancels there. The wake_rf windows hold whole 52 MHz cycles, which do not, so the residue is tens of times larger. Any decoupling from VDDD to VSS gives this residue in the package. The residue scales with the capacitance, so the 7.5 pF that VDDD had before would give about a third of it by that estimate, still far above 1 nA. In wake_rf at ss_hot and ff_cold the row wake_rf_stress is therefore not measured. The figures in the table for those two corners come from the same records read again with `python3 -m measure burst --enable en_drv_l --guard-ns 5 --sleep-delay-ns 40 --supply vdda=SIGNOFF_VDD`, that is with VDDA as the only supply. The supplies do not enter the stress and wake figures. A DC load on VDDD in these benches (the logic rail's regulator, as in the burst bench), or a sign check that allows for a supply's AC charge, would remove the hazard.
