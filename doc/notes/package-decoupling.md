@@ -55,7 +55,15 @@ Each figure comes from one `signoff sim signoff/burst_driver.toml BENCH --corner
 | ff_cold | 13.50 | 33.92 | 1.770 | 31.88 | -107.8 | 8.10 | 1.935, see Open | 42.5 |
 | ff_hot | 13.36 | 32.22 | 1.913 | 32.39 | -112.6 | 0 | 1.947 | 21.9 |
 
-The burst bench at tt reads 12.51 dBm, a wake of 140.0 ns, 28.78 mA in the burst, 6.06 uA in sleep and 1.744 V on the worst thin-oxide device (the CLK receiver's pmos in `level_in`). Every row at tt is met there.
+The burst bench was run at tt, ff_cold and ff_hot, and every row met there.
+
+| Corner | pout_dbm | wake_ns | idd_ma | sleep_ua | vstress_v | Worst device | vstress_predriver_v |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 12.51 | 140.0 | 28.78 | 6.06 | 1.744 | `level_in` CLK receiver's pmos | 1.702 |
+| ff_cold | 13.49 | 137.8 | 32.14 | 4.90 | 1.916 | `bias_replica` XMFO | 1.785 |
+| ff_hot | 13.34 | 139.5 | 32.55 | 6.24 | 1.910 | `level_in` CLK receiver's pmos | 1.904 |
+
+The pre-driver's figure in the burst comes from sleep, where the RF drive is already on. The input device XM1P then has its drain at about 1.75 V, a threshold below the cascode gate, and its gate swings 0.2 V below ground with the drive, so |Vgd| reaches 1.904 V at ff_hot in every cycle of the sleep. The cascode gate sat at VDDA in sleep before this change as well, so the figure is not new.
 
 Every row that was measured is met at every corner that was run. At ff_hot the wake_rf bench reads 1.947 V on an output-stage device (xcore.x0, |Vgs| at 178.8 ns), within the 1.98 V row but above the 1.93 V budget at ff_hot. The same bench read 1.946 V on ideal supplies before the package was added (`loopstep-ss-hot.md`), so the package does not cause it. At ff_cold the output stage reads 1.935 V, against 1.933 V on ideal supplies. The pre-driver's worst device reads at most 1.754 V (XM1N, |Vgd| in the wake at ff_hot), and its cascodes at most 1.51 V.
 
