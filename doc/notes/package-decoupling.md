@@ -45,7 +45,7 @@ On VDDD at 0.5 and 1 nH the impedance rises to the bank's series resistance and 
 
 ## Results
 
-Each figure comes from one `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run on revision 278204f (d60523a for loopstep at the four outer corners, wake_rf at ss_cold, ss_hot and ff_cold, and burst, with the same circuit), with the package at its default (1 nH on each supply, 0.5 nH on VSS). The output stage is the extracted core, and every other block is schematic.
+Each figure comes from one `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run on revision 278204f, or for loopstep at the four outer corners, wake_rf at ss_cold, ss_hot and ff_cold, and burst on a later revision with the same circuit (the later commits change only comments, notes, scripts and the fault patch), with the package at its default (1 nH on each supply, 0.5 nH on VSS). The output stage is the extracted core, and every other block is schematic.
 
 | Corner | drive pout_dbm | drive pae_pct | drive vstress_v | drive idd_ma | quiet pout_dbm | loopstep ringing_pct | wake_rf vstress_v | wake_rf wake_ns |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
