@@ -13,6 +13,7 @@ from .cycles import (POINTS_PER_CYCLE, READ_CYCLES, Trace, check_settled, crossi
                      reference_shift, settled_power, whole_cycles_before)
 
 ABSORBED_LIMIT = 1e-9
+ABSORBED_SHARE_OF_AC = 0.01
 ENABLE_SWING_V = 0.5
 WAKE_BAND_DB = 1.0
 SETTLE_BAND_DB = 0.1
@@ -88,9 +89,16 @@ def supplies(waves, specs, start, stop):
         source, spec = parse_supply(text)
         current = Trace(waves.time, -waves.current(source), f"i({source})")
         delivered = current.mean(start, stop)
-        if delivered < -ABSORBED_LIMIT:
+
+        # A supply that feeds only decoupling through its bond wire carries charge both ways, and its mean over a
+        # window is a small share of that either way. A polarity or sign error gives a mean as large as the swing.
+        swing = current.rms(start, stop, delivered)
+        if delivered < -max(ABSORBED_LIMIT, ABSORBED_SHARE_OF_AC * swing):
             raise MeasureError(f"source {source} absorbs {-delivered * 1e3:.4g} mA over {ns(start)} to {ns(stop)}: "
                                f"a supply must deliver current, so its polarity or the current's sign is wrong")
+        if delivered < 0:
+            say(f"source {source} absorbs {-delivered * 1e9:.4g} nA, under {ABSORBED_SHARE_OF_AC:.0%} of its "
+                f"{swing * 1e3:.4g} mA rms of charge to and from its decoupling")
         voltage = supply_voltage(waves, spec)
         if isinstance(voltage, Trace):
             power = Trace(waves.time, voltage.values * current.values, source).mean(start, stop)

@@ -37,6 +37,11 @@ class Trace:
         inside, values = self._window(start, stop)
         return np.trapezoid(values, inside) / (stop - start)
 
+    def rms(self, start, stop, mean):
+        """RMS of the deviation from the given mean over start to stop."""
+        inside, values = self._window(start, stop)
+        return math.sqrt(np.trapezoid((values - mean) ** 2, inside) / (stop - start))
+
     def minimum(self, start, stop):
         return np.min(self._window(start, stop)[1])
 

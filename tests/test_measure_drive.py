@@ -182,3 +182,19 @@ def test_breakpoint_cluster_does_not_ring(tmp_path, measure):
     outcome = measure("drive", "--dir", folder)
     assert outcome.code == 0
     assert outcome.figures["pout_dbm"] == pytest.approx(POUT_DBM, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple, accepted", [(1e-3, True), (1e-6, False)], ids=["decoupling", "sign_error"])
+def test_small_absorption_only_under_charge_swing(tmp_path, measure, ripple, accepted):
+    print(f"drive: VDDD absorbs 200 nA on a 3.5 GHz ripple of {ripple * 1e3:g} mA peak")
+    time = time_axis(60e-9)
+    columns = drive_columns(time)
+    columns["i(vddd)"] = 200e-9 + ripple * np.sin(4 * math.pi * RF * time)
+    folder = write_folder(tmp_path, columns)
+    outcome = measure("drive", "--dir", folder)
+    if accepted:
+        assert outcome.code == 0
+        assert outcome.figures["pae_pct"] == pytest.approx(100 * 19e-3 / (1.8 * (IDD_A - 200e-9)), rel=1e-3)
+    else:
+        assert outcome.code != 0
+        assert "vddd absorbs" in outcome.err

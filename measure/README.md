@@ -60,7 +60,7 @@ Each drain node is judged on its own in loopstep, and the worse side is printed.
 | `--window-ns` | 50 | quiet |
 | `--step-ns` or `--step-node` | none, one is required | loopstep |
 
-A supply's VOLTAGE is a number, the name of an environment variable, or a saved node written `v(vdda_src)`. The branch current `i(SOURCE)` is negative while the source delivers. A source whose mean current shows it absorbing more than 1 nA fails the run, because that is a polarity or sign error in the deck. With `--step-node`, the step is found as the largest change of the node's per-cycle amplitude and must lie between 0.5 and 1.5 dB.
+A supply's VOLTAGE is a number, the name of an environment variable, or a saved node written `v(vdda_src)`. The branch current `i(SOURCE)` is negative while the source delivers. A source whose mean current shows it absorbing more than 1 nA, and more than 1% of the rms of its current about that mean, fails the run, because that is a polarity or sign error in the deck. A supply that feeds only decoupling through a bond wire carries charge both ways, so its mean may lie a little below zero. With `--step-node`, the step is found as the largest change of the node's per-cycle amplitude and must lie between 0.5 and 1.5 dB.
 
 ## Vector names
 
