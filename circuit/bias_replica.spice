@@ -40,33 +40,40 @@ XMST VB_PRE INT STS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.
 XRST STS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2   ; about 2 kohm, ff_cold rings no more than with the old integrator
 
 * cascode gate
-XRV1 VDDA VH VSS sky130_fd_pr__res_high_po W=1 L=14
-XRV2 VH VHS VSS sky130_fd_pr__res_high_po W=1 L=14
+* Pull VCAS down from VDDA with a device whose gate sits at 0.38 VDDA. The
+* pull grows with supply and temperature, which keeps the top device's |Vds|
+* equal to the bottom device's |Vgd|, and it vanishes at ss_cold.
+XRV3 VDDA VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=10   ; about 9 kohm
+XMN8 VCAS VH SRC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRDG SRC VHS VSS sky130_fd_pr__res_high_po W=0.35 L=1
+XRV1 VDDA VH VSS sky130_fd_pr__res_high_po W=0.35 L=112
+XRV2 VH VHS VSS sky130_fd_pr__res_high_po W=0.35 L=68   ; VH at 0.38 VDDA, below the threshold at ss_cold
 XMS5 VHS EN_BIAS_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the divider floats at VDDA in sleep, so its switch is thick
-XRV3 VDDA VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=6   ; about 20 uA into MN8 at tt
-XMN8 VCAS VCAS VH VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; adds a gate-source drop to VDDA/2
 XMS6 VCAS EN_BIAS_H VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop references
-XRL1 VDDA VREF VSS sky130_fd_pr__res_high_po W=0.35 L=45.3
-XRL2 VREF VBD VSS sky130_fd_pr__res_high_po W=0.35 L=12
-XRL3 VBD VLS VSS sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRL1 VDDA VREF VSS sky130_fd_pr__res_high_po W=1 L=129.4
+XRL2 VREF VBD VSS sky130_fd_pr__res_high_po W=1 L=34.3   ; wide and long, because its mismatch sets the target directly
+XRL3 VBD VLS VSS sky130_fd_pr__res_high_po W=1 L=135.4
 XMS7 VLS EN_BIAS_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the divider floats at VDDA in sleep, so its switch is thick
 
 * drain dividers
 XC1P DP SDP sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2P SDP VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6   ; 0.19 pF with the sense line sets the divider to one fifth
+XC2P SDP VSS sky130_fd_pr__cap_mim_m3_1 W=8.9 L=8.9   ; with the sense line and the detector gates sets the divider to one fifth
 XRSP VBD SDP VSS sky130_fd_pr__res_high_po W=0.35 L=50
 XC1N DN SDN sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2N SDN VSS sky130_fd_pr__cap_mim_m3_1 W=9.6 L=9.6
+XC2N SDN VSS sky130_fd_pr__cap_mim_m3_1 W=8.9 L=8.9
 XRSN VBD SDN VSS sky130_fd_pr__res_high_po W=0.35 L=50
 
 * peak detector and its replica
-XMDP VDDA SDP HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDN VDDA SDN HOLD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDR VDDA VREF REFH VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 HOLD IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN3 REFH IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=1 ad=0.232 as=0.232 pd=2.18 ps=2.18   ; 1.6 times the detector's current lowers REFH about 23 mV at ss_hot, so the target sits below the knee
+* Draw XMDP, XMDN and XMDR as one common-centroid group, and XMN2 with XMN3.
+XMDP VDDA SDP HOLD VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   ; 1.3 mV of offset sigma, times five at the drain
+XMDN VDDA SDN HOLD VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMDR VDDA VREF REFH VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMN2 HOLD IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3 REFH IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=4 ad=0.928 as=0.928 pd=6.98 ps=6.98   ; 1.6 times the detector's current puts the target below the knee at ss_hot
+XMN3S REFH VH SRC3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; a quarter of XMN8, lowers the target where VCAS limits the swing
+XRDG3 SRC3 VHS VSS sky130_fd_pr__res_high_po W=0.35 L=4
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
@@ -75,11 +82,12 @@ XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XMSH HOLD EN_DRV_LB REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * error amplifier
+* Draw XMA with XMB and XMNA with XMNB common-centroid.
 XMP2 TAIL PB VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB INT REFH TAIL VA sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMB INT REFH TAIL VA sky130_fd_pr__pfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=30   ; 30 kohm keeps the zero of the first integrator
 XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14   ; 0.4 pF, three times the first speed, which ss_hot needs
 XMS8 INT EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -101,13 +109,22 @@ XCSF VFB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF, about 25 ns with t
 XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; no lift current in sleep
 
 * class C gate bias
-XMP1 VIN PB VA VA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 5 uA puts VG_C below threshold
-XMFR VIN VIN VR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRP VR VR VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=16 ad=9.28 as=10.44 pd=68.6 ps=77.2   ; output unit replica at 0.08 uA/um
+XMP1 VIN PB VA VA sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 40 uA
+XMFR VIN VIN VR VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMRP VR VR VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; output unit replica at 5 uA/um, its drain near the bottom device's mean drain voltage
 XMS11 VIN EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* Lower the follower's gate by a drop that grows with the supply. At 5 uA/um
+* the replica's gate-source voltage has the temperature slope that class C
+* needs, but lies about 0.3 V above it, and the fast corners need the most.
+XRX VA VX VSS sky130_fd_pr__res_high_po W=0.35 L=130
+XMNX VX VX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS VS VX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRSH VIN VS VSS sky130_fd_pr__res_high_po W=0.35 L=31   ; 0.27 V at tt, more at the fast corners
+XCS VS VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
 * gate bias follower
-XMFO VA VIN VG_C VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=13.74   ; charges the output gates with over 100 uA
+XMFO VA VS VG_C VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   ; matched to XMFR, charges the output gates with over 100 uA
 XMNF VG_C IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 40 uA
 XCF VG_C VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XMS9 VG_C EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,6 +136,8 @@ CWH HOLD VSS 3f
 CWR REFH VSS 3f
 CWI INT VSS 3f
 CWV VIN VSS 3f
+CWS VS VSS 3f
+CWX VX VSS 3f
 CWPB PB VSS 5f
 CWPP PP VSS 5f
 CWA VA VSS 10f
