@@ -86,8 +86,8 @@ XMSH HOLD EN_DRV_LB REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XMP2 TAIL PB VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMB INT REFH TAIL VA sky130_fd_pr__pfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; low transconductance, so its offset counts little against the pair
+XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=30   ; 30 kohm keeps the zero of the first integrator
 XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14   ; 0.4 pF, three times the first speed, which ss_hot needs
 XMS8 INT EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
