@@ -43,13 +43,14 @@ XRST STS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=2   ; about 2 kohm, ff_cold 
 * Pull VCAS down from VDDA with a device whose gate sits at 0.38 VDDA. The
 * pull grows with supply and temperature, which keeps the top device's |Vds|
 * equal to the bottom device's |Vgd|, and it vanishes at ss_cold.
-XRV3 VDDA VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=10   ; about 9 kohm
-XMN8 VCAS VH SRC VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRDG SRC VHS VSS sky130_fd_pr__res_high_po W=0.35 L=1
+XRV3 VDDA VCAS VSS sky130_fd_pr__res_high_po W=1.05 L=12   ; about 3.5 kohm, low enough that the stage's start kicks VCAS little
+XMN8 VCAS VH SRC VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XRDG SRC VHS VSS sky130_fd_pr__res_high_po W=1.05 L=1
 XRV1 VDDA VH VSS sky130_fd_pr__res_high_po W=0.35 L=112
 XRV2 VH VHS VSS sky130_fd_pr__res_high_po W=0.35 L=68   ; VH at 0.38 VDDA, below the threshold at ss_cold
 XMS5 VHS EN_BIAS_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the divider floats at VDDA in sleep, so its switch is thick
 XMS6 VCAS EN_BIAS_H VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCV VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45   ; 4 pF holds VCAS while the top gates charge in the first cycles
 
 * loop references
 XRL1 VDDA VREF VSS sky130_fd_pr__res_high_po W=1 L=129.4
@@ -72,7 +73,7 @@ XMDN VDDA SDN HOLD VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 p
 XMDR VDDA VREF REFH VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMN2 HOLD IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3 REFH IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=4 ad=0.928 as=0.928 pd=6.98 ps=6.98   ; 1.6 times the detector's current puts the target below the knee at ss_hot
-XMN3S REFH VH SRC3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; a quarter of XMN8, lowers the target where VCAS limits the swing
+XMN3S REFH VH SRC3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; a twelfth of XMN8, lowers the target where VCAS limits the swing
 XRDG3 SRC3 VHS VSS sky130_fd_pr__res_high_po W=0.35 L=4
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -80,6 +81,12 @@ XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * Short the detector to its reference until en_drv, so the integrator holds
 * its lifted floor while the dividers still settle from VDDA.
 XMSH HOLD EN_DRV_LB REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Pull both nodes down through the wake, because the local rail's rise couples
+* into the large error-amplifier gates and no follower can pull them back.
+XMWH HOLD EN_DRV_LB WK VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMWR REFH EN_DRV_LB WK VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMWE WK EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * error amplifier
 * Draw XMA with XMB and XMNA with XMNB common-centroid.
@@ -90,6 +97,7 @@ XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMNB INT NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRZ INT INTZ VSS sky130_fd_pr__res_high_po W=0.35 L=30   ; 30 kohm keeps the zero of the first integrator
 XCI INTZ VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14   ; 0.4 pF, three times the first speed, which ss_hot needs
+XCIP INT VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8   ; takes the charge that the pair's gates couple in as the wake pulls them down
 XMS8 INT EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrator floor
@@ -103,7 +111,7 @@ XMS10 VF2 EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.
 * swing before then and the loop would wind to its clamp. The lift then
 * decays with CSF, so the first cycles start below the target drive even
 * when the RF arrives after en_drv.
-XRSL EN_DRV_LB VFB VSS sky130_fd_pr__res_high_po W=0.35 L=120   ; lifts the floor by a quarter of VDDL
+XRSL EN_DRV_LB VFB VSS sky130_fd_pr__res_high_po W=0.35 L=80   ; lifts the floor by a third of VDDL
 XRSF VFB VFS VSS sky130_fd_pr__res_high_po W=0.35 L=40
 XCSF VFB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF, about 25 ns with the resistors
 XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; no lift current in sleep
