@@ -49,7 +49,7 @@ Mismatch runs (`--samples 8`, same package) give these figures.
 | drive, ss_hot | drain_peak_v sigma | 7.6 mV |
 | wake_rf, ff_hot | vstress_v | 1.863 V nominal (1.943 V before, same bench), 1.857 to 1.877 V over the samples |
 
-The wake bench was also run once at tt (1.728 V, 22.5 ns), ss_hot (1.610 V, 24.7 ns) and ff_cold (1.972 V, 51.0 ns, bottom device's |Vgs| of x0 at 172 ns). With the package made harmless, its measure stops on "source vddd absorbs" some 30 to 50 nA, because VDDD feeds only decoupling and the chip's VSS moves with the burst current, and the circuit before this change stops the same way (19 nA at ff_hot), so these wake figures were read with `python3 -m measure burst --enable en_drv_l --guard-ns 5 --sleep-delay-ns 40 --supply vdda=SIGNOFF_VDD` on the same run folders.
+The burst bench at ss_cold (same package) gives a wake of 160.0 ns (151.5 ns in `wake-ss-cold.md`), 11.24 dBm and 1.636 V. The wake bench was also run once at tt (1.728 V, 22.5 ns), ss_hot (1.610 V, 24.7 ns) and ff_cold (1.972 V, 51.0 ns, bottom device's |Vgs| of x0 at 172 ns). With the package made harmless, its measure stops on "source vddd absorbs" some 30 to 50 nA, because VDDD feeds only decoupling and the chip's VSS moves with the burst current, and the circuit before this change stops the same way (19 nA at ff_hot), so these wake figures were read with `python3 -m measure burst --enable en_drv_l --guard-ns 5 --sleep-delay-ns 40 --supply vdda=SIGNOFF_VDD` on the same run folders.
 
 ## Failures met and fixed
 
@@ -67,4 +67,4 @@ The wake bench was also run once at tt (1.728 V, 22.5 ns), ss_hot (1.610 V, 24.7
 - The loop-step bench rings 15.7% at ff_cold, against 6.2% in `loopstep-ss-hot.md`.
 - Output power at ss_hot is 0.28 dB lower than before, from the lower target and the deeper bias. The worst mismatch sample reads 10.49 dBm without the package's bond wires and without gate resistance.
 - XMF4 reads 1.93 V at ff_cold as the local rail rises with INT still at VSS, as the VG_C follower did before the delayed header.
-- The burst bench was run only at ss_cold. The model bench, the quiet bench and every bench with the real package were not run, and the model's VG_C and its fitted thresholds no longer match this circuit.
+- The burst bench was run only at ss_cold, so the wake at the other corners, the sleep current at ff_hot and the whole-burst stress are not shown for this circuit. The model bench, the quiet bench and every bench with the real package were not run, and the model's VG_C and its fitted thresholds no longer match this circuit.
