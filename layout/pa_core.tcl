@@ -52,34 +52,38 @@ proc stack {x1 y1 x2 y2} {
     }
 }
 
-# Finger pitch of the generator at L = 0.15 um
+# Finger pitch of the generator at L = 0.15 um, and the finger width
 set pitch 0.48
+set finger_width 5.0
+set finger_half [expr {$finger_width / 2.0}]
 
 # Contact every finger at both ends. At this length the generator gives each finger one contact,
 # at alternate ends, so each end gets a poly bar across every finger with a licon row on it.
 proc gate_end {fingers sign} {
-    global pitch
+    global pitch finger_half
     set half [expr {($fingers - 1) / 2.0 * $pitch + 0.16}]
     set s $sign
+    set e $finger_half
 
-    rect poly [expr {-$half}] [expr {$s * 2.61}] $half [expr {$s * 2.94}]
-    rect npc [expr {-$half - 0.1}] [expr {$s * 2.59}] [expr {$half + 0.1}] [expr {$s * 2.96}]
-    rect li [expr {-$half - 0.01}] [expr {$s * 2.69}] [expr {$half + 0.01}] [expr {$s * 2.86}]
-    rect m1 [expr {-$half - 0.01}] [expr {$s * 2.66}] [expr {$half + 0.01}] [expr {$s * 2.95}]
+    rect poly [expr {-$half}] [expr {$s * ($e + 0.11)}] $half [expr {$s * ($e + 0.44)}]
+    rect npc [expr {-$half - 0.1}] [expr {$s * ($e + 0.09)}] [expr {$half + 0.1}] [expr {$s * ($e + 0.46)}]
+    rect li [expr {-$half - 0.01}] [expr {$s * ($e + 0.19)}] [expr {$half + 0.01}] [expr {$s * ($e + 0.36)}]
+    rect m1 [expr {-$half - 0.01}] [expr {$s * ($e + 0.16)}] [expr {$half + 0.01}] [expr {$s * ($e + 0.45)}]
 
     # Licon and mcon over every finger, in line with the generator's own
     for {set finger 0} {$finger < $fingers} {incr finger} {
         set x [expr {($finger - ($fingers - 1) / 2.0) * $pitch}]
-        rect pc [expr {$x - 0.085}] [expr {$s * 2.69}] [expr {$x + 0.085}] [expr {$s * 2.86}]
-        rect mcon [expr {$x - 0.085}] [expr {$s * 2.69}] [expr {$x + 0.085}] [expr {$s * 2.86}]
+        rect pc [expr {$x - 0.085}] [expr {$s * ($e + 0.19)}] [expr {$x + 0.085}] [expr {$s * ($e + 0.36)}]
+        rect mcon [expr {$x - 0.085}] [expr {$s * ($e + 0.19)}] [expr {$x + 0.085}] [expr {$s * ($e + 0.36)}]
     }
 }
 
 # Unit of the array from the PDK generator, with its gate ends
 proc unit_cell {name fingers} {
+    global finger_width
     load $name
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        [list w 5 l 0.15 nf $fingers guard 0]]
+        [list w $finger_width l 0.15 nf $fingers guard 0]]
     gate_end $fingers 1
     gate_end $fingers -1
 }
@@ -87,15 +91,17 @@ proc unit_cell {name fingers} {
 # Two-finger dummy whose gate pads are tied to its strips on li, so that the gate bars of its row
 # can pass over it on metal 1
 proc dummy_cell {name} {
+    global finger_width finger_half
     load $name
     sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
-        {w 5 l 0.15 nf 2 guard 0}]
+        [list w $finger_width l 0.15 nf 2 guard 0]]
+    set e $finger_half
     foreach sign {-1 1} {
-        box values [snap_um -0.7] [snap_um [expr {$sign > 0 ? 2.55 : -3.0}]] \
-            [snap_um 0.7] [snap_um [expr {$sign > 0 ? 3.0 : -2.55}]]
+        box values [snap_um -0.7] [snap_um [expr {$sign > 0 ? $e + 0.05 : -$e - 0.5}]] \
+            [snap_um 0.7] [snap_um [expr {$sign > 0 ? $e + 0.5 : -$e - 0.05}]]
         erase m1
         erase mcon
-        rect li -0.565 [expr {$sign * 2.52}] 0.565 [expr {$sign * 2.86}]
+        rect li -0.565 [expr {$sign * ($e + 0.02)}] 0.565 [expr {$sign * ($e + 0.36)}]
     }
 }
 
@@ -122,7 +128,7 @@ box values 0 0 0 0
 # device's two rows lie symmetric about the centre, so both sides share one centroid.
 set columns 4
 set column_gap 0.96
-set row_pitch 8.4
+set row_pitch [expr {$finger_width + 3.4}]
 set rows {
     {bottom P below}
     {top P below}
@@ -159,13 +165,13 @@ foreach entry $tracks(1) {
     set track_outer [expr {$track_outer + $space + $width}]
 }
 set ring_x [expr {$track_outer + 0.7}]
-set ring_y [expr {$yc(7) + 4.2}]
+set ring_y [expr {$yc(7) + $finger_half + 1.95}]
 set edge_x [expr {$ring_x + 2.0}]
 set drain_x [expr {$edge_x + 3.5}]
 set drain_width 3.0
 
 # Gate bar width beyond the unit's own 0.29 um, to cut its resistance along the row
-set bar_outer 3.11
+set bar_outer [expr {$finger_half + 0.86}]
 
 proc track_span {net sign} {
     global tracks track_inner
@@ -196,18 +202,18 @@ proc array {} {
 # Widen a unit's finger straps and drop via1 on the half that faces each strap's channel.
 # Even strips are sources.
 proc finger_straps {row col} {
-    global yc xc fingers pitch source
+    global yc xc fingers pitch source finger_half
     set y $yc($row)
     set source_below [expr {$source($row) eq "below"}]
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set x [expr {$xc($col) - $fingers / 2 * $pitch + $pitch * $strip}]
-        rect m1 [expr {$x - 0.145}] [expr {$y - 2.5}] [expr {$x + 0.145}] [expr {$y + 2.5}]
+        rect m1 [expr {$x - 0.145}] [expr {$y - $finger_half}] [expr {$x + 0.145}] [expr {$y + $finger_half}]
         if {($strip % 2 == 0) == $source_below} {
-            set via_y1 [expr {$y - 2.4}]
+            set via_y1 [expr {$y - $finger_half + 0.1}]
             set via_y2 [expr {$y - 0.35}]
         } else {
             set via_y1 [expr {$y + 0.35}]
-            set via_y2 [expr {$y + 2.4}]
+            set via_y2 [expr {$y + $finger_half - 0.1}]
         }
         rect m2 [expr {$x - 0.145}] $via_y1 [expr {$x + 0.145}] $via_y2
         rect via1 [expr {$x - 0.13}] $via_y1 [expr {$x + 0.13}] $via_y2
@@ -216,10 +222,10 @@ proc finger_straps {row col} {
 
 # Run a row's two gate bars across the row to its track at each edge
 proc feed {row} {
-    global yc gate_net bar_outer
+    global yc gate_net bar_outer finger_half
     set y $yc($row)
     foreach sign {-1 1} {
-        set y1 [expr {$y + $sign * 2.66}]
+        set y1 [expr {$y + $sign * ($finger_half + 0.16)}]
         set y2 [expr {$y + $sign * $bar_outer}]
         lassign [track_span $gate_net($row) -1] west_inner west_outer
         lassign [track_span $gate_net($row) 1] east_inner east_outer
@@ -246,17 +252,36 @@ proc track_layer {net} {
     return [expr {[string match GT* $net] ? "m2" : "m3"}]
 }
 
-# Channel plate on metal 2 across the array
+# Parts of a channel's span that lie over the fingers of a row. The plates stop there, so that they
+# do not cover the gate bars between the rows.
+proc over_fingers {y1 y2} {
+    global yc finger_half
+    set parts {}
+    for {set row 0} {$row < 8} {incr row} {
+        set low [expr {max($y1, $yc($row) - $finger_half)}]
+        set high [expr {min($y2, $yc($row) + $finger_half)}]
+        if {$high > $low} {
+            lappend parts $low $high
+        }
+    }
+    return $parts
+}
+
+# Channel plate on metal 2 across the array, over the fingers only
 proc plate {y1 y2} {
     global array_edge
-    rect m2 [expr {-$array_edge}] $y1 $array_edge $y2
+    foreach {low high} [over_fingers $y1 $y2] {
+        rect m2 [expr {-$array_edge}] $low $array_edge $high
+    }
 }
 
 # Channel strap on metal 3 across the array, with via2 onto its plate
 proc strap {x1 y1 x2 y2 plate_y1 plate_y2} {
     global array_edge
     rect m3 $x1 $y1 $x2 $y2
-    cut via2 [expr {-$array_edge}] [expr {max($y1, $plate_y1)}] $array_edge [expr {min($y2, $plate_y2)}] 0.15
+    foreach {low high} [over_fingers [expr {max($y1, $plate_y1)}] [expr {min($y2, $plate_y2)}]] {
+        cut via2 [expr {-$array_edge}] $low $array_edge $high 0.15
+    }
 }
 
 # Substrate tap row in metal 1, from one side of the ring to the other
@@ -351,12 +376,14 @@ proc landing {sign y1 y2} {
     cut via3 $x1 $y1 $x2 $y2
 }
 
-proc ground_strap {y1 y2 plate_y1 plate_y2} {
+proc ground_strap {y1 y2 plate_y1 plate_y2 exit_width} {
     global landing_x2 edge_x
     strap [expr {-$landing_x2}] $y1 $landing_x2 $y2 $plate_y1 $plate_y2
+    set exit_y1 [expr {($y1 + $y2 - $exit_width) / 2}]
+    set exit_y2 [expr {$exit_y1 + $exit_width}]
     foreach sign {-1 1} {
         landing $sign $y1 $y2
-        rect m4 [expr {$sign * $landing_x2}] $y1 [expr {$sign * ($edge_x + 3.0)}] $y2
+        rect m4 [expr {$sign * $landing_x2}] $exit_y1 [expr {$sign * ($edge_x + 3.0)}] $exit_y2
     }
 }
 
@@ -377,18 +404,20 @@ proc drain_strap {net y1 y2 plate_y1 plate_y2 channel_y1 channel_y2} {
     }
 }
 
-ground_strap [expr {$yc(0) - 3.7}] [expr {$yc(0) - 1.2}] {*}$plate(0)
-ground_strap -2.0 2.0 {*}$plate(4)
-ground_strap [expr {$yc(7) + 1.2}] [expr {$yc(7) + 3.7}] {*}$plate(8)
+set outer_exit 2.5
+set middle_exit 4.0
+ground_strap [expr {$yc(0) - $finger_half - 1.45}] [expr {$yc(0) - 0.2}] {*}$plate(0) $outer_exit
+ground_strap {*}$plate(4) {*}$plate(4) $middle_exit
+ground_strap [expr {$yc(7) + 0.2}] [expr {$yc(7) + $finger_half + 1.45}] {*}$plate(8) $outer_exit
 foreach channel {1 3 5 7} {
     lassign $plate($channel) y1 y2
-    strap $west [expr {$y1 + 0.8}] $east [expr {$y2 - 0.8}] $y1 $y2
+    strap $west $y1 $east $y2 $y1 $y2
 }
 foreach {channel lower upper} {2 DP DN 6 DN DP} {
     set middle [expr {($yc([expr {$channel - 1}]) + $yc($channel)) / 2}]
     lassign $plate($channel) y1 y2
-    drain_strap $lower [expr {$y1 + 0.8}] [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}] $y1 $y2
-    drain_strap $upper [expr {$middle + 0.3}] [expr {$y2 - 0.8}] [expr {$middle + 0.2}] $y2 $y1 $y2
+    drain_strap $lower $y1 [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}] $y1 $y2
+    drain_strap $upper [expr {$middle + 0.3}] $y2 [expr {$middle + 0.2}] $y2 $y1 $y2
 }
 
 # Drain pins join their two channels at the outer edge
@@ -400,8 +429,8 @@ foreach sign {-1 1} {
 
 # Join the mid channels of each side on metal 4, P over the inner columns and N over the outer ones,
 # all over the same height so that both sides see the same crossings
-set mid_y1 [expr {[lindex $plate(1) 0] + 0.8}]
-set mid_y2 [expr {[lindex $plate(7) 1] - 0.8}]
+set mid_y1 [lindex $plate(1) 0]
+set mid_y2 [lindex $plate(7) 1]
 for {set col 0} {$col < $columns} {incr col} {
     set x1 [expr {$xc($col) - $unit_half + 0.1}]
     set x2 [expr {$xc($col) + $unit_half - 0.1}]
@@ -409,7 +438,7 @@ for {set col 0} {$col < $columns} {incr col} {
     set joined [expr {$col == 0 || $col == $columns - 1 ? {3 5} : {1 7}}]
     foreach channel $joined {
         lassign $plate($channel) y1 y2
-        cut via3 $x1 [expr {$y1 + 0.8}] $x2 [expr {$y2 - 0.8}]
+        cut via3 $x1 $y1 $x2 $y2
     }
 }
 
@@ -431,8 +460,9 @@ foreach sign {-1 1} {
 }
 
 # Bus heights: bottom gates below the ring, top gates above it
-set bottom_bus(GN) [list [expr {-$ring_y - 5.0}] [expr {-$ring_y - 2.5}]]
-set bottom_bus(GP) [list [expr {-$ring_y - 9.0}] [expr {-$ring_y - 6.5}]]
+set bus_width 6.0
+set bottom_bus(GN) [list [expr {-$ring_y - 2.5 - $bus_width}] [expr {-$ring_y - 2.5}]]
+set bottom_bus(GP) [list [expr {-$ring_y - 4.0 - 2 * $bus_width}] [expr {-$ring_y - 4.0 - $bus_width}]]
 set top_bus(GTN) [list [expr {$ring_y + 2.5}] [expr {$ring_y + 4.5}]]
 set top_bus(GTP) [list [expr {$ring_y + 6.0}] [expr {$ring_y + 8.0}]]
 
@@ -488,7 +518,10 @@ place pa_core_ccas ccas_n $x_cap $y_cap
 foreach sign {-1 1} {
     set x1 [expr {$sign * ($x_cap + 8.43)}]
     set x2 [expr {$sign * ($x_cap + 10.43)}]
-    rect m4 $x1 [expr {$yc(7) + 1.2}] $x2 [expr {$y_cap - 6.0}]
+    rect m4 $x1 [expr {$yc(7) + 0.2}] $x2 [expr {$y_cap - 6.0}]
+    if {$x_cap + 10.43 < $landing_x2} {
+        cut via3 $x1 [expr {$yc(7) + 0.2}] $x2 [expr {$yc(7) + $finger_half + 1.45}]
+    }
 }
 
 # Top plates down to their own top-gate bus
