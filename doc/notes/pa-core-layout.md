@@ -53,7 +53,7 @@ DP leaves both of its drain straps at the west edge and DN at the east edge, eac
 | GTP | 115.7 | 158.2 | 155.6 |
 | GTN | 115.1 | 160.1 | 157.5 |
 
-These are sums of every capacitor on the net in Magic's extraction (`build/layout/magic/pa_core.spice`). The drain landings and pins, sized for the via limits, add about 9 fF to each drain. The gate nets carry more than with one contact a finger because every finger has a contact and a bar at both ends and because the tracks run the height of eight rows. Cutting the plates back saved 8 fF a bottom gate, and the wider bars and buses added it again (about 4 fF for the bars and 6 fF for the buses), so the bottom gates end where they were. The ground exits over the tracks cost about 3 fF a gate in all. `layout-gate-track-capacitance.md` describes the floorplan that was tried first, and `layout-narrow-fingers.md` the narrower fingers that were tried for the gate resistance.
+These are sums of every capacitor on the net in Magic's extraction (`build/layout/magic/pa_core.spice`). The drain landings and pins, sized for the via limits, add about 9 fF to each drain. The gate nets carry more than with one contact a finger because every finger has a contact and a bar at both ends and because the tracks run the height of eight rows. Cutting the plates back saved 8 fF a bottom gate, and the wider bars and buses added it again (about 5 fF each), so the bottom gates end where they were. `layout-gate-track-capacitance.md` describes the floorplan that was tried first, and `layout-narrow-fingers.md` the narrower fingers that were tried for the gate resistance.
 
 ## Passives
 
@@ -124,7 +124,7 @@ Bottom and top device currents were saved from the drive bench at ff_hot, on the
 | Drain pin via3 | 133 cuts | 0.052 mA | | 0.48 mA |
 | Drain pin, metal 3 | 3.0 um | 13.8 mA (4.61 mA/um) | 20.1 mA (6.69 mA/um) | 6.8, 14.9 mA/um |
 
-A finger strap carries the current of the two fingers beside it, 1/64 of its side. The metal 3 ground straps are wider than their exits (3.75 um outer, 8.0 um middle), so the exits set the density. The ground exits are given with both edge straps joined by the level above, each end taking half of its channel. If only one edge strap is joined, every ground strap, exit and landing carries twice the figure in the table, which stays within the limits (at most 3.44 mA/um, 5.37 mA/um RMS and 0.38 mA a cut). The edge strap and the drain pin are given for the level above joining them at one end, the worst place. Every wire is within both limits. The currents were saved on the layout with full plates and were not saved again, because the drive bench's supply current moved by under 1% since. Before, all of the ground current left through one 1.5 um metal 1 pin, about 3.4 times its average limit.
+A finger strap carries the current of the two fingers beside it, 1/64 of its side. The metal 3 ground straps are wider than their exits (3.75 um outer, 8.0 um middle), so the exits set the density. The ground exits are given with both edge straps joined by the level above, each end taking half of its channel. If only one edge strap is joined, every ground strap, exit and landing carries twice the figure in the table, which stays within the limits (at most 3.44 mA/um, 5.37 mA/um RMS and 0.38 mA a cut). The edge strap and the drain pin are given for the level above joining them at one end, the worst place. Every wire is within both limits. The currents were saved on the layout with full plates and were not saved again, because the drive bench's supply current at ss_hot moved by under 1% since. Before, all of the ground current left through one 1.5 um metal 1 pin, about 3.4 times its average limit.
 
 ## Results
 
