@@ -34,7 +34,7 @@ Each row's two gate bars run on metal 1 (0.70 um) across the row and over its du
 | GP, GN | metal 3 | 2.0 um | metal 4, 6.0 um, below the ring |
 | GTP, GTN | metal 2 | 1.0 um | metal 3, 2.0 um, above the ring |
 
-The two narrow top-gate tracks lie between the two bottom-gate tracks, which swing in opposite phase. The ground and drain straps leave the array over the tracks on metal 4 and metal 5, so the bottom-gate tracks meet no crossing on metal 3. The bars stop 0.49 um short of the tap row in the middle ground channel, because wider bars coupled to it and left GN 8 fF above GP, which raised the second harmonic from -53 to -47 dBc at ss_hot.
+The two narrow top-gate tracks lie between the two bottom-gate tracks, which swing in opposite phase. The ground and drain straps leave the array over the tracks on metal 4 and metal 5, so the bottom-gate tracks meet no crossing on metal 3. The bars stop 0.49 um short of the tap row in the middle ground channel, because 1.0 um bars coupled to it and left GN 8 fF above GP, which raised the second harmonic from -53 to -47 dBc at ss_hot.
 
 ## Ground, substrate and drains
 
