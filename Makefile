@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps reltol package-sweep
+.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps reltol package-sweep gate-cost
 
 all: sequencer layout core_netlist saves model
 
@@ -77,8 +77,6 @@ core_netlist: $(BUILD)/layout/pa_core_merged.spice
 $(BUILD)/layout/magic/pa_core.spice: $(BUILD)/layout/pa_core.gds signoff/burst_driver.toml
 	signoff extract -D core_netlist= --to $(BUILD)/layout/magic signoff/burst_driver.toml pa_core
 
-# Stop at 32 fingers a device, as in the schematic's units. The kit's body resistors (rbodymod 1) do not
-# scale with nf, so one device of 128 fingers gives 0.08 dB less in the core bench than the separate fingers.
 # Resistance of the gate nets alone, whose fingers the merge counts from the drawn poly instead
 $(BUILD)/layout/gates/pa_core_gates.spice: $(BUILD)/layout/pa_core.gds layout/gate_wiring.tcl
 	@mkdir -p $(BUILD)/layout/gates
@@ -87,6 +85,8 @@ $(BUILD)/layout/gates/pa_core_gates.spice: $(BUILD)/layout/pa_core.gds layout/ga
 		|| { cat $(BUILD)/layout/gates/magic.log; exit 1; }
 	@test -s $@ || { cat $(BUILD)/layout/gates/magic.log; echo "magic wrote no $@"; exit 1; }
 
+# Stop at 32 fingers a device, as in the schematic's units. The kit's body resistors (rbodymod 1) do not
+# scale with nf, so one device of 128 fingers gives 0.08 dB less in the core bench than the separate fingers.
 $(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice $(BUILD)/layout/gates/pa_core_gates.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py --most-fingers 32 --gate-network $(BUILD)/layout/gates/pa_core_gates.spice $< $@
 
@@ -167,3 +167,16 @@ package-sweep: all
 	done; done; done; \
 	if [ -n "$$failed" ]; then echo "package sweep missed or failed at:$$failed"; exit 1; fi; \
 	echo "package sweep: every row met"
+
+# Drive at ss_hot on the merged core with its gate resistance and with every gate resistor at 1 uohm, outside CI.
+# The shorted copy keeps every node, so the bench's node list serves both.
+NO_GATE_R := $(BUILD)/gate_cost/pa_core_merged_no_gate_r.spice
+
+gate-cost: all
+	@mkdir -p $(BUILD)/gate_cost
+	sed -E 's/^(R(wire_[A-Za-z0-9_]+|X[0-9]+_gate) [^ ]+ [^ ]+) .*/\1 1e-6/' $(CORE) > $(NO_GATE_R)
+	@test $$(grep -cE '^R(wire_|X[0-9]+_gate).* 1e-6$$' $(NO_GATE_R)) -gt 0 || { echo "gate-cost: no gate resistor in $(CORE)"; exit 1; }
+	signoff sim signoff/burst_driver.toml drive --corner ss_hot --samples 0 --out $(BUILD)/gate_cost/with > $(BUILD)/gate_cost/with.log 2>&1
+	signoff sim -D core_netlist=$(NO_GATE_R) signoff/burst_driver.toml drive --corner ss_hot --samples 0 --out $(BUILD)/gate_cost/without > $(BUILD)/gate_cost/without.log 2>&1
+	@for run in with without; do echo "$$run gate resistance:"; grep -hE "^(pout_dbm|pae_pct) = " $(BUILD)/gate_cost/$$run/spec/drive/ss_hot/post.log \
+		|| { echo "gate-cost: the run $$run printed no figures"; exit 1; }; done

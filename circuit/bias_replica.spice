@@ -29,7 +29,7 @@ XMS3 PP EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 XRPP PP PPS VSS sky130_fd_pr__res_high_po W=0.35 L=20
 
 * pre-driver bias replica
-XMP5 VB_PRE PPS VA VA sky130_fd_pr__pfet_01v8 W=30 L=1 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32   ; 150 uA, enough drive at ss_hot with no current taken
+XMP5 VB_PRE PPS VA VA sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=41.16 ps=82.32   ; 200 uA, full drive at ss_hot into the drawn gates with their resistance
 XMN6 VB_PRE VB_PRE FR VSS sky130_fd_pr__nfet_01v8 W=2.56 L=0.15 ad=0.74 as=0.74 pd=5.7 ps=5.7   ; one twelfth of an input device, so 1.8 mA a side at most
 XMN7 FR EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 ad=0.93 as=0.93 pd=6.98 ps=6.98   ; footer scaled to the replica current
 XMS4 VB_PRE EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -54,7 +54,7 @@ XCV VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45   ; 4 pF holds VCAS while the 
 
 * loop references
 XRL1 VDDA VREF VSS sky130_fd_pr__res_high_po W=1 L=129.4
-XRL2 VREF VBD VSS sky130_fd_pr__res_high_po W=1 L=34.3   ; wide and long, because its mismatch sets the target directly
+XRL2 VREF VBD VSS sky130_fd_pr__res_high_po W=1 L=35.0   ; wide and long, because its mismatch sets the target directly
 XRL3 VBD VLS VSS sky130_fd_pr__res_high_po W=1 L=135.4
 XMS7 VLS EN_BIAS_H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the divider floats at VDDA in sleep, so its switch is thick
 

@@ -28,8 +28,8 @@ XCGN VCG VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XM3 FOOT EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.325 pd=84.6 ps=89.9   ; twice the first width, because its gate now sits at VDDL
 
 * drain tanks
-XLTP VDDP TP ind_q8 l=11n   ; resonates the extracted output gates through the coupling capacitors, highest power at ss_hot
-XLTN VDDP TN ind_q8 l=11n
+XLTP VDDP TP ind_q8 l=10.5n   ; resonates the drawn output gates, wiring included, through the coupling capacitors, highest power at ss_hot
+XLTN VDDP TN ind_q8 l=10.5n
 
 * Feed the tanks through 10 ohm onto their own MIMs. Tied straight to VDDA,
 * they take up the output stage's common-mode current on VDDA, and the chain
