@@ -15,13 +15,13 @@ The bias blocks and the pre-driver take the enables of the split supplies direct
 
 Every pmos mirror branch of `ref_beta` and `bias_replica`, the followers that drive VG_C and the integrator floor, and the pmos bodies sit on a local rail VA. A thick-oxide pmos header feeds VA from VDDA while EN_BIAS_HB is low, and a thick nmos on the same gate empties VA in sleep, so every thin device of these branches has its terminals near VSS in sleep. In `bias_replica` the header's gate is driven through 14 kohm and 0.4 pF, so VA rises about 15 ns after en_bias, once the reference carries current. Without that delay VA reached 1.98 V at ff_cold while VG_C was still at VSS, and the VG_C follower read 1.9805 V.
 
-VCAS must sit at VDDA in sleep, because the output stage's top gates face the drains. The cascode-gate divider and its diode therefore float at VDDA in sleep, and the divider's switch to VSS is a thick nmos on EN_BIAS_H. The loop-reference divider is switched the same way. The pmos current source that fed the VCAS diode would have had its gate on the local rail and its drain at VDDA, so a 6 um res_high_po from VDDA now feeds the diode instead. VCAS stays about VDDA/2 plus a gate-source drop (1.77 V at tt in the wake). Note that these two thick nmos switches are neither headers nor VDDA pull-ups, which the plan names as the only uses of thick devices. No other arrangement was found that keeps a node cluster at VDDA in sleep without a thick device or a static current to VSS.
+VCAS must sit at VDDA in sleep, because the output stage's top gates face the drains. The cascode-gate divider and its diode therefore float at VDDA in sleep, and the divider's switch to VSS is a thick nmos on EN_BIAS_H. The loop-reference divider is switched the same way. The pmos current source that fed the VCAS diode would have had its gate on the local rail and its drain at VDDA, so a 6 um res_high_po from VDDA now feeds the diode instead. VCAS is now pulled below VDDA by a device whose gate sits on a VDDA divider (`class-c-replica-and-stack-sharing.md`). Note that these two thick nmos switches are neither headers nor VDDA pull-ups, which the plan names as the only uses of thick devices. No other arrangement was found that keeps a node cluster at VDDA in sleep without a thick device or a static current to VSS.
 
 The replica gate of XMP5 is fed through 20 kohm (XRPP), so its fall at the reference start is slow enough that XMP5's own current outruns the charge it couples into VB_PRE.
 
 ## Soft start
 
-The integrator floor is the follower XMF4 from the two-diode stack at VF2. The bottom of that stack (VFB) is returned to VSS through 40 kohm, and a 120 kohm resistor feeds it from EN_DRV_LB. While en_bias is high and en_drv is low, EN_DRV_LB lifts VFB, and with it the floor, by a quarter of VDDL (0.35 V at tt). The error amplifier winds the integrator down onto this raised floor, so at en_drv the steal device holds the drive well below its target. When en_drv rises, EN_DRV_LB falls and the lift decays through 0.8 pF with a time constant of about 25 ns. The drive then rises as fast as the lift decays, or as fast as the loop allows once the drains reach their target, whichever is slower. Because the lift is a floor and not a switch, the drive stays low for about 20 ns even when the RF arrives after en_drv. A fall of en_drv with en_bias still high (a reset mid-burst or a dip in burst_en) lifts the floor again with the same time constant, which has not been simulated. The amplifier is not switched off during the wake; the raised floor holds the integrator against it.
+The integrator floor is the follower XMF4 from the two-diode stack at VF2. The bottom of that stack (VFB) is returned to VSS through 40 kohm, and a 120 kohm resistor feeds it from EN_DRV_LB. While en_bias is high and en_drv is low, EN_DRV_LB lifts VFB, and with it the floor, by a third of VDDL since XRSL was shortened to 80 um (a quarter before). The error amplifier winds the integrator down onto this raised floor, so at en_drv the steal device holds the drive well below its target. When en_drv rises, EN_DRV_LB falls and the lift decays through 0.8 pF with a time constant of about 25 ns. The drive then rises as fast as the lift decays, or as fast as the loop allows once the drains reach their target, whichever is slower. Because the lift is a floor and not a switch, the drive stays low for about 20 ns even when the RF arrives after en_drv. A fall of en_drv with en_bias still high (a reset mid-burst or a dip in burst_en) lifts the floor again with the same time constant, which has not been simulated. The amplifier is not switched off during the wake; the raised floor holds the integrator against it.
 
 In burst the floor's 1 uA flows through 30 kohm, so the floor sits about 30 mV higher than in the first circuit.
 

@@ -1,10 +1,10 @@
 # Merged extraction of the output stage
 
-Magic extracts every one of the 528 fingers of `pa_core` as its own transistor (w = 5 um), where the schematic has 16 devices of 32 fingers. Because the extraction is capacitance only, every finger of a group sits on the same four nets, so the fingers can be merged without loss. `layout/merge_fingers.py` does this, and both configurations simulate its output through the `extracted` key.
+Magic extracts every finger of `pa_core` as its own transistor (w = 5 um), 544 with the dummies, where the schematic has 16 devices of 32 fingers. Because the extraction is capacitance only, every finger of a group sits on the same four nets, so the fingers can be merged without loss. `layout/merge_fingers.py` does this, and both configurations simulate its output through the `extracted` key.
 
 ## Build
 
-`make core_netlist` (part of `make all`) runs two steps:
+`make core_netlist` (part of `make all`) runs these steps (the gate-resistance step is described in `pa-core-layout.md`):
 
 1. `signoff extract -D core_netlist= --to build/layout/magic signoff/burst_driver.toml pa_core` writes Magic's flat netlist to `build/layout/magic/pa_core.spice`. The variable must be cleared, because with the `extracted` key set, `signoff extract` copies the project's own netlist in place of Magic's.
 2. `layout/merge_fingers.py --most-fingers 32` writes `build/layout/pa_core_merged.spice`.

@@ -67,15 +67,21 @@ The pre-driver's figure in the burst comes from sleep, where the RF drive is alr
 
 Every row that was measured is met at every corner that was run. At ff_hot the wake_rf bench reads 1.947 V on an output-stage device (xcore.x0, |Vgs| at 178.8 ns), within the 1.98 V row but above the 1.93 V budget at ff_hot. The same bench read 1.946 V on ideal supplies before the package was added (`loopstep-ss-hot.md`), so the package does not cause it. At ff_cold the output stage reads 1.935 V, against 1.933 V on ideal supplies. The pre-driver's worst device reads at most 1.754 V (XM1N, |Vgd| in the wake at ff_hot), and its cascodes at most 1.51 V.
 
-## Open
+## Supply sign check
 
-In the drive and wake_rf benches VDDD feeds nothing but its decoupling, because the logic rail is a source there. The VSS bounce at 3.5 GHz (about 21 mV at ss_hot) drives about 1.07 mA peak through the VDDD wire and bank, and the charge on the bank at the two ends of a measurement window differs by up to some tens of fC. The measure fails a run whose supply absorbs more than 1 nA on average, so a run can give no figure although the circuit is fine.
+In the drive and wake_rf benches VDDD feeds nothing but its decoupling, because the logic rail is a source there. The VSS bounce at 3.5 GHz (about 21 mV at ss_hot) drives about 1.07 mA peak through the VDDD wire and bank, and the charge on the bank at the two ends of a measurement window differs by up to some tens of fC. The measure used to fail a run whose supply absorbed more than 1 nA on average, so a run could give no figure although the circuit was fine.
 
-| Run | Window | Mean VDDD current | Outcome |
+| Run | Window | Mean VDDD current | Outcome with the old check |
 | --- | --- | --- | --- |
 | drive, ss_hot, nominal | ten RF cycles | 4.1 to 7.9 nA delivered | passes |
 | drive, ss_hot, cascode-gate MIMs left out | ten RF cycles | 4.2 nA absorbed | no figure |
 | wake_rf, ss_hot | burst, 183.6 to 395.1 ns | 299 nA absorbed | no figure |
 | wake_rf, ff_cold | sleep, 450.8 to 470.0 ns | 1.08 nA absorbed | no figure |
 
-The drive windows hold whole RF cycles, so the 3.5 GHz charge nearly cancels there. The wake_rf windows hold whole 52 MHz cycles, which do not, so the residue is tens of times larger. Any decoupling from VDDD to VSS gives this residue in the package. The residue scales with the capacitance, so the 7.5 pF that VDDD had before would give about a third of it by that estimate, still far above 1 nA. In wake_rf at ss_hot and ff_cold the row wake_rf_stress is therefore not measured. The figures in the table for those two corners come from the same records read again with `python3 -m measure burst --enable en_drv_l --guard-ns 5 --sleep-delay-ns 40 --supply vdda=SIGNOFF_VDD`, that is with VDDA as the only supply. The supplies do not enter the stress and wake figures. A DC load on VDDD in these benches (the logic rail's regulator, as in the burst bench), or a sign check that allows for a supply's AC charge, would remove the hazard.
+The drive windows hold whole RF cycles, so the 3.5 GHz charge nearly cancels there. The wake_rf windows hold whole 52 MHz cycles, which do not, so the residue is tens of times larger. The check now fails a supply only when it absorbs more than 1 nA and more than 1% of the rms of its own current about the mean (`measure/README.md`). A sign or polarity error gives a mean as large as the current's swing, and the tests keep a supply absorbing 200 nA on a 1 uA ripple as a failure. The figures above for wake_rf at ss_hot and ff_cold were read with VDDA as the only supply, before the check changed.
+
+## Planted fault
+
+`tests/faults/cascode_decap_missing.patch` leaves out XCGP and XCGN, the cascode-gate MIMs. It moves drive power by 0.03 dB or less and quiet by 0.02 dB or less at ff_cold, ss_hot, tt and ff_hot (and at ff_cold with 2 nH), because the two cascode gates share one node, which is a virtual ground for the differential signal, and the tanks' own feed removes the common-mode path. No row catches it, so it is not a `[[fault]]` entry and stands on the pending list. Making each side's node separate would make the fault matter, but only by weakening the design, so that was not done.
+
+The package fault in CI is `tests/faults/tank_feed_bypassed.patch` instead, which hangs the tanks on VDDA past their 10 ohm feed. The drive bench at ff_cold then does not settle (output power moves 3.3 dB between cycles), so the output_power row fails. Removing only the tanks' MIMs (XCVA_1 to XCVA_6) was tried too and was harmless at ff_cold (13.48 dBm, quiet -107.7 dBm).
