@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation and without simulation. This table keeps each failing case, what was done about it, and the run or test that now covers it. Status is taken from the runs of ``signoff run signoff/burst_driver.toml`` named in ``README.md``, with the output stage extracted from its layout and every other block from its schematic.
+The plan was reviewed twice before design work, by hand calculation and without simulation, and a built revision once more (third round, at the end). The tables keep each failing case, what was done about it, and the run or test that now covers it. Status is taken from the runs of ``signoff run signoff/burst_driver.toml`` named in ``README.md``, with the output stage extracted from its layout and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,73 @@ The plan was reviewed twice before design work, by hand calculation and without 
      - Droop budget of 20 mV, hold timed at the two 1.65 V fast libraries in the flow bench, 3 uA for the regulator and the boundary.
      - ``rail`` rows at every corner; ``flow`` bench; ``burst.sleep_ua`` at ff_hot
      - open, pending: VDDL falls to 1.213 V at ss_cold in a burst with 36.9 mV of droop, and the regulator with the boundary draws 4.83 uA at ff_cold; the flow meets setup by 8.2 ns at ss_n40C_1v28 and hold by 0.29 ns at ff_100C_1v65
+
+Third round
+-----------
+
+The third round read a whole revision on which every locked row was met: its netlists, waveforms, layout and model. Its cases R1 to R9 concern the package, mismatch, the stack and the drawn core. The status below comes from the CI run named in ``README.md``, in the package (1 nH and 0.1 ohm on VDDA and VDDD, 0.5 nH and 0.05 ohm on VSS) and on the merged core with its gate resistance, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - With 1 nH on VDDA and VSS the chain does not settle at tt: power wanders by 19 dB from cycle to cycle, VDDA swings 1.48 to 2.11 V on chip and a cascode reads 2.39 V.
+     - high
+     - Every RF bench feeds the supplies through ``bench/package.sp``. ``decap`` holds a damped 54.5 pF bank on VDDA and 20 pF on VDDD, ``match_net`` 14.5 pF at the chokes, and the pre-driver's tanks sit on their own node behind 10 ohm with 10.9 pF, because with the tanks on VDDA the chain oscillated in common mode at ff_cold. The cascode gates sit on a node fed from VDDA through 11 kohm and held to VSS by 3.6 pF. All decoupling is MIM, 0.0592 mm2 (``doc/notes/package-decoupling.md``, ``common-mode-oscillation-ff-cold.md``).
+     - every RF bench at every corner; ``make package-sweep`` (0.5 to 2 nH at tt and ff_cold); planted fault ``tank_feed_bypassed``
+     - met: see the README's table; the sweep settled at every wire (``doc/notes/package-sweep.md``); the fault fails output_power; the cascode-gate fault of the plan is not caught and is pending
+   * - R2
+     - Mismatch was run only at tt. The regulated drain peak spread with 47 mV sigma, ss_hot's power margin lay under 3 sigma, and ff_hot's wake_rf read 1.975 V with the worst draw.
+     - high
+     - The detector followers, their current sources and the error amplifier's pair and mirror are sized for matching (followers W 16 L 0.5, pair W 24 L 2), with C2 resized for the followers' gates (``doc/notes/class-c-replica-and-stack-sharing.md``). New rows run 8 samples at ss_hot and ff_hot.
+     - ``drain_peak_sigma`` at tt, ``output_power_mismatch_ss_hot``, ``wake_rf_stress_mismatch``
+     - met
+   * - R3
+     - The drive bench's stress was set by a bias switch in its first 1.3 ns, before en_drv, so it never saw the output stage.
+     - medium
+     - The drive measure reads stress from the rise of en_drv on and prints the worst device and its time (``vstress_ns``); the transitions are judged in ``wake_rf`` with mismatch at ff_hot.
+     - ``drive.vstress_v`` with its device in the post log; ``wake_rf_stress_mismatch``
+     - done; the worst device from en_drv on is still a bias switch at tt, whose drain sits high at that instant
+   * - R4
+     - At ff_hot the bottom device's \|Vgd\| was 1.86 V against the top device's \|Vds\| of 1.53 V.
+     - medium
+     - VCAS is pulled below VDDA by a device whose gate sits at 0.38 VDDA, so the pull grows with supply and temperature and vanishes at ss_cold. A device on the same gate lowers the loop's target where the pull limits the swing. The loop target was raised 2% for ss_cold (``doc/notes/stack-sharing-ss-cold.md``).
+     - ``stack_sharing`` at every corner
+     - met; ss_cold has the least margin
+   * - R5
+     - The stage was class AB at four corners (177 to 209 degrees at 1% of peak), from a single-device replica that did not track the stack.
+     - medium
+     - VG_C comes from a dense diode replica at a drain voltage near the bottom device's mean, less a drop that grows with the supply. A replica under a copy of the top device was not built, because that copy's gate would sit at VDDA in sleep over a drain at VSS.
+     - ``conduction`` at every corner (2% of peak, from the bottom devices' saved currents)
+     - met
+   * - R6
+     - Each finger was contacted at one end and the simulated core had no gate resistance; adding it cost 0.53 dB at ss_hot.
+     - high
+     - Every finger is contacted at both ends. ``merge_fingers.py`` writes each merged device's finger poly and the gate wiring from a resistance extraction of the gate nets into the simulated netlist. The pre-driver got more bias current and its tanks were retuned for the drawn gates (``doc/notes/ss-hot-power-drawn-gates.md``).
+     - ``make gate-cost``: drive at ss_hot with and without the gate resistors
+     - open, pending: 0.31 dB against the 0.15 dB budget (10.95 and 10.64 dBm); narrower fingers added more capacitance than they saved (``doc/notes/layout-narrow-fingers.md``)
+   * - R7
+     - All 29 mA of the core's ground left through a 1.5 um metal-1 pin, 3.4 times its limit.
+     - high
+     - VSS leaves on metal-3 channel straps and metal-4 edge straps, and the substrate ring reaches the pin through its own via stacks.
+     - the layout note's table of wires and vias against the kit's LEF limits; LVS and the core bench
+     - met at ff_hot currents (``doc/notes/pa-core-layout.md``)
+   * - R8
+     - DP and DN were asymmetric (220 against 211 fF).
+     - low
+     - The drain pins and feeds are mirrored.
+     - extracted net capacitances
+     - met: 229.7 fF each
+   * - R9
+     - Two idle sources moved ss_hot by 0.06 dB at reltol 1e-3.
+     - low
+     - The drive bench at ss_hot was run at reltol 1e-3 and 1e-4 (``make reltol``).
+     - ``doc/notes/numerical-tolerance.md``
+     - done: 10.6404 and 10.6409 dBm

@@ -6,7 +6,7 @@ After the pre-driver's bias was raised for ss_hot (`ss-hot-power-drawn-gates.md`
 
 ## Attempts
 
-Each is one drive run at the corners shown, in the package (revision 1818cba's parent with only XRL2 changed). XRL2 sets the loop's target.
+Each is one drive run at the corners shown, in the package (the circuit of revision 1818cba with XRL2 at the length shown). XRL2 sets the loop's target.
 
 | XRL2 length | ss_cold sharing_v | ss_cold pout_dbm | ss_hot pout_dbm | ff_hot pout_dbm | ff_cold drive / wake_rf vstress_v |
 | --- | --- | --- | --- | --- | --- |
