@@ -103,8 +103,8 @@ test: all
 
 # Datasheet plots, from the last signoff run and the last make sweeps (needs matplotlib)
 plots:
-	$(PYTHON) doc/plots.py signoff
-	$(PYTHON) doc/plots.py sweeps
+	$(PYTHON) doc/plots.py signoff --revision $$(git rev-parse --short HEAD)
+	$(PYTHON) doc/plots.py sweeps --revision $$(git rev-parse --short HEAD)
 
 # Runs outside CI, each bench's shortest run at the crossings of the specification's ranges
 CROSSINGS := x_ss_cold_typical_passives x_ff_hot_low_supply x_ff_high_passives x_ss_low_passives

@@ -20,7 +20,8 @@ SWEEPS = Path("build/sweeps")
 OUT = Path("doc/plots")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PERIOD = 1 / 1.75e9
-NOTE = "extracted output stage, other blocks schematic, signoff run"
+NOTE = "extracted output stage, other blocks schematic, in the package, signoff run"
+REVISION = ""
 
 
 def burst_envelope(corner):
@@ -115,7 +116,7 @@ def plot_sweep(sweep, axis_key, label, name):
     top.axhline(10, color="grey", linestyle=":", linewidth=1)
     top.set_ylabel("output power (dBm)")
     top.legend(loc="lower right", fontsize=8, ncol=2)
-    top.set_title(f"Model over {sweep} (lines) and transistors (dots), make sweeps", fontsize=9)
+    top.set_title(f"Model over {sweep} (lines) and transistors (dots), make sweeps of {REVISION}", fontsize=9)
     bottom.set_ylabel("PAE (%)")
     bottom.set_xlabel(label)
     figure.tight_layout()
@@ -123,12 +124,15 @@ def plot_sweep(sweep, axis_key, label, name):
 
 
 def main():
-    global RUNS
+    global RUNS, NOTE, REVISION
     parser = argparse.ArgumentParser(description="Datasheet plots from a signoff run or from make sweeps.")
     parser.add_argument("source", choices=["signoff", "sweeps"],
                         help="signoff: burst and drive plots from the last signoff run; sweeps: model curves")
     parser.add_argument("--runs", type=Path, default=RUNS, help=f"signoff's spec folder (default: {RUNS})")
+    parser.add_argument("--revision", required=True, help="revision that the run simulated, named in each title")
     options = parser.parse_args()
+    NOTE = f"{NOTE} of {options.revision}"
+    REVISION = options.revision
     OUT.mkdir(parents=True, exist_ok=True)
     if options.source == "signoff":
         RUNS = options.runs

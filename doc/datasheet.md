@@ -18,6 +18,10 @@ The output stage is a differential stacked cascode whose top gates follow part o
 | BURST_EN | input | asynchronous burst request, VDDD level |
 | READY | output | high while the drivers are enabled, VDDD level |
 
+## Package
+
+Every figure in this datasheet assumes the package of the RF testbenches (`bench/package.sp`): one bond wire of 1 nH and 0.1 ohm on VDDA and on VDDD, and two down-bonds, 0.5 nH and 0.05 ohm together, from VSS to the board's ground, where the RF source, the load and the logic pins are referenced. The IP carries its own decoupling, 119.5 pF of MIM in 0.059 mm2, damped so that the supply's resonance with the wires lies at 330 to 880 MHz for 2 to 0.5 nH with a Q of at most 1.3 (`doc/notes/package-decoupling.md`). With 0.5 to 2 nH on each supply and half of that on VSS the chain still settles and meets its rows at tt and ff_cold (`doc/notes/package-sweep.md`). The longer ground wire raises the second harmonic by 4 to 7 dB, because the drains' common-mode second harmonic returns through it. The model bench and the rail bench keep their supplies at the pins.
+
 ## Modes
 
 | Mode | Entered when | Bias and reference | Pre-driver | Swing loop | Supply current |
@@ -117,6 +121,6 @@ These rows of the project's own are on the pending list (`signoff/pending`) and 
 
 ## Known limits
 
-- At ff_cold the class-C gate bias VG_C lies about 140 mV above the output stage's fitted threshold, so the stage conducts for about 230 degrees there and idles at about 0.39 mA a side (`doc/notes/class-c-bias-ff-cold.md`). No row is missed.
+- The drawn core's gate resistance (2.8 ohm a side on the bottom gates) costs 0.31 dB of output power at ss_hot, against a budget of 0.15 dB (`make gate-cost`, `doc/notes/pa-core-layout.md`).
 - The model reads 0.1 to 0.9 dB low at 0 dBm, where the loop settles, and more than 1 dB off at -10 dBm and at some corners at 1.5 V and +6 dBm (`doc/notes/model-sweeps.md`). Its PAE reads 2 to 7 points high, because the square law underestimates the stage's mean current.
 - The burst and rail benches simulate the sequencer as synthesised by `rtl/synth.tcl`, not the routed netlist of the flow, whose clock tree and hold buffer are therefore not simulated at transistor level. BURST_EN reaches the clock gate's latch without a synchroniser, which static timing does not cover (`doc/notes/sequencer-flow.md`).
