@@ -93,7 +93,7 @@ The limits are the specification's, apart from the rows from output_dc down, whi
 
 ![Output power and PAE against supply at 0 dBm, model and transistors](plots/model_supply.png)
 
-The lines come from the Verilog-A model and the dots from the transistors (extracted output stage, every other block schematic), both from one run of `make sweeps` (`doc/notes/model-sweeps.md`). The model's parameters are fitted at each corner's own supply and at 0 dBm, so it is least accurate at -10 dBm and at the ends of the supply sweep.
+The lines come from the Verilog-A model and the dots from the transistors (extracted output stage, every other block schematic), both from one run of `make sweeps` on revision 390cb31 (`doc/notes/model-sweeps.md`), which predates the package, the drawn gates' resistance and the present bias, so these two plots describe that earlier circuit. The model's parameters are fitted at each corner's own supply and at 0 dBm, so it is least accurate at -10 dBm and at the ends of the supply sweep.
 
 ![Output power of each RF cycle through a burst, with the enables](plots/burst.png)
 
