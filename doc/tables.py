@@ -27,6 +27,8 @@ def rows():
     for path in ("signoff/burst_driver.limits.toml", "signoff/burst_driver.toml"):
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
             bound = f"at most {row['max']:g}" if "max" in row else f"at least {row['min']:g}"
+            if "statistic" in row:
+                bound = f"{row['statistic']} {bound}"
             found[row["name"]] = (row["figure"], bound, row.get("unit", ""), "max" in row, row.get("stretch", False))
     return found
 
@@ -35,7 +37,8 @@ def values():
     table = {}
     with open(RUN / "values.csv", newline="") as stream:
         for record in csv.DictReader(stream):
-            table.setdefault(record["row"], {}).setdefault(record["where"].split()[0], []).append(float(record["value"]))
+            corner = record["where"].replace(",", " ").split()[0]
+            table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     return table
 
 
