@@ -30,3 +30,5 @@ The input's reference to the board is not the loop, because returning the RF sou
 ## Fix
 
 The tanks are fed from VDDA through 10 ohm (res_high_po, W 50, L 0.3) onto their own six MIMs (10.9 pF), which filter the ripple with a corner at 1.45 GHz. The drive bench then reads 13.50 dBm at ff_cold (revision 278204f), and every other corner keeps its figures within 0.01 dB. 5 ohm was also enough at ff_cold, and 10 ohm was kept for the 2 nH wire.
+
+On revision 1818cba, with the pre-driver's larger bias and 10.5 nH tanks, the tanks hung straight on VDDA no longer oscillate at ff_cold (13.25 dBm, settled; `package-decoupling.md`). The feed is kept.

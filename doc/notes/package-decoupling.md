@@ -84,4 +84,14 @@ The drive windows hold whole RF cycles, so the 3.5 GHz charge nearly cancels the
 
 `tests/faults/cascode_decap_missing.patch` leaves out XCGP and XCGN, the cascode-gate MIMs. It moves drive power by 0.03 dB or less and quiet by 0.02 dB or less at ff_cold, ss_hot, tt and ff_hot (and at ff_cold with 2 nH), because the two cascode gates share one node, which is a virtual ground for the differential signal, and the tanks' own feed removes the common-mode path. No row catches it, so it is not a `[[fault]]` entry and stands on the pending list. Making each side's node separate would make the fault matter, but only by weakening the design, so that was not done.
 
-The package fault in CI is `tests/faults/tank_feed_bypassed.patch` instead, which hangs the tanks on VDDA past their 10 ohm feed. The drive bench at ff_cold then does not settle (output power moves 3.3 dB between cycles), so the output_power row fails. Removing only the tanks' MIMs (XCVA_1 to XCVA_6) was tried too and was harmless at ff_cold (13.48 dBm, quiet -107.7 dBm).
+Other slips of the package's decoupling were tried as candidates, each as one change on a copy of revision 1818cba, with the drive bench at tt, ss_hot, ff_cold and ff_hot and the quiet bench at ff_cold in the package:
+
+| Slip | drive pout_dbm, tt / ss_hot / ff_cold / ff_hot | quiet ff_cold |
+| --- | --- | --- |
+| none (1818cba) | 12.28 / 10.64 / 13.23 / 12.65 | -162.9 dBm |
+| tanks hung on VDDA past their 10 ohm feed | 12.29 / 10.69 / 13.25 / 12.72 | -165.1 dBm |
+| the VDDA bank of `decap` left out | 12.27 / 10.64 / 13.21 / not run | -162.9 dBm |
+| cascode gates back on VDDA | 12.28 / 10.65 / 13.23 / 12.65 | -163.6 dBm |
+| `decap` left out of `burst_rf` | 12.26 / 10.61 / 13.19 / 12.62 | -162.9 dBm |
+
+Every run settled and met its rows. With the tanks on VDDA, the chain did oscillate at ff_cold before the pre-driver's bias rose and its tanks went to 10.5 nH (`ss-hot-power-drawn-gates.md`): on revision dc0fc9e it gave an unsettled record (3.3 dB from cycle to cycle). No single slip of the decoupling therefore fails a row on the present circuit, and the package fault stands on the pending list. The decoupling is kept, because the sweep of `package-sweep.md` and the supply impedance above were judged with it, and it was not rerun without it.
