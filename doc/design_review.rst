@@ -183,8 +183,8 @@ The third round read a whole revision on which every locked row was met: its net
      - With 1 nH on VDDA and VSS the chain does not settle at tt: power wanders by 19 dB from cycle to cycle, VDDA swings 1.48 to 2.11 V on chip and a cascode reads 2.39 V.
      - high
      - Every RF bench feeds the supplies through ``bench/package.sp``. ``decap`` holds a damped 54.5 pF bank on VDDA and 20 pF on VDDD, ``match_net`` 14.5 pF at the chokes, and the pre-driver's tanks sit on their own node behind 10 ohm with 10.9 pF, because with the tanks on VDDA the chain oscillated in common mode at ff_cold. The cascode gates sit on a node fed from VDDA through 11 kohm and held to VSS by 3.6 pF. All decoupling is MIM, 0.0592 mm2 (``doc/notes/package-decoupling.md``, ``common-mode-oscillation-ff-cold.md``).
-     - every RF bench at every corner; ``make package-sweep`` (0.5 to 2 nH at tt and ff_cold); planted fault ``tank_feed_bypassed``
-     - met: see the README's table; the sweep settled at every wire (``doc/notes/package-sweep.md``); the fault fails output_power; the cascode-gate fault of the plan is not caught and is pending
+     - every RF bench at every corner; ``make package-sweep`` (0.5 to 2 nH at tt and ff_cold); the planted package fault
+     - met: see the README's table; the sweep settled at every wire on an earlier revision (``doc/notes/package-sweep.md``); open, pending: no single slip of the decoupling now fails a row, so the package fault is not built
    * - R2
      - Mismatch was run only at tt. The regulated drain peak spread with 47 mV sigma, ss_hot's power margin lay under 3 sigma, and ff_hot's wake_rf read 1.975 V with the worst draw.
      - high
