@@ -1,6 +1,6 @@
 # Planted fault for the model
 
-The planted fault `loop_divider_swapped` (`tests/faults/loop_divider_swapped.patch`) swaps the digits of XRL2's length in bias_replica, L=21 in place of L=12. XRL2 sets the gap between the loop's reference VREF and the detector bias VBD, so the loop asks for a larger drain swing. The fault entry expects the row wake_rf_stress to fail.
+The planted fault `loop_divider_swapped` (`tests/faults/loop_divider_swapped.patch`) swaps the digits of XRL2's length in bias_replica, L=53.0 in place of L=35.0 since the detector was resized (L=21 in place of L=12 before). XRL2 sets the gap between the loop's reference VREF and the detector bias VBD, so the loop asks for a larger drain swing. The fault entry expects the row wake_rf_stress to fail.
 
 ## Runs
 
@@ -20,3 +20,5 @@ Both slips below were run in a copy of this tree with the patch applied, outside
 The doubled replica was tried first. It lowers VG_C by 26 mV at tt and 27 mV at ss_hot, and the model's settled drive and the stage's idle current move with it. The loop makes up for it wherever it regulates, so the output power at tt moves by 0.02 dB, and at ss_hot, where the loop sits at its clamp, the power falls by only 0.26 dB to 11.03 dBm. No row fails. A row on the idle current could not catch it at every corner, because the clean idle current already spans 15.6 uA (ss_cold) to 387 uA (ff_cold) a side.
 
 The swapped divider moves the model's swing target, output power, clamp and drive, and the stage's own stress row fails at ff_hot, where the clean circuit has 40 mV of margin. The other corners were not run with it.
+
+On revision 1818cba the refitted patch (L=53.0) makes wake_rf read 2.010 V at ff_cold, so wake_rf_stress is missed there, while tt (1.730 V) and ff_hot (1.868 V) stay within the row. The model's figures under the refitted patch were not recorded outside CI. The rows above are from the earlier circuit.
