@@ -20,15 +20,17 @@ The wires' resistances stay at 0.1 ohm and 0.05 ohm. The rows are those of the l
 
 ## Results
 
-The sweep ran once on revision d60523a and ended with "package sweep: every row met". The output stage is the extracted core, and every other block is schematic.
+The sweep last ran on revision d73cacb, the circuit of the CI run named in `README.md`, and ended with "package sweep: every row met". The output stage is the extracted core with its gate resistance, and every other block is schematic.
 
-| Wire | Corner | quiet pout_dbm | drive pout_dbm | drive pae_pct | drive vstress_v | drive idd_ma | drive hd2_dbc |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| 0.5 nH | tt | -117.12 | 12.542 | 33.04 | 1.643 | 28.51 | -60.3 |
-| 0.5 nH | ff_cold | -107.78 | 13.517 | 34.01 | 1.770 | 31.89 | -62.4 |
-| 1 nH | tt | -117.18 | 12.527 | 32.96 | 1.643 | 28.48 | -59.5 |
-| 1 nH | ff_cold | -107.83 | 13.504 | 33.92 | 1.770 | 31.88 | -61.2 |
-| 2 nH | tt | -117.30 | 12.501 | 32.82 | 1.643 | 28.42 | -55.8 |
-| 2 nH | ff_cold | -107.94 | 13.482 | 33.75 | 1.773 | 31.87 | -55.4 |
+| Wire | Corner | quiet pout_dbm | drive pout_dbm | drive pae_pct | drive vstress_v | drive idd_ma | drive hd2_dbc | drive drain_peak_v |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0.5 nH | tt | -133.5 | 12.303 | 32.17 | 1.672 | 27.62 | -54.0 | 2.744 |
+| 0.5 nH | ff_cold | -159.8 | 13.264 | 34.76 | 1.874 | 29.35 | -54.3 | 3.100 |
+| 1 nH | tt | -133.8 | 12.280 | 32.04 | 1.672 | 27.58 | -53.3 | 2.758 |
+| 1 nH | ff_cold | -162.9 | 13.232 | 34.52 | 1.874 | 29.33 | -53.3 | 3.112 |
+| 2 nH | tt | -134.2 | 12.243 | 31.80 | 1.672 | 27.54 | -50.4 | 2.782 |
+| 2 nH | ff_cold | -179.8 | 13.182 | 34.05 | 1.905 | 29.38 | -46.6 | 3.132 |
 
-Every run settled, and no run failed. Output power moves by at most 0.04 dB from 0.5 to 2 nH. The 1 nH figures equal those of the nominal benches, as they should. The longer ground wire raises the second harmonic by about 4 to 7 dB, because the drains' common-mode second harmonic returns through it.
+Every run settled, and no run failed. Output power moves by at most 0.08 dB from 0.5 to 2 nH. The drive stress here is read from the drive enable on. The longer ground wire raises the second harmonic by 4 to 8 dB and the drain peak by 20 to 40 mV, because the drains' common-mode second harmonic returns through it. At 2 nH and ff_cold the worst device reads 1.905 V.
+
+An earlier run on revision d60523a, before the bias, the layout and the pre-driver changed, also met every row, with output power within 0.04 dB from 0.5 to 2 nH.
