@@ -45,7 +45,7 @@ def plot_burst():
     top.set_ylabel("output power (dBm)")
     top.set_ylim(-30, 18)
     top.legend(loc="lower right", fontsize=8)
-    top.set_title(f"Burst from sleep ({NOTE})", fontsize=9)
+    top.set_title(f"Burst from sleep\n{NOTE}", fontsize=8)
     for node in ("burst_en", "xdut.en_drv_l"):
         if waves.has_voltage(node):
             bottom.plot(waves.time * 1e9, waves.voltage(node), label=f"{node.split('.')[-1]} ({corner})", linewidth=1)
@@ -75,7 +75,7 @@ def plot_corners():
     left.set_xticks(place, corners)
     left.set_ylabel("output power (dBm)")
     right.set_ylabel("PAE (%)")
-    left.set_title(f"Drive bench, 0 dBm in ({NOTE})", fontsize=9)
+    left.set_title(f"Drive bench, 0 dBm in\n{NOTE}", fontsize=8)
     figure.legend(loc="lower center", fontsize=8, ncol=2)
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(OUT / "corners.png", dpi=100)

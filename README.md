@@ -24,9 +24,46 @@ The IP carries its own decoupling against the bond wires: a damped 54.5 pF bank 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision REV, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. Every RF bench (drive, burst, wake_rf, quiet and loopstep) feeds VDDA and VDDD through 1 nH and 0.1 ohm and returns the chip's VSS to the board through 0.5 nH and 0.05 ohm (`bench/package.sp`). The startup, rail and model benches keep their supplies at the pins. The RF benches simulate the output stage from its extracted layout (capacitance, fingers merged into devices of 32, and the gate resistance of the finger poly and of a resistance extraction of the gate nets, written in by `layout/merge_fingers.py`), the burst and rail benches the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The model row compares the Verilog-A model with the same transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed sequencer timed in OpenSTA. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, and a mismatch row shows the worst of its 8 samples (drain_peak_sigma shows their sigma).
+Every figure below comes from one run of `.ci/run` on a clean clone of revision d73cacb, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. Every RF bench (drive, burst, wake_rf, quiet and loopstep) feeds VDDA and VDDD through 1 nH and 0.1 ohm and returns the chip's VSS to the board through 0.5 nH and 0.05 ohm (`bench/package.sp`). The startup, rail and model benches keep their supplies at the pins. The RF benches simulate the output stage from its extracted layout (capacitance, fingers merged into devices of 32, and the gate resistance of the finger poly and of a resistance extraction of the gate nets, written in by `layout/merge_fingers.py`), the burst and rail benches the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The model row compares the Verilog-A model with the same transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed sequencer timed in OpenSTA. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, and a mismatch row shows the worst of its 8 samples (drain_peak_sigma shows their sigma).
 
-TABLE
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| output_power | drive.pout_dbm | at least 10 dBm | 12.28 | 11.34 | 10.64 | 13.23 | 12.65 |
+| pae | drive.pae_pct | at least 15 % | 32.04 | 31.25 | 27.14 | 34.52 | 28.58 |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.744 | 1.634 | 1.582 | 1.938 | 1.91 |
+| wake_time | burst.wake_ns | at most 200 ns | 144 | 169.2 | 166.9 | 142.9 | 154.3 |
+| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 5.607 |
+| burst_current | burst.idd_ma | at most 40 mA | 28.04 |  |  |  |  |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.29 |  |  |  |  |
+| function | burst.pout_dbm | at least 10 dBm | 12.29 | 11.45 | 10.61 | 13.24 | 12.64 |
+| reference_startup | startup.time_ns | at most 100 ns | 21.3 | 62.18 | 24.55 | 16.31 | 16.1 |
+| stability | quiet.pout_dbm | at most -40 dBm | -133.8 | -157 | -126.9 | -162.9 | -130.3 |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 0 | 5.04 | 0 |
+| model_agreement | model.pout_error_db | at most 1 dB | 0.4896 | 0.3663 | 0.07983 | 0.7597 | 0.508 |
+| sequencer_bench | logic.failures | at most 0  | 0 |  |  |  |  |
+| sequencer_reset | logic.unknown_outputs | at most 0  | 0 |  |  |  |  |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 |  |  |  |  |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 |  |  |  |  |
+| sequencer_route | flow.route_violations | at most 0  | 0 |  |  |  |  |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -51.6 |  |  |  |  |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.04 |  |  |  |  |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 8.847e-06 | 2.961e-05 | 7.526e-06 | 9.859e-07 | 3.039e-05 |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 11.99 |  |  |  |  |
+| pae_mismatch | drive.pae_pct | at least 15 % | 31.2 |  |  |  |  |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.682 |  |  |  |  |
+| output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm |  |  | 10.56 |  |  |
+| wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V |  |  |  |  | 1.882 |
+| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01192 |  |  |  |  |
+| conduction | drive.conduction_deg | at most 180 deg | 167.5 | 160 | 163 | 166 | 173 |
+| stack_sharing | drive.sharing_v | at most 0.15 V | 0.01893 | 0.1452 | 0.02941 | 0.06348 | 0.02083 |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.733 | 1.725 | 1.609 | 1.945 | 1.868 |
+| logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.374 | 1.213 | 1.228 | 1.515 | 1.515 |
+| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.401 | 1.257 | 1.259 | 1.546 | 1.55 |
+| logic_rail_droop | rail.droop_mv | at most 20 mV | 7.838 | 36.86 | 16.56 | 1.147 | 5.455 |
+| logic_rail_ramp | rail.ramp_us | at most 2 us | 0.9287 | 1.157 | 1.07 | 0.8356 | 0.8223 |
+| logic_sleep_current | rail.sleep_ua | at most 3 uA | 3.079 | 2.097 | 2.234 | 4.832 | 4.205 |
+| logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.06637 | 0.07384 | 0.06799 | 0.06966 | 0.1375 |
+| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 0.8123 | 1.881 | 1.322 | 0.5216 | 0.5126 |
 
 The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners and the planted gate-open fault, which LVS catches). Every locked row is met at every corner in the package. The three planted faults of `burst_driver` are caught: the start-up gate tied off fails reference_startup, the settle count compared one state early fails sequencer_bench, and the swapped length in the loop's reference divider fails wake_rf_stress (2.010 V at ff_cold). The project's own rows for the stage's class C (conduction at most 180 degrees at 2% of the peak current), the stack's sharing, the drain peak's spread and the mismatch samples at ss_hot and ff_hot are met. The stretch rows hd2 (-51.6 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
 
@@ -75,19 +112,19 @@ python3 -m pip install -r requirements.txt && make test
 
 ## Run times
 
-Wall time of one run of each bench in that CI run, with one ngspice thread a run on an 8-core machine. signoff runs its work on as many cores as the machine has, and the five burst runs share the machine with the rest, so these times are somewhat above the CPU time of a run alone.
+Wall time of one run of each bench in that CI run, with one ngspice thread a run on an 8-core machine, read from the times of each run folder's files. signoff runs its work on as many cores as the machine has, and the five burst runs share the machine with the rest, so these times are somewhat above the CPU time of a run alone.
 
 | Bench | Runs | Time of one run |
 | --- | --- | --- |
-| burst | 5 corners | 1618 to 1727 s |
-| rail | 5 corners | 279 to 336 s |
-| flow | once | 154 s (two threads) |
-| model | 5 corners | 113 to 153 s (two ngspice at a time) |
-| drive | 5 corners and 8 mismatch samples | 68 to 117 s |
-| loopstep | 5 corners | 52 to 100 s |
-| wake_rf | 5 corners, and 5 more for a planted fault | 40 to 92 s |
-| startup | 5 corners, and 5 more for a planted fault | 41 to 79 s |
-| quiet | 5 corners | 21 to 38 s |
-| logic | once, and once more for a planted fault | 2 s |
+| burst | 5 corners | 845 to 878 s |
+| rail | 5 corners | 97 to 107 s |
+| flow | once | 89 s (two threads) |
+| model | 5 corners | 62 to 85 s (two ngspice at a time) |
+| drive | 5 corners, 8 mismatch samples at tt and 8 at ss_hot | 52 to 69 s |
+| loopstep | 5 corners | 46 to 51 s |
+| wake_rf | 5 corners and 8 mismatch samples at ff_hot, and 5 more for a planted fault | 34 to 39 s |
+| startup | 5 corners, and 5 more for a planted fault | 27 to 30 s |
+| quiet | 5 corners | 20 to 24 s |
+| logic | once, and once more for a planted fault | 1 s |
 
-The spec check of `burst_driver` took 1808 s and its fault check 120 s, the pa_core configuration under a minute, and the whole of `.ci/run` 32 minutes 56 seconds, above the 30-minute aim. The run before it, on revision 8ea796a with the same benches, took 27 minutes 50 seconds, so the difference lies in the load on the machine, which was not measured. `make sweeps`, outside CI, took 1457 s.
+The spec check of `burst_driver` took 985 s and its fault check 120 s, the pa_core configuration under a minute, and the whole of `.ci/run` 19 minutes 4 seconds of wall time. CI printed 123.3 minutes of user and 1.3 minutes of system CPU time for every process it started, 124.6 CPU-minutes in all. The runs of the spec check add up to 126 minutes of wall time: the five burst runs take 72 of them, the 21 drive runs 22 and the 13 wake_rf runs 8. The burst bench is therefore far above its budget of 5 CPU-minutes a corner. Outside CI, `make package-sweep` took about 10 minutes and `make sweeps` 1457 s when it last ran.
