@@ -51,39 +51,44 @@ To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowe
 
 ## Electrical characteristics
 
-The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run named in `README.md` (`signoff run signoff/burst_driver.toml`), printed by `python3 doc/tables.py`. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
+The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run of revision d73cacb named in `README.md` (`signoff run signoff/burst_driver.toml`), in the package, printed by `python3 doc/tables.py`. A mismatch row gives the worst of its 8 samples, and drain_peak_sigma their sigma. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
 
 | Row | Figure | Limit | Worst | Where | View |
 | --- | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 10.97 | ss_hot | extracted core, other blocks schematic |
-| pae | drive.pae_pct | at least 15 % | 28.77 | ss_hot | extracted core, other blocks schematic |
-| device_stress | burst.vstress_v | at most 1.98 V | 1.916 | ff_cold | extracted core and sequencer cells, other blocks schematic |
-| wake_time | burst.wake_ns | at most 200 ns | 151.5 | ss_cold | extracted core and sequencer cells, other blocks schematic |
-| sleep_current | burst.sleep_ua | at most 10 uA | 6.256 | ff_hot | extracted core and sequencer cells, other blocks schematic |
-| burst_current | burst.idd_ma | at most 40 mA | 28.81 | tt | extracted core and sequencer cells, other blocks schematic |
-| function_typical | burst.pout_dbm | at least 10 dBm | 12.54 | tt | extracted core and sequencer cells, other blocks schematic |
-| function | burst.pout_dbm | at least 10 dBm | 10.94 | ss_hot | extracted core and sequencer cells, other blocks schematic |
-| reference_startup | startup.time_ns | at most 100 ns | 62.05 | ss_cold | schematic |
-| stability | quiet.pout_dbm | at most -40 dBm | -114.2 | ff_cold | extracted core, other blocks schematic |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 6.295 | ff_cold | extracted core, other blocks schematic |
-| model_agreement | model.pout_error_db | at most 1 dB | 0.8527 | ff_hot | model against extracted core |
+| output_power | drive.pout_dbm | at least 10 dBm | 10.64 | ss_hot | extracted core, other blocks schematic |
+| pae | drive.pae_pct | at least 15 % | 27.14 | ss_hot | extracted core, other blocks schematic |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.938 | ff_cold | extracted core and sequencer cells, other blocks schematic |
+| wake_time | burst.wake_ns | at most 200 ns | 169.2 | ss_cold | extracted core and sequencer cells, other blocks schematic |
+| sleep_current | burst.sleep_ua | at most 10 uA | 5.607 | ff_hot | extracted core and sequencer cells, other blocks schematic |
+| burst_current | burst.idd_ma | at most 40 mA | 28.04 | tt | extracted core and sequencer cells, other blocks schematic |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.29 | tt | extracted core and sequencer cells, other blocks schematic |
+| function | burst.pout_dbm | at least 10 dBm | 10.61 | ss_hot | extracted core and sequencer cells, other blocks schematic |
+| reference_startup | startup.time_ns | at most 100 ns | 62.18 | ss_cold | schematic |
+| stability | quiet.pout_dbm | at most -40 dBm | -126.9 | ss_hot | extracted core, other blocks schematic |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 5.04 | ff_cold | extracted core, other blocks schematic |
+| model_agreement | model.pout_error_db | at most 1 dB | 0.7597 | ff_cold | model against extracted core |
 | sequencer_bench | logic.failures | at most 0  | 0 | tt | RTL in Icarus |
 | sequencer_reset | logic.unknown_outputs | at most 0  | 0 | tt | RTL in Icarus |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 | tt | routed layout, OpenSTA |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 | tt | routed layout, OpenSTA |
 | sequencer_route | flow.route_violations | at most 0  | 0 | tt | routed layout, OpenSTA |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -55.04 | tt | extracted core, other blocks schematic |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 33.14 | tt | extracted core, other blocks schematic |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 4.098e-05 | ss_cold | extracted core, other blocks schematic |
-| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.13 | tt | extracted core, other blocks schematic |
-| pae_mismatch | drive.pae_pct | at least 15 % | 31.82 | tt | extracted core, other blocks schematic |
-| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.649 | tt | extracted core, other blocks schematic |
-| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.944 | ff_hot | extracted core, other blocks schematic |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -51.6 | tt | extracted core, other blocks schematic |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.04 | tt | extracted core, other blocks schematic |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 3.039e-05 | ff_hot | extracted core, other blocks schematic |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 11.99 | tt | extracted core, other blocks schematic |
+| pae_mismatch | drive.pae_pct | at least 15 % | 31.2 | tt | extracted core, other blocks schematic |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.682 | tt | extracted core, other blocks schematic |
+| output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm | 10.56 | ss_hot | extracted core, other blocks schematic |
+| wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V | 1.882 | ff_hot | extracted core, other blocks schematic |
+| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01192 | tt | extracted core, other blocks schematic |
+| conduction | drive.conduction_deg | at most 180 deg | 173 | ff_hot | extracted core, other blocks schematic |
+| stack_sharing | drive.sharing_v | at most 0.15 V | 0.1452 | ss_cold | extracted core, other blocks schematic |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.945 | ff_cold | extracted core, other blocks schematic |
 | logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.213 | ss_cold | schematic, sequencer cells extracted |
 | logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.55 | ff_hot | schematic, sequencer cells extracted |
 | logic_rail_droop | rail.droop_mv | at most 20 mV | 36.86 | ss_cold | schematic, sequencer cells extracted |
 | logic_rail_ramp | rail.ramp_us | at most 2 us | 1.157 | ss_cold | schematic, sequencer cells extracted |
-| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.834 | ff_cold | schematic, sequencer cells extracted |
+| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.832 | ff_cold | schematic, sequencer cells extracted |
 | logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.1375 | ff_hot | schematic, sequencer cells extracted |
 | clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.881 | ss_cold | schematic, sequencer cells extracted |
 
@@ -101,7 +106,7 @@ The lines come from the Verilog-A model and the dots from the transistors (extra
 
 The burst and drive plots are made by `make plots` from the waveforms of the CI run named in `README.md`, with the output stage extracted from its layout and every other block from its schematic.
 
-![Output stage layout, 82 by 63 um](plots/layout.png)
+![Output stage layout, 74.3 by 111.2 um](plots/layout.png)
 
 The layout is drawn by `layout/pa_core.tcl` and pictured by `doc/layout_plot.py`.
 
@@ -111,16 +116,19 @@ The layout is drawn by `layout/pa_core.tcl` and pictured by `doc/layout_plot.py`
 
 ## Open items
 
-These rows of the project's own are on the pending list (`signoff/pending`) and are printed as unmet in every run. The attempts so far and their figures are in `doc/notes/logic-rail.md`. Every locked row of the specification is met.
+These items are on the pending list (`signoff/pending`) and are printed as unmet in every run. Every locked row of the specification is met.
 
-| Row | Limit | Worst figure | Reason |
+| Item | Limit or budget | Worst figure | Reason |
 | --- | --- | --- | --- |
-| logic_rail_min | VDDL at least 1.24 V | 1.213 V (ss_cold) | the regulator sits about 15 mV above the floor at the slow corners, and the input pair's offset grows when the clock gate steps the load from about 1.5 to 25 uA |
+| logic_rail_min | VDDL at least 1.24 V | 1.213 V (ss_cold) | the regulator sits about 15 mV above the floor at the slow corners, and the input pair's offset grows when the clock gate steps the load from about 1.5 to 25 uA (`doc/notes/logic-rail.md`) |
 | logic_rail_droop | at most 20 mV | 36.86 mV (ss_cold) | the same cause as logic_rail_min |
-| logic_sleep_current | regulator and boundary at most 3 uA | 4.834 uA (ff_cold) | the receivers, the sequencer and the regulator with the clock running; the whole IP's 10 uA limit is met |
+| logic_sleep_current | regulator and boundary at most 3 uA | 4.832 uA (ff_cold) | the receivers, the sequencer and the regulator with the clock running; the whole IP's 10 uA limit is met |
+| gate resistance | at most 0.15 dB of output power at ss_hot | 0.31 dB | the finger poly and contacts of 5 um fingers alone cost about 0.27 dB (`doc/notes/layout-narrow-fingers.md`) |
 
 ## Known limits
 
 - The drawn core's gate resistance (2.8 ohm a side on the bottom gates) costs 0.31 dB of output power at ss_hot, against a budget of 0.15 dB (`make gate-cost`, `doc/notes/pa-core-layout.md`).
 - The model reads 0.1 to 0.9 dB low at 0 dBm, where the loop settles, and more than 1 dB off at -10 dBm and at some corners at 1.5 V and +6 dBm (`doc/notes/model-sweeps.md`). Its PAE reads 2 to 7 points high, because the square law underestimates the stage's mean current.
+- Device stress reaches 1.938 V at ff_cold in the burst (the integrator floor's follower as the local rail rises in the wake) and 1.945 V in wake_rf at ff_cold (an output-stage device in the first cycles), above the 1.93 V budget of the fast corners and within the specification's 1.98 V.
+- The whole IP sleeps at 5.61 uA at ff_hot, within the specification's 10 uA and above the 5 uA budget.
 - The burst and rail benches simulate the sequencer as synthesised by `rtl/synth.tcl`, not the routed netlist of the flow, whose clock tree and hold buffer are therefore not simulated at transistor level. BURST_EN reaches the clock gate's latch without a synchroniser, which static timing does not cover (`doc/notes/sequencer-flow.md`).
