@@ -190,7 +190,7 @@ The third round read a whole revision on which every locked row was met: its net
      - high
      - The detector followers, their current sources and the error amplifier's pair and mirror are sized for matching (followers W 16 L 0.5, pair W 24 L 2), with C2 resized for the followers' gates (``doc/notes/class-c-replica-and-stack-sharing.md``). New rows run 8 samples at ss_hot and ff_hot.
      - ``drain_peak_sigma`` at tt, ``output_power_mismatch_ss_hot``, ``wake_rf_stress_mismatch``
-     - met
+     - met: sigma 11.9 mV; ss_hot at least 10.56 dBm; ff_hot at most 1.882 V
    * - R3
      - The drive bench's stress was set by a bias switch in its first 1.3 ns, before en_drv, so it never saw the output stage.
      - medium
@@ -202,13 +202,13 @@ The third round read a whole revision on which every locked row was met: its net
      - medium
      - VCAS is pulled below VDDA by a device whose gate sits at 0.38 VDDA, so the pull grows with supply and temperature and vanishes at ss_cold. A device on the same gate lowers the loop's target where the pull limits the swing. The loop target was raised 2% for ss_cold (``doc/notes/stack-sharing-ss-cold.md``).
      - ``stack_sharing`` at every corner
-     - met; ss_cold has the least margin
+     - met: at most 0.145 V (ss_cold), 0.021 V at ff_hot
    * - R5
      - The stage was class AB at four corners (177 to 209 degrees at 1% of peak), from a single-device replica that did not track the stack.
      - medium
      - VG_C comes from a dense diode replica at a drain voltage near the bottom device's mean, less a drop that grows with the supply. A replica under a copy of the top device was not built, because that copy's gate would sit at VDDA in sleep over a drain at VSS.
      - ``conduction`` at every corner (2% of peak, from the bottom devices' saved currents)
-     - met
+     - met: 160 (ss_cold) to 173 degrees (ff_hot)
    * - R6
      - Each finger was contacted at one end and the simulated core had no gate resistance; adding it cost 0.53 dB at ss_hot.
      - high
