@@ -44,8 +44,9 @@ def save_lines(deck, cells, drains=()):
     nodes |= {node for device in devices for node in (device.drain, device.gate, device.source)}
     nodes.discard("0")
     say(f"{len(devices)} devices, {len(nodes)} nodes to save")
-    currents = stack.save_lines(stack.find_sides(devices, drains)) if drains else []
+    currents = []
     if drains:
+        currents = stack.save_lines(stack.find_sides(devices, drains))
         say(f"{len(currents)} bottom-device currents to save")
     return [f".save v({node})" for node in sorted(nodes)] + [f".save i({source})" for source in sources] + currents
 
