@@ -21,8 +21,8 @@ SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (
 ROWS = ["bottom P", "top P", "top N", "bottom N", "bottom N", "top N", "top P", "bottom P"]
 
 
-def add_notes(layout):
-    """Write the row names beside the array on a layer of their own."""
+def add_notes(layout, revision):
+    """Write a title and the row names beside the array on a layer of their own."""
     top = layout.top_cell()
     units = [instance for instance in top.each_inst() if instance.cell.name == UNIT_CELL]
     rows = sorted({round(instance.dcplx_trans.disp.y, 3) for instance in units})
@@ -36,15 +36,24 @@ def add_notes(layout):
         text.valign = db.VAlign.VAlignCenter
         notes.insert(text)
 
+    # title above the drawing
+    box = top.dbbox()
+    title = db.DText(f"pa_core, drawn by layout/pa_core.tcl of {revision}", db.DTrans(box.center().x, box.top + 2.0))
+    title.halign = db.HAlign.HAlignCenter
+    title.valign = db.VAlign.VAlignBottom
+    notes.insert(title)
+
 
 def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: layout_plot.py REVISION, the revision whose layout script drew build/layout/pa_core.gds")
     if not os.path.exists(GDS):
         sys.exit(f"layout_plot: {GDS} is missing, run make layout first")
 
     # Load the layout with the PDK's colours, and show its pin labels
     view = lay.LayoutView()
     view.load_layout(GDS, True)
-    add_notes(view.active_cellview().layout())
+    add_notes(view.active_cellview().layout(), sys.argv[1])
     view.load_layer_props(LAYER_PROPERTIES)
     view.add_missing_layers()
     view.max_hier()
