@@ -108,7 +108,7 @@ The burst and drive plots are made by `make plots` from the waveforms of the CI 
 
 ![Output stage layout, 74.3 by 111.2 um](plots/layout.png)
 
-The layout is drawn by `layout/pa_core.tcl` and pictured by `doc/layout_plot.py`.
+The layout is drawn by `layout/pa_core.tcl` and pictured by `$PYTHON_EXE doc/layout_plot.py REVISION` (KLayout's Python), which names the revision in the title.
 
 ## Behavioural model
 
