@@ -33,6 +33,12 @@ def parser():
     def supply(sub):
         sub.add_argument("--supply", action="append", help=SUPPLY_HELP)
 
+    def loop(sub):
+        sub.add_argument("--loop", metavar="INTEGRATOR,FLOOR,CLAMP",
+                         help="also print the swing loop's settled headroom: the integrator node, the follower "
+                              "that floors it and the amplifier device that drives it (xdut.xbias.int,"
+                              "xdut.xbias.xmf4,xdut.xbias.xmb); their vth and vdsat must be saved")
+
     def drains(sub):
         sub.add_argument("--drains", default="xdut.dp,xdut.dn",
                          help="drain nodes, separated by commas; the worst side is printed (default: xdut.dp,xdut.dn)")
@@ -48,6 +54,7 @@ def parser():
     sub.add_argument("--stack", action="store_true",
                      help="also print the bottom devices' conduction angle and the stack's sharing, from the "
                           "stacks on the drains and their saved bottom-device currents")
+    loop(sub)
 
     sub = bench("burst", "Burst power, wake time, burst and sleep current and device stress of a whole burst.")
     outputs(sub)
@@ -58,10 +65,14 @@ def parser():
     sub.add_argument("--clock-mhz", type=float, default=52.0, help="clock frequency in MHz (default: 52)")
     sub.add_argument("--sleep-delay-ns", type=float, default=300.0,
                      help="sleep current is read from this long after the enable falls (default: 300)")
+    loop(sub)
 
     sub = bench("quiet", "Output power of the enabled chain with its source quiet, all frequencies.")
     outputs(sub)
     sub.add_argument("--window-ns", type=float, default=50.0, help="read the last this many ns (default: 50)")
+    sub.add_argument("--release", help="also print the highest level of this soft-start release node after the "
+                                       "drive enable rises (release_v)")
+    sub.add_argument("--enable", help="drive enable node, which rises once; needed with --release")
 
     sub = bench("loopstep", "Ringing and settling of the drain envelope after a 1 dB step of the drive.")
     drains(sub)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, ns, say
+from . import loop as swing_loop
 from . import raw, stack, stress
 from .cycles import (POINTS_PER_CYCLE, READ_CYCLES, Trace, check_settled, crossings, dbm, grid, phasors,
                      reference_shift, settled_power, whole_cycles_before)
@@ -146,6 +147,9 @@ def drive(options):
         starts = reading.start + period * np.arange(READ_CYCLES)
         conduction = stack.conduction(waves, sides, starts, period)
         sharing = stack.sharing(waves, sides, reading.start, reading.stop)
+    if options.loop:
+        above, below = swing_loop.headroom(waves, swing_loop.locate(devices, options.loop), reading.start,
+                                           reading.stop)
 
     figure("pout_dbm", reading.pout_dbm)
     figure("pae_pct", pae)
@@ -159,6 +163,9 @@ def drive(options):
     if options.stack:
         figure("conduction_deg", conduction)
         figure("sharing_v", sharing)
+    if options.loop:
+        figure("loop_floor_mv", above * 1e3)
+        figure("loop_clamp_mv", below * 1e3)
 
 
 def enable_edges(waves, node, falls=True):
@@ -219,6 +226,10 @@ def burst(options):
     sleep_current, _ = supplies(waves, options.supply, sleep_start, sleep_stop)
 
     worst, blocks = stress.device_stress(waves, folder(options) / options.deck)
+    if options.loop:
+        devices = stress.flatten(stress.read_netlist(folder(options) / options.deck))
+        above, below = swing_loop.headroom(waves, swing_loop.locate(devices, options.loop), reading.start,
+                                           reading.stop)
 
     figure("pout_dbm", reading.pout_dbm)
     figure("wake_ns", wake * 1e9)
@@ -227,6 +238,9 @@ def burst(options):
     figure("vstress_v", worst.volts)
     for block, result in sorted(blocks.items()):
         figure(stress.figure_name(block), result.volts)
+    if options.loop:
+        figure("loop_floor_mv", above * 1e3)
+        figure("loop_clamp_mv", below * 1e3)
 
 
 def quiet(options):
@@ -256,6 +270,19 @@ def quiet(options):
         say(f"differential {10 * np.log10(power_differential / 1e-3):.2f} dBm, "
             f"common mode {10 * np.log10(power_common / 1e-3):.2f} dBm")
     figure("pout_dbm", 10 * math.log10(max(power_differential, power_common) / 1e-3))
+    if options.release:
+        figure("release_v", release_level(waves, options.release, options.enable))
+
+
+def release_level(waves, node, enable):
+    """Highest level of the soft start's release node from the drive enable's rise to the end of the record."""
+    if not enable:
+        raise MeasureError("--release needs --enable, the drive enable from whose rise the release is read")
+    rise, _ = enable_edges(waves, enable, falls=False)
+    trace = Trace(waves.time, waves.voltage(node), node)
+    highest = trace.maximum(rise, waves.stop)
+    say(f"{node} reaches {highest:.4f} V at most from {ns(rise)} to {ns(waves.stop)}")
+    return highest
 
 
 def step_time(waves, options, period):

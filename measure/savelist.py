@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, fail, say
+from . import loop as swing_loop
 from . import stack
 from .stress import flatten, read_netlist
 
@@ -31,7 +32,7 @@ def top_level(deck):
     return nodes - {"0", "gnd"}, sources
 
 
-def save_lines(deck, cells, drains=()):
+def save_lines(deck, cells, drains=(), loop=None):
     netlist = read_netlist(deck)
 
     # take the cells' own definitions first, as signoff puts them ahead of the deck
@@ -48,6 +49,9 @@ def save_lines(deck, cells, drains=()):
     if drains:
         currents = stack.save_lines(stack.find_sides(devices, drains))
         say(f"{len(currents)} bottom-device currents to save")
+    if loop:
+        currents += swing_loop.save_lines(swing_loop.locate(devices, loop))
+        say("threshold of the loop's floor follower and saturation voltage of its amplifier to save")
     return [f".save v({node})" for node in sorted(nodes)] + [f".save i({source})" for source in sources] + currents
 
 
@@ -73,6 +77,9 @@ def main(argv=None):
     parser.add_argument("--stack", metavar="DRAINS",
                         help="drain nodes of the output stacks, separated by commas, whose bottom-device currents "
                              "are saved too")
+    parser.add_argument("--loop", metavar="INTEGRATOR,FLOOR,CLAMP",
+                        help="the swing loop's integrator node, floor follower and amplifier device, whose "
+                             "threshold and saturation voltage are saved too")
     options = parser.parse_args(argv)
     output = Path(options.output)
     cells = options.cells
@@ -84,7 +91,7 @@ def main(argv=None):
         if not output.exists():
             output.write_text("")
         drains = [name.strip().lower() for name in (options.stack or "").split(",") if name.strip()]
-        lines = save_lines(options.deck, cells, drains)
+        lines = save_lines(options.deck, cells, drains, options.loop)
     except (MeasureError, OSError) as error:
         fail(str(error))
         return 1

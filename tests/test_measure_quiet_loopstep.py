@@ -46,6 +46,36 @@ def test_quiet_constant_outputs_fail(tmp_path, measure):
     assert "outputs are constant" in outcome.err
 
 
+def release_columns(before, after, enable_at=40e-9):
+    """Quiet outputs with a drive enable rising at enable_at and a release node at one level before it, another after."""
+    columns = quiet_columns(1e-3, 1e-3)
+    time = columns["time"]
+    columns["v(en_drv_l)"] = np.where(time < enable_at, 0.0, 1.4)
+    columns["v(xdut.xbias.rel)"] = np.where(time < enable_at - 2e-9, before, after)
+    return columns
+
+
+@pytest.mark.parametrize("before, after, expected", [(1.2, 0.05, 0.05), (0.0, 0.9, 0.9)],
+                         ids=["high_before_enable", "released_after_enable"])
+def test_quiet_release_read_from_the_enable(tmp_path, measure, before, after, expected):
+    print(f"quiet: release node at {before} V before the enable and {after} V after it")
+    folder = write_folder(tmp_path, release_columns(before, after))
+    outcome = measure("quiet", "--dir", folder, "--release", "xdut.xbias.rel", "--enable", "en_drv_l")
+    assert outcome.code == 0
+    assert outcome.figures["release_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_quiet_release_without_enable_or_node_fails(tmp_path, measure):
+    print("quiet: a release figure needs the enable and a saved release node")
+    folder = write_folder(tmp_path, release_columns(0.0, 0.0))
+    assert measure("quiet", "--dir", folder, "--release", "xdut.xbias.rel").code != 0
+    assert measure("quiet", "--dir", folder, "--release", "xdut.xbias.nothing", "--enable", "en_drv_l").code != 0
+    columns = release_columns(0.0, 0.0)
+    columns["v(en_drv_l)"] = np.zeros_like(columns["time"])
+    flat = write_folder(tmp_path / "flat", columns)
+    assert measure("quiet", "--dir", flat, "--release", "xdut.xbias.rel", "--enable", "en_drv_l").code != 0
+
+
 STEP = 60e-9
 FINAL = 1.1
 
