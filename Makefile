@@ -29,17 +29,21 @@ logic:
 	rtl/logic_bench.sh
 
 # Node lists for the stress measure
-saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
+saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/wake_rf_hi.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
 
 # The node lists name the merged core's own nodes (its inner gates among them), as the benches simulate it.
-# The drive bench also saves the bottom devices' currents.
+# The drive bench also saves the bottom devices' currents, and the drive and wake benches the swing loop's devices.
 CORE := $(BUILD)/layout/pa_core_merged.spice
+LOOP := xdut.xbias.int,xdut.xbias.xmf4,xdut.xbias.xmb
 
-$(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/stack.py $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --stack xdut.dp,xdut.dn
+$(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/stack.py measure/loop.py $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --stack xdut.dp,xdut.dn --loop $(LOOP)
 
-$(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE)
+$(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/loop.py $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --loop $(LOOP)
+
+$(BUILD)/save/wake_rf_hi.spice: bench/wake_rf_hi.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/loop.py $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --loop $(LOOP)
 
 $(BUILD)/save/burst_disturb.spice: bench/burst_disturb.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE)

@@ -36,7 +36,7 @@ Xdut vdda vddd vddl vss rfin_p rfin_n rfout_p rfout_n en_bias_l en_bias_lb en_bi
 Rlp rfout_p 0 50
 Rln rfout_n 0 50
 
-.save v(rfout_p) v(rfout_n)
+.save v(rfout_p) v(rfout_n) v(en_drv_l) v(xdut.xbias.rel)
 
 .control
 set num_threads=1

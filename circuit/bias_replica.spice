@@ -82,6 +82,10 @@ XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 * its lifted floor while the dividers still settle from VDDA.
 XMSH HOLD EN_DRV_LB REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Keep the short after en_drv until the release, so the amplifier does not pull
+* the integrator off its preset while the drive is still held low.
+XMSH2 HOLD NREL REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Pull both nodes down through the wake, because the local rail's rise couples
 * into the large error-amplifier gates and no follower can pull them back.
 XMWH HOLD EN_DRV_LB WK VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -104,17 +108,61 @@ XMS8 INT EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.1
 XMF1 VF2 VF2 VF1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2 VF1 VF1 VFB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF3 VF2 PB VA VA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 1 uA
-XMF4 VA VF2 INT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; holds INT near the steal threshold, so the loop never winds up
+XMF4 VAF VF2 INT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; holds INT near the steal threshold, so the loop never winds up
 XMS10 VF2 EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Lift the floor from EN_DRV_LB until en_drv, because the drains carry no
-* swing before then and the loop would wind to its clamp. The lift then
-* decays with CSF, so the first cycles start below the target drive even
-* when the RF arrives after en_drv.
-XRSL EN_DRV_LB VFB VSS sky130_fd_pr__res_high_po W=0.35 L=80   ; lifts the floor by a third of VDDL
+* Feed the floor follower through an RC, because VA rises in a few ns while INT
+* still sits at VSS. VAF empties with VA in sleep.
+XRAF VA VAF VSS sky130_fd_pr__res_high_po W=0.35 L=20   ; about 20 kohm
+XCAF VAF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF, 16 ns
+
+* floor return
 XRSF VFB VFS VSS sky130_fd_pr__res_high_po W=0.35 L=40
-XCSF VFB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20   ; 0.8 pF, about 25 ns with the resistors
-XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; no lift current in sleep
+XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; no floor current in sleep
+
+* soft-start preset
+* Hold the integrator at VP until the drains swing, so every burst starts
+* below its target. VP lies a reference current's drop under VA, so it sits
+* near the operating point at the fast corners, where the integrator settles
+* highest, and above it at the slow ones.
+XRP1 VA VP VSS sky130_fd_pr__res_high_po W=0.35 L=34   ; about 0.65 V at the reference current
+XMPN VP IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; REL at VDDL opens it, which lies above VP at every corner
+
+* differential swing detector
+* Each device sees one drain's gate tap against the other drain's source tap,
+* so common-mode ringing of the tanks at the footer's closing cancels.
+XCGP1 DP GTP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCGP2 GTP VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCGN1 DN GTN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCGN2 GTN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCTP1 DP STP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCTP2 STP VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCTN1 DN STN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCTN2 STN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XRGTP VGB GTP VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRGTN VGB GTN VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRSTP STP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRSTN STN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XMRB VGB PB VA VA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 1 uA
+XMDB VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; weak inversion, so the tap swing rectifies sharply
+XMD1 X GTP STN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 X GTN STP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS12 VGB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* release latch
+* The latch runs from EN_DRV_L, so it holds no node at VDDA and is cleared
+* whenever en_drv is low. X is precharged from EN_DRV_LB to start released-off.
+XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=250   ; trips at about 1.5 times the detector's idle current
+XMXP EN_DRV_LB EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3   ; integrates the detector over several cycles
+XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN REL X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLX X REL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRR REL EN_DRV_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCREL REL VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XMIP2 NREL REL EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIN2 NREL REL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * class C gate bias
 XMP1 VIN PB VA VA sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 40 uA
@@ -149,4 +197,8 @@ CWX VX VSS 3f
 CWPB PB VSS 5f
 CWPP PP VSS 5f
 CWA VA VSS 10f
+CWX2 X VSS 3f
+CWRL REL VSS 3f
+CWVP VP VSS 3f
+CWNR NREL VSS 3f
 .ends bias_replica

@@ -11,12 +11,12 @@ XRBP VB_PRE XP VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRBN VB_PRE XN VSS sky130_fd_pr__res_high_po W=0.35 L=10
 
 * input pair
-XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9   ; class A, 0.64 V peak at the output gates at tt
-XM1N CN XN FOOT VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48   ; class A, 1.25 times the first width, so the loop still regulates at ss_hot
+XM1N CN XN FOOT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * cascodes
-XM2P TP VCG CP VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
-XM2N TN VCG CN VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
+XM2P TP VCG CP VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+XM2N TN VCG CN VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 
 * Return the cascode gates to VSS beside the pair, because VDDA bounces on its
 * bond wire. No DC flows, so VCG rests at VDDA in every mode.
