@@ -8,7 +8,7 @@ BUILD := build
 SEQUENCER := $(BUILD)/sequencer
 SEQUENCER_RTL := rtl/burst_cells.sv rtl/burst_sequencer.sv
 
-.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps reltol package-sweep gate-cost
+.PHONY: all sequencer logic saves layout core_netlist model test plots crossings disturb sweeps reltol package-sweep gate-cost wiring-cost
 
 all: sequencer layout core_netlist saves model
 
@@ -77,18 +77,34 @@ core_netlist: $(BUILD)/layout/pa_core_merged.spice
 $(BUILD)/layout/magic/pa_core.spice: $(BUILD)/layout/pa_core.gds signoff/burst_driver.toml
 	signoff extract -D core_netlist= --to $(BUILD)/layout/magic signoff/burst_driver.toml pa_core
 
-# Resistance of the gate nets alone, whose fingers the merge counts from the drawn poly instead
-$(BUILD)/layout/gates/pa_core_gates.spice: $(BUILD)/layout/pa_core.gds layout/gate_wiring.tcl
-	@mkdir -p $(BUILD)/layout/gates
+# Resistance extractions of the gate, ground and drain nets, once in the kit's typical values and once with
+# each layer raised and once lowered by 10%, from which the merge splits each net's resistance by layer.
+# Magic returns 0 after a Tcl error, so each run's netlist is removed first and its absence fails the target.
+WIRING := $(BUILD)/layout/wiring
+KIT_RES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+
+$(WIRING)/steps.txt: layout/wiring_tech.py layout/merge_fingers.py
+	@mkdir -p $(WIRING)
+	$(PYTHON) layout/wiring_tech.py $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(WIRING)
+
+$(WIRING)/done: $(BUILD)/layout/pa_core.gds layout/wiring.tcl $(WIRING)/steps.txt
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/gate_wiring.tcl < /dev/null > $(BUILD)/layout/gates/magic.log 2>&1 \
-		|| { cat $(BUILD)/layout/gates/magic.log; exit 1; }
-	@test -s $@ || { cat $(BUILD)/layout/gates/magic.log; echo "magic wrote no $@"; exit 1; }
+	@for tech in "" $(WIRING)/*.tech; do \
+		run=$$(basename $${tech:-typical} .tech); \
+		rm -f $(WIRING)/$$run/pa_core_wiring.spice; \
+		echo "extracting the wiring ($$run)"; \
+		WIRING_TECH=$$tech WIRING_DIR=$(WIRING)/$$run WIRING_GDS=$(BUILD)/layout/pa_core.gds \
+			magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wiring.tcl < /dev/null > $(WIRING)/$$run.log 2>&1 \
+			|| { cat $(WIRING)/$$run.log; exit 1; }; \
+		test -s $(WIRING)/$$run/pa_core_wiring.spice || { cat $(WIRING)/$$run.log; echo "magic wrote no $(WIRING)/$$run/pa_core_wiring.spice"; exit 1; }; \
+	done
+	touch $@
 
 # Stop at 32 fingers a device, as in the schematic's units. The kit's body resistors (rbodymod 1) do not
 # scale with nf, so one device of 128 fingers gives 0.08 dB less in the core bench than the separate fingers.
-$(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice $(BUILD)/layout/gates/pa_core_gates.spice layout/merge_fingers.py
-	$(PYTHON) layout/merge_fingers.py --most-fingers 32 --gate-network $(BUILD)/layout/gates/pa_core_gates.spice $< $@
+$(BUILD)/layout/pa_core_merged.spice: $(BUILD)/layout/magic/pa_core.spice $(WIRING)/done layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py --most-fingers 32 --wiring $(WIRING) \
+		--corners $(KIT_RES)/parameters_res_high.spice $(KIT_RES)/parameters_res_low.spice $< $@
 
 # Class-C output stage model
 model: $(BUILD)/model/pa_class_c.osdi
@@ -180,3 +196,15 @@ gate-cost: all
 	signoff sim -D core_netlist=$(NO_GATE_R) signoff/burst_driver.toml drive --corner ss_hot --samples 0 --out $(BUILD)/gate_cost/without > $(BUILD)/gate_cost/without.log 2>&1
 	@for run in with without; do echo "$$run gate resistance:"; grep -hE "^(pout_dbm|pae_pct) = " $(BUILD)/gate_cost/$$run/spec/drive/ss_hot/post.log \
 		|| { echo "gate-cost: the run $$run printed no figures"; exit 1; }; done
+
+# Drive at ss_hot on the merged core with its ground and drain wiring and with those resistors at 1 uohm, outside CI
+NO_WIRING_R := $(BUILD)/wiring_cost/pa_core_merged_no_wiring_r.spice
+
+wiring-cost: all
+	@mkdir -p $(BUILD)/wiring_cost
+	sed -E 's/^(Rsd_[A-Za-z0-9_]+ [^ ]+ [^ ]+) .*/\1 1e-6/' $(CORE) > $(NO_WIRING_R)
+	@test $$(grep -cE '^Rsd_.* 1e-6$$' $(NO_WIRING_R)) -gt 0 || { echo "wiring-cost: no ground or drain resistor in $(CORE)"; exit 1; }
+	signoff sim signoff/burst_driver.toml drive --corner ss_hot --samples 0 --out $(BUILD)/wiring_cost/with > $(BUILD)/wiring_cost/with.log 2>&1
+	signoff sim -D core_netlist=$(NO_WIRING_R) signoff/burst_driver.toml drive --corner ss_hot --samples 0 --out $(BUILD)/wiring_cost/without > $(BUILD)/wiring_cost/without.log 2>&1
+	@for run in with without; do echo "$$run ground and drain wiring:"; grep -hE "^(pout_dbm|pae_pct) = " $(BUILD)/wiring_cost/$$run/spec/drive/ss_hot/post.log \
+		|| { echo "wiring-cost: the run $$run printed no figures"; exit 1; }; done

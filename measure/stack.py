@@ -9,6 +9,7 @@ from . import MeasureError, ns, say
 from .cycles import Trace, grid
 
 CONDUCTION_SHARE = 0.02
+WIRING_SUFFIX = "_wiring"
 POINTS_PER_DEGREE = 2
 
 
@@ -28,10 +29,29 @@ def other(device, node):
     return device.source if device.drain == node else device.drain
 
 
+def device_side(devices, drain):
+    """The node that the top devices of a drain sit on.
+
+    The merged output stage feeds each drain port through its wiring resistance, so its devices sit on
+    the cell's own node PORT_wiring, where PORT is the drain's last name.
+    """
+    nodes = {node for device in devices for node in channel(device)}
+    if drain in nodes:
+        return drain
+    parent, _, leaf = drain.rpartition(".")
+    prefix = parent + "." if parent else ""
+    found = sorted(node for node in nodes if node.startswith(prefix) and node.endswith(f".{leaf}{WIRING_SUFFIX}"))
+    if len(found) == 1:
+        say(f"the devices of drain {drain} sit on its wiring node {found[0]}")
+        return found[0]
+    return drain
+
+
 def find_sides(devices, drains):
     """The stack under each drain: top devices from the drain to a middle node, bottom devices below it."""
     sides = []
     for drain in drains:
+        drain = device_side(devices, drain)
         top = [device for device in devices if drain in channel(device) and device.drain != device.source]
         middles = {other(device, drain) for device in top}
         if len(middles) != 1:

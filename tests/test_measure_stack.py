@@ -100,6 +100,27 @@ def test_sharing_of_known_waveforms_in_both_orders(tmp_path, measure, swap):
     assert outcome.figures["drain_peak_v"] == pytest.approx(1.80 + 1.25, abs=5e-3)
 
 
+WIRED_CELLS = (STACK_CELLS.replace("XTP DP GTP", "XTP DP_wiring GTP").replace("GTN DN VSS", "GTN DN_wiring VSS")
+               .replace(".ends", "Rsd_DP DP DP_wiring 0.6\nRsd_DN DN DN_wiring 0.6\n.ends"))
+WIRING_DROP = 0.1
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["n_worse", "p_worse"])
+def test_sharing_on_the_wiring_nodes(tmp_path, measure, swap):
+    print(f"stack: top devices behind drain wiring that drops {WIRING_DROP} V, sides swapped {swap}")
+    time = time_axis(60e-9, per_cycle=200)
+    columns = stack_columns(time, swap_sides=swap)
+    columns["v(xdut.dp_wiring)"] = columns["v(dp)"] - WIRING_DROP
+    columns["v(xdut.dn_wiring)"] = columns["v(dn)"] - WIRING_DROP
+    folder = write_folder(tmp_path, columns, deck=STACK_DECK, cells=WIRED_CELLS)
+    outcome = measure("drive", "--dir", folder, "--stack", "--drains", "dp,dn")
+    assert outcome.code == 0
+    bottom = MIDDLE_V - (GATE_DC - GATE_PEAK)
+    top = 1.80 + 1.25 - WIRING_DROP - MIDDLE_V
+    assert outcome.figures["sharing_v"] == pytest.approx(top - bottom, abs=5e-3)
+    assert outcome.figures["drain_peak_v"] == pytest.approx(1.80 + 1.25, abs=5e-3)
+
+
 def test_missing_bottom_current_fails(tmp_path, measure):
     print("stack: a bottom device whose current was not saved must fail")
     time = time_axis(60e-9, per_cycle=200)

@@ -2,6 +2,9 @@
 
 import subprocess
 import sys
+from pathlib import Path
+
+import pytest
 
 from conftest import CASES, ROOT
 
@@ -101,73 +104,178 @@ def resistors(path):
     return {line.split()[0]: line.split() for line in path.read_text().splitlines() if line.startswith("R")}
 
 
-def gate_merge(tmp_path, network, *options):
+def layer_of(name):
+    return name.split("_")[1]
+
+
+def write_wiring(folder, network, broken=None):
+    """Write the typical case network and its copies with each layer raised and lowered by 10%."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    from merge_fingers import LAYERS
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "steps.txt").write_text("".join(f"{layer} 100 110 90\n" for layer, *_ in LAYERS))
+    runs = {"typical": (None, 1.0)}
+    runs.update({f"{layer}_{direction}": (layer, factor) for layer, *_ in LAYERS
+                 for direction, factor in (("raised", 1.1), ("lowered", 0.9))})
+    for run, (stepped, factor) in runs.items():
+        lines = []
+        for line in network.splitlines():
+            words = line.split()
+            if words and words[0].startswith("R_") and layer_of(words[0]) == stepped:
+                words[3] = repr(float(words[3]) * factor)
+                line = " ".join(words)
+            lines.append(line)
+        (folder / run).mkdir(exist_ok=True)
+        text = "\n".join(lines) + "\n"
+        if run == broken:
+            text = text.replace("R_metal1_0 GP GP.n0 2", "R_metal1_0 GP GP.n0 2x")
+        (folder / run / "pa_core_wiring.spice").write_text(text)
+    return folder
+
+
+def wiring_merge(tmp_path, network=None, broken=None, *options):
+    network = network or (CASES / "wiring_network.spice").read_text()
+    folder = write_wiring(tmp_path / "wiring", network, broken)
     target = tmp_path / "merged.spice"
-    result = merge(CASES / "gate_fingers.spice", target, "--gate-network", str(network), *options)
+    result = merge(CASES / "wiring_fingers.spice", target, "--wiring", str(folder), *options)
     return result, target
 
 
-def test_gate_resistance_of_known_network(tmp_path):
-    print("merge_fingers: gate network with a known answer")
-    result, target = gate_merge(tmp_path, CASES / "gate_network.spice")
+def scale_terms(words):
+    """The scale's terms as {parameter: fraction of the value}."""
+    expression = words[4].removeprefix("scale={").removesuffix("}")
+    terms = {}
+    for term in expression.replace("-", "+-").split("+"):
+        if term:
+            fraction, parameter, _ = term.split("*")[0], *term.split("*")[1].split("/")
+            terms[parameter] = float(fraction)
+    return terms
+
+
+def test_gate_wiring_of_known_network(tmp_path):
+    print("merge_fingers: gate nets with a known answer")
+    result, target = wiring_merge(tmp_path)
     assert result.returncode == 0
     found = resistors(target)
 
-    # 1 A through 2 ohm, 0.5 A through each 4 ohm branch, 0.25 A through the 3 ohm end of the split finger
-    wire, _, inner, value = found["Rwire_G"]
-    assert (wire, inner) == ("Rwire_G", "G_wiring")
-    assert abs(float(value) - 4.1875) < 0.01
+    # 1 A through 2 ohm of metal 1, then 0.5 A through each 4 ohm licon branch
+    assert found["Rwire_GP"][1:3] == ["GP", "GP_wiring"]
+    assert float(found["Rwire_GP"][3]) == pytest.approx(4.0, abs=1e-3)
+    assert scale_terms(found["Rwire_GP"]) == pytest.approx(
+        {"sw_rcp1": 0.5, "sw_sky130_fd_pr__res_generic_m1_rs": 0.5}, abs=1e-4)
 
-    # the gate net of a capacitor plate is measured from the plate
-    assert abs(float(found["Rwire_B"][3]) - 1.0) < 0.01
+    # measured from the capacitor plate: 1 A through 1 ohm, half of it through the 3 ohm bar
+    assert float(found["Rwire_GTP"][3]) == pytest.approx(1.75, abs=1e-3)
 
     # two fingers of 5 um by 0.15 um, both ends contacted: 48.2 * (5 / 12 + 0.11 / 2) / 0.15 / 2
-    assert found["RX0_gate"][1:3] == ["G_wiring", "X0_gate"]
-    assert abs(float(found["RX0_gate"][3]) - 75.78) < 0.1
-    assert devices(target)["X0"].startswith("X0 D X0_gate mid VSS ")
+    assert found["RXP1_gate"][1:3] == ["GP_wiring", "XP1_gate"]
+    assert float(found["RXP1_gate"][3]) == pytest.approx(75.78, abs=0.1)
+    assert scale_terms(found["RXP1_gate"]) == {"sw_rp1": 1.0}
+    assert devices(target)["XP1"].startswith("XP1 mid XP1_gate VSS_GP VSS ")
 
 
-def test_gate_resistance_one_end(tmp_path):
-    print("merge_fingers: fingers contacted at one end")
-    result, target = gate_merge(tmp_path, CASES / "gate_network.spice", "--gate-ends", "1")
+@pytest.mark.parametrize("swap", [False, True], ids=["p_longer", "n_longer"])
+def test_ground_wiring_splits_by_side(tmp_path, swap):
+    print(f"merge_fingers: ground net shared by two sides, sides swapped {swap}")
+    network = (CASES / "wiring_network.spice").read_text()
+    own = {"GP": 2.0, "GN": 3.0}
+    if swap:
+        own = {"GP": 3.0, "GN": 2.0}
+        network = network.replace("VSS.n0 VSS.n1 2", "VSS.n0 VSS.n1 3").replace("VSS.n0 VSS.n2 3", "VSS.n0 VSS.n2 2")
+    result, target = wiring_merge(tmp_path, network)
     assert result.returncode == 0
+    found = resistors(target)
 
-    # 48.2 * (5 / 3 + 0.11) / 0.15 / 2
-    assert abs(float(resistors(target)["RX2_gate"][3]) - 285.5) < 0.5
+    # the 5 ohm diffusion pieces are left to the transistor model
+    assert found["Rsd_VSS"][1:3] == ["VSS", "VSS_wiring"]
+    assert float(found["Rsd_VSS"][3]) == pytest.approx(1.0, abs=1e-3)
+    assert scale_terms(found["Rsd_VSS"]) == pytest.approx({"sw_sky130_fd_pr__res_generic_m4_rs": 1.0}, abs=1e-4)
+    for side in ("GP", "GN"):
+        assert found[f"Rsd_VSS_{side}"][1:3] == ["VSS_wiring", f"VSS_{side}"]
+        assert float(found[f"Rsd_VSS_{side}"][3]) == pytest.approx(own[side], abs=1e-3)
+    listed = devices(target)
+    assert listed["XP1"].split()[3] == "VSS_GP"
+    assert listed["XN1"].startswith("XN1 midn GN VSS_GN VSS ")
+    assert listed["XD"].startswith("XD VSS VSS VSS VSS ")
 
 
-def test_gate_network_missing_fails(tmp_path):
-    print("merge_fingers: missing gate network")
-    result, target = gate_merge(tmp_path, tmp_path / "absent.spice")
+def test_drain_wiring_and_corner_report(tmp_path):
+    print("merge_fingers: drain net of one side, and its value at the kit's high and low corners")
+    kit = Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+    result, target = wiring_merge(tmp_path, None, None, "--corners", str(kit / "parameters_res_high.spice"),
+                                  str(kit / "parameters_res_low.spice"))
+    assert result.returncode == 0
+    found = resistors(target)
+    assert float(found["Rsd_DP"][3]) == pytest.approx(0.7, abs=1e-3)
+    assert devices(target)["XT1"].startswith("XT1 DP_wiring XT1_gate mid VSS ")
+
+    # 0.5 ohm of metal 5 (0.0275, 0.032, 0.022) and 0.2 ohm of via4 (3.41, 6.623, 1.373)
+    high = 0.5 * 0.032 / 0.0275 + 0.2 * 6.623 / 3.41
+    low = 0.5 * 0.022 / 0.0275 + 0.2 * 1.373 / 3.41
+    assert f"Rsd_DP: 0.7000 ohm, {high:.4f} high, {low:.4f} low" in result.stdout
+
+
+def test_finger_with_one_gate_end_fails(tmp_path):
+    print("merge_fingers: a finger whose gate reaches the wiring at one end only")
+    network = (CASES / "wiring_network.spice").read_text().replace("R_poly_6 GP.t1 GP.n2 800\n", "")
+    result, target = wiring_merge(tmp_path, network)
     assert result.returncode != 0
+    assert "XP2" in result.stderr and "at 1 end" in result.stderr
     assert not target.exists()
 
 
-def test_gate_network_garbled_fails(tmp_path):
-    print("merge_fingers: garbled gate network")
-    network = tmp_path / "garbled.spice"
-    network.write_text((CASES / "gate_network.spice").read_text().replace("R1 G.n0 G.n1 4", "R1 G.n0 G.n1 4x"))
-    result, target = gate_merge(tmp_path, network)
+def test_finger_with_a_dead_end_fails(tmp_path):
+    print("merge_fingers: a finger whose second gate end leads nowhere")
+    network = (CASES / "wiring_network.spice").read_text().replace("R_licon_2 GP.n0 GP.n2 4", "R_licon_2 GP.n9 GP.n2 4")
+    result, target = wiring_merge(tmp_path, network)
     assert result.returncode != 0
-    assert "line 9" in result.stderr
+    assert "at 1 end" in result.stderr
     assert not target.exists()
 
 
-def test_gate_network_open_fails(tmp_path):
-    print("merge_fingers: gate network with a branch cut off")
-    network = tmp_path / "open.spice"
-    network.write_text((CASES / "gate_network.spice").read_text().replace("R1 G.n0 G.n1", "R1 G.n9 G.n1"))
-    result, target = gate_merge(tmp_path, network)
+def test_wiring_missing_fails(tmp_path):
+    print("merge_fingers: missing wiring extraction")
+    folder = write_wiring(tmp_path / "wiring", (CASES / "wiring_network.spice").read_text())
+    (folder / "via2_lowered" / "pa_core_wiring.spice").unlink()
+    target = tmp_path / "merged.spice"
+    result = merge(CASES / "wiring_fingers.spice", target, "--wiring", str(folder))
+    assert result.returncode != 0
+    assert "via2_lowered" in result.stderr
+    assert not target.exists()
+
+
+def test_wiring_garbled_fails(tmp_path):
+    print("merge_fingers: garbled resistor in a stepped extraction")
+    result, target = wiring_merge(tmp_path, None, "metal1_raised")
+    assert result.returncode != 0
+    assert "metal1_raised" in result.stderr and "line 9" in result.stderr
+    assert not target.exists()
+
+
+def test_wiring_steps_garbled_fails(tmp_path):
+    print("merge_fingers: steps file with a layer missing")
+    folder = write_wiring(tmp_path / "wiring", (CASES / "wiring_network.spice").read_text())
+    steps = folder / "steps.txt"
+    steps.write_text(steps.read_text().replace("metal5 100 110 90\n", ""))
+    result = merge(CASES / "wiring_fingers.spice", tmp_path / "merged.spice", "--wiring", str(folder))
+    assert result.returncode != 0
+    assert "no step for metal5" in result.stderr
+
+
+def test_wiring_open_fails(tmp_path):
+    print("merge_fingers: ground network with a finger cut off")
+    network = (CASES / "wiring_network.spice").read_text().replace("VSS.t2 VSS.n2 5", "VSS.t2 VSS.n7 5")
+    result, target = wiring_merge(tmp_path, network)
     assert result.returncode != 0
     assert "not connected" in result.stderr
     assert not target.exists()
 
 
-def test_gate_network_of_other_netlist_fails(tmp_path):
-    print("merge_fingers: gate network of another netlist")
-    network = tmp_path / "other.spice"
-    network.write_text((CASES / "gate_network.spice").read_text().replace("B.", "Q."))
-    result, target = gate_merge(tmp_path, network)
+def test_wiring_of_other_netlist_fails(tmp_path):
+    print("merge_fingers: wiring of a net the netlist does not drive")
+    network = (CASES / "wiring_network.spice").read_text().replace("DP", "DN")
+    result, target = wiring_merge(tmp_path, network)
     assert result.returncode != 0
-    assert "drives no transistor" in result.stderr
+    assert "reaches no transistor" in result.stderr
     assert not target.exists()
