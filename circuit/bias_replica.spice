@@ -122,11 +122,11 @@ XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 
 * soft-start preset
 * Hold the integrator at VP until the drains swing, so every burst starts
-* below its target. VP lies a reference current's drop under VA, so it sits
-* near the operating point at the fast corners, where the integrator settles
-* highest, and above it at the slow ones.
-XRP1 VA VP VSS sky130_fd_pr__res_high_po W=0.35 L=34   ; about 0.65 V at the reference current
-XMPN VP IREF_BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* below its target. VP lies a low-threshold pmos drop under VA. It rises with
+* temperature, as the integrator's operating point with 3 dB more drive does, and
+* stays under the level at which the drive at the fast cold corner vanishes.
+XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRVP VP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; REL at VDDL opens it, which lies above VP at every corner
 
 * differential swing detector
@@ -153,7 +153,7 @@ XMS12 VGB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.
 * release latch
 * The latch runs from EN_DRV_L, so it holds no node at VDDA and is cleared
 * whenever en_drv is low. X is precharged from EN_DRV_LB to start released-off.
-XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=250   ; trips at about 1.5 times the detector's idle current
+XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=350   ; trips at about 1.3 times the detector's idle current
 XMXP EN_DRV_LB EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3   ; integrates the detector over several cycles
 XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
