@@ -32,20 +32,21 @@ logic:
 saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
 
 # The node lists name the merged core's own nodes (its inner gates among them), as the benches simulate it.
-# The drive bench also saves the bottom devices' currents.
+# The drive bench also saves the bottom devices' currents. The core's devices sit behind its drain wiring,
+# so the drain ports that the measures read are named.
 CORE := $(BUILD)/layout/pa_core_merged.spice
 
 $(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/stack.py $(CORE)
 	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --stack xdut.dp,xdut.dn
 
 $(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/burst_disturb.spice: bench/burst_disturb.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/rail.spice: bench/rail.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice

@@ -167,8 +167,20 @@ foreach entry $tracks(1) {
 set ring_x [expr {$track_outer + 0.7}]
 set ring_y [expr {$yc(7) + $finger_half + 1.95}]
 set edge_x [expr {$ring_x + 2.0}]
-set drain_x [expr {$edge_x + 3.5}]
-set drain_width 3.0
+set edge_width 6.0
+set drain_x [expr {$edge_x + 4.6}]
+set drain_width 5.0
+
+# Metal 5 stripes by net, from the bottom up, split at the middle of the channels with 1.6 um between
+set middles {}
+foreach row {0 1 2 4 5 6} {
+    lappend middles [expr {($yc($row) + $yc([expr {$row + 1}])) / 2}]
+}
+lassign $middles m1 m2 m3 m5 m6 m7
+set stripes [list VSS [expr {-$ring_y}] [expr {$m1 - 0.8}] DP [expr {$m1 + 0.8}] [expr {$m2 - 0.8}] \
+    DN [expr {$m2 + 0.8}] [expr {$m3 - 0.8}] VSS [expr {$m3 + 0.8}] [expr {$m5 - 0.8}] \
+    DN [expr {$m5 + 0.8}] [expr {$m6 - 0.8}] DP [expr {$m6 + 0.8}] [expr {$m7 - 0.8}] \
+    VSS [expr {$m7 + 0.8}] $ring_y]
 
 # Gate bar width beyond the unit's own 0.29 um, to cut its resistance along the row
 set bar_outer [expr {$finger_half + 0.86}]
@@ -276,11 +288,18 @@ proc plate {y1 y2} {
 }
 
 # Channel strap on metal 3 across the array, with via2 onto its plate
+# The via2 is drawn in blocks a finger pair apart, because Magic's resistance extraction takes one
+# contact area as one node and would send every finger's current along the plate to its middle.
 proc strap {x1 y1 x2 y2 plate_y1 plate_y2} {
-    global array_edge
+    global array_edge pitch
     rect m3 $x1 $y1 $x2 $y2
+    set step [expr {2 * $pitch}]
+    set blocks [expr {int(floor((2 * $array_edge - 0.3) / $step))}]
     foreach {low high} [over_fingers [expr {max($y1, $plate_y1)}] [expr {min($y2, $plate_y2)}]] {
-        cut via2 [expr {-$array_edge}] $low $array_edge $high 0.15
+        for {set block 0} {$block < $blocks} {incr block} {
+            set left [expr {-$array_edge + 0.15 + $block * $step}]
+            rect via2 $left [expr {$low + 0.15}] [expr {$left + $step - 0.36}] [expr {$high - 0.15}]
+        }
     }
 }
 
@@ -387,21 +406,25 @@ proc ground_strap {y1 y2 plate_y1 plate_y2 exit_width} {
     }
 }
 
-# A drain's run carries a whole row's current, so its ends sit on pads as tall as the channel, which
-# hold five via4 cuts at 2.49 mA each and enough via3 cuts at 0.48 mA each.
-proc drain_strap {net y1 y2 plate_y1 plate_y2 channel_y1 channel_y2} {
-    global landing_x1 landing_x2 array_edge drain_x drain_width
+# A drain's strap rises at its landing and at the islands across the array to the drain's metal 5 stripe
+proc drain_strap {net y1 y2 plate_y1 plate_y2} {
+    global landing_x1 landing_x2 array_edge
     set sign [expr {$net eq "DP" ? -1 : 1}]
     strap [expr {-$sign * $array_edge}] $y1 [expr {$sign * $landing_x2}] $y2 $plate_y1 $plate_y2
     landing $sign $y1 $y2
-    rect m5 [expr {$sign * $landing_x1}] $y1 [expr {$sign * ($drain_x + $drain_width)}] $y2
-    foreach {x1 x2} [list $landing_x1 $landing_x2 $drain_x [expr {$drain_x + $drain_width}]] {
-        foreach layer {m3 m4 m5} {
-            rect $layer [expr {$sign * $x1}] $channel_y1 [expr {$sign * $x2}] $channel_y2
+    lassign [stripe_overlap $y1 $y2] via_y1 via_y2
+    rect via4 [expr {$sign * ($landing_x1 + 0.2)}] $via_y1 [expr {$sign * ($landing_x2 - 0.2)}] $via_y2
+}
+
+# Height where a strap's rectangle lies under its metal 5 stripe, inset for the via4 enclosures
+proc stripe_overlap {y1 y2} {
+    global stripes
+    foreach {net low high} $stripes {
+        if {$y1 < $high && $y2 > $low} {
+            return [list [expr {max($y1 + 0.2, $low + 0.35)}] [expr {min($y2 - 0.2, $high - 0.35)}]]
         }
-        cut via3 [expr {$sign * $x1}] $channel_y1 [expr {$sign * $x2}] $channel_y2
-        cut via4 [expr {$sign * $x1}] $channel_y1 [expr {$sign * $x2}] $channel_y2 0.2
     }
+    error "no stripe over $y1 $y2"
 }
 
 set outer_exit 2.5
@@ -416,24 +439,20 @@ foreach channel {1 3 5 7} {
 foreach {channel lower upper} {2 DP DN 6 DN DP} {
     set middle [expr {($yc([expr {$channel - 1}]) + $yc($channel)) / 2}]
     lassign $plate($channel) y1 y2
-    drain_strap $lower $y1 [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}] $y1 $y2
-    drain_strap $upper [expr {$middle + 0.3}] $y2 [expr {$middle + 0.2}] $y2 $y1 $y2
+    drain_strap $lower $y1 [expr {$middle - 0.3}] $y1 [expr {$middle - 0.2}]
+    drain_strap $upper [expr {$middle + 0.3}] $y2 [expr {$middle + 0.2}] $y2
 }
 
-# Drain pins join their two channels at the outer edge
-set drain_y1 [expr {($yc(1) + $yc(2)) / 2 - 4.0}]
-set drain_y2 [expr {($yc(5) + $yc(6)) / 2 + 4.0}]
-foreach sign {-1 1} {
-    rect m3 [expr {$sign * $drain_x}] $drain_y1 [expr {$sign * ($drain_x + $drain_width)}] $drain_y2
-}
-
-# Join the mid channels of each side on metal 4, P over the inner columns and N over the outer ones,
-# all over the same height so that both sides see the same crossings
+# Join the mid channels of each side on a metal 4 strip down the middle of each column, P over the inner
+# columns and N over the outer ones, all over the same height so that both sides see the same crossings.
+# The mid channels carry no current between them, so the strips are narrow and leave metal 4 islands
+# between them for the ground and drain straps to rise to metal 5.
 set mid_y1 [lindex $plate(1) 0]
 set mid_y2 [lindex $plate(7) 1]
+set mid_half 0.75
 for {set col 0} {$col < $columns} {incr col} {
-    set x1 [expr {$xc($col) - $unit_half + 0.1}]
-    set x2 [expr {$xc($col) + $unit_half - 0.1}]
+    set x1 [expr {$xc($col) - $mid_half}]
+    set x2 [expr {$xc($col) + $mid_half}]
     rect m4 $x1 $mid_y1 $x2 $mid_y2
     set joined [expr {$col == 0 || $col == $columns - 1 ? {3 5} : {1 7}}]
     foreach channel $joined {
@@ -442,11 +461,85 @@ for {set col 0} {$col < $columns} {incr col} {
     }
 }
 
-# Ground edge straps on metal 4, which carry the pin
+# Spans between the mid strips, from one landing to the other
+set island_x [list [expr {-$landing_x2}]]
+for {set col 0} {$col < $columns} {incr col} {
+    lappend island_x [expr {$xc($col) - $mid_half - 0.45}] [expr {$xc($col) + $mid_half + 0.45}]
+}
+lappend island_x $landing_x2
+
+# Island of metal 4 over a strap's rectangle, between the mid strips, with via3 below and via4 above
+proc islands {y1 y2 {x_low -1000} {x_high 1000}} {
+    global island_x
+    lassign [stripe_overlap $y1 $y2] via_y1 via_y2
+    foreach {x1 x2} $island_x {
+        set x1 [expr {max($x1, $x_low)}]
+        set x2 [expr {min($x2, $x_high)}]
+        if {$x2 - $x1 < 1.2} {
+            continue
+        }
+        rect m4 $x1 $y1 $x2 $y2
+        cut via3 $x1 $y1 $x2 $y2
+        rect via4 [expr {$x1 + 0.2}] $via_y1 [expr {$x2 - 0.2}] $via_y2
+    }
+}
+
+# Outer ground channels lie beyond the mid strips, so their metal 4 runs the whole strap
+foreach {y1 y2} [list [expr {$yc(0) - $finger_half - 1.45}] [expr {$yc(0) - 0.2}] \
+        [expr {$yc(7) + 0.2}] [expr {$yc(7) + $finger_half + 1.45}]] {
+    lassign [stripe_overlap $y1 $y2] via_y1 via_y2
+    rect m4 [expr {-$landing_x2}] $y1 $landing_x2 $y2
+    cut via3 [expr {-$landing_x2}] $y1 $landing_x2 $y2
+    rect via4 [expr {-$landing_x2 + 0.2}] $via_y1 [expr {$landing_x2 - 0.2}] $via_y2
+}
+islands {*}$plate(4)
+foreach {channel lower upper} {2 DP DN 6 DN DP} {
+    set middle [expr {($yc([expr {$channel - 1}]) + $yc($channel)) / 2}]
+    lassign $plate($channel) y1 y2
+    foreach {net low high} [list $lower $y1 [expr {$middle - 0.3}] $upper [expr {$middle + 0.3}] $y2] {
+        if {$net eq "DP"} {
+            islands $low $high -1000 $array_edge
+        } else {
+            islands $low $high [expr {-$array_edge}] 1000
+        }
+    }
+}
+
+# Metal 5 stripes over the array: ground over the bottom rows and drains over the top rows. Ground runs
+# over both edge straps and drops onto them, and each drain runs to its own bar beyond the edge strap.
+set stripe_x [expr {$edge_x + 3.0}]
+foreach {net low high} $stripes {
+    switch $net {
+        VSS {rect m5 [expr {-$stripe_x}] $low $stripe_x $high
+             foreach sign {-1 1} {
+                 rect via4 [expr {$sign * ($edge_x + 0.2)}] [expr {$low + 0.35}] [expr {$sign * ($stripe_x - 0.35)}] [expr {$high - 0.35}]
+             }}
+        DP {rect m5 [expr {-$drain_x - $drain_width}] $low $array_edge $high}
+        DN {rect m5 [expr {-$array_edge}] $low [expr {$drain_x + $drain_width}] $high}
+    }
+}
+
+# Drain bars join each drain's two stripes, with a pin tab outside the bar at each stripe
+set bar_y [expr {-[lindex $stripes 4]}]
+set drain_tabs [list [expr {$yc(1) - 2.5}] [expr {$yc(1) + 2.5}] [expr {$yc(6) - 2.5}] [expr {$yc(6) + 2.5}]]
+foreach sign {-1 1} {
+    rect m5 [expr {$sign * $drain_x}] [expr {-$bar_y}] [expr {$sign * ($drain_x + $drain_width)}] $bar_y
+    foreach {y1 y2} $drain_tabs {
+        rect m5 [expr {$sign * ($drain_x + $drain_width)}] $y1 [expr {$sign * ($drain_x + $drain_width + 2.0)}] $y2
+    }
+}
+
+# Ground edge straps on metal 4, with a pin tab outside each at the height of each ground stripe
+set ground_middle [expr {$yc(7) + (0.2 + $finger_half + 1.45) / 2}]
+set ground_tabs [list [expr {-$ground_middle - 2.5}] [expr {-$ground_middle + 2.5}] -2.5 2.5 \
+    [expr {$ground_middle - 2.5}] [expr {$ground_middle + 2.5}]]
 foreach sign {-1 1} {
     set x1 [expr {$sign * $edge_x}]
-    set x2 [expr {$sign * ($edge_x + 3.0)}]
+    set x2 [expr {$sign * ($edge_x + $edge_width)}]
     rect m4 $x1 [expr {-$ring_y - 1.7}] $x2 [expr {$ring_y + 1.7}]
+    foreach {y1 y2} $ground_tabs {
+        rect m4 $x2 $y1 [expr {$sign * ($edge_x + $edge_width + 2.0)}] $y2
+    }
 }
 
 # Give the substrate ring its own way to the edge straps, apart from the source straps
@@ -559,13 +652,17 @@ foreach {net sign} {GTP -1 GTN 1} {
 
 # Ports in the schematic's order
 foreach sign {-1 1} {
-    pin VSS metal4 [expr {$sign * ($edge_x + 3.0)}] [expr {-$ring_y - 1.7}] [expr {$sign * $edge_x}] [expr {$ring_y + 1.7}] 1
+    foreach {y1 y2} $ground_tabs {
+        pin VSS metal4 [expr {$sign * ($edge_x + $edge_width)}] $y1 [expr {$sign * ($edge_x + $edge_width + 2.0)}] $y2 1
+    }
 }
 pin GP metal4 -1.0 [lindex $bottom_bus(GP) 0] 1.0 [lindex $bottom_bus(GP) 1] 2
 pin GN metal4 -1.0 [lindex $bottom_bus(GN) 0] 1.0 [lindex $bottom_bus(GN) 1] 3
 pin VCAS metal2 -1.0 [expr {$y_res + 3.1}] 1.0 [expr {$y_res + 4.9}] 4
-pin DP metal3 [expr {-$drain_x - $drain_width}] $drain_y1 [expr {-$drain_x}] $drain_y2 5
-pin DN metal3 $drain_x $drain_y1 [expr {$drain_x + $drain_width}] $drain_y2 6
+foreach {y1 y2} $drain_tabs {
+    pin DP metal5 [expr {-$drain_x - $drain_width - 2.0}] $y1 [expr {-$drain_x - $drain_width}] $y2 5
+    pin DN metal5 [expr {$drain_x + $drain_width}] $y1 [expr {$drain_x + $drain_width + 2.0}] $y2 6
+}
 
 # Write, then check, because the full DRC style loads its own CIF output style
 select top cell

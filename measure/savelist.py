@@ -31,7 +31,7 @@ def top_level(deck):
     return nodes - {"0", "gnd"}, sources
 
 
-def save_lines(deck, cells, drains=()):
+def save_lines(deck, cells, drains=(), extra=()):
     netlist = read_netlist(deck)
 
     # take the cells' own definitions first, as signoff puts them ahead of the deck
@@ -42,6 +42,9 @@ def save_lines(deck, cells, drains=()):
         raise MeasureError(f"{deck} holds no thin-oxide device")
     nodes, sources = top_level(deck)
     nodes |= {node for device in devices for node in (device.drain, device.gate, device.source)}
+
+    # Keep the drains by name, because the merged core's devices sit behind their wiring
+    nodes |= set(drains) | set(extra)
     nodes.discard("0")
     say(f"{len(devices)} devices, {len(nodes)} nodes to save")
     currents = []
@@ -73,6 +76,8 @@ def main(argv=None):
     parser.add_argument("--stack", metavar="DRAINS",
                         help="drain nodes of the output stacks, separated by commas, whose bottom-device currents "
                              "are saved too")
+    parser.add_argument("--nodes", metavar="NODES",
+                        help="more nodes to save, separated by commas (the drain ports that a measure reads)")
     options = parser.parse_args(argv)
     output = Path(options.output)
     cells = options.cells
@@ -84,7 +89,8 @@ def main(argv=None):
         if not output.exists():
             output.write_text("")
         drains = [name.strip().lower() for name in (options.stack or "").split(",") if name.strip()]
-        lines = save_lines(options.deck, cells, drains)
+        extra = [name.strip().lower() for name in (options.nodes or "").split(",") if name.strip()]
+        lines = save_lines(options.deck, cells, drains, extra)
     except (MeasureError, OSError) as error:
         fail(str(error))
         return 1

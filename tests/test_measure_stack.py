@@ -166,3 +166,15 @@ def test_save_list_names_bottom_currents(tmp_path):
     lines = savelist.save_lines(deck, [tmp_path / "cells.spice"], ["dp", "dn"])
     currents = sorted(line for line in lines if "@m" in line)
     assert currents == sorted(f".save {current_name(device)[2:-1]}" for device in ("xb1p", "xb2p", "xbn"))
+
+
+def test_save_list_keeps_drains_behind_wiring(tmp_path):
+    print("stack: the node list keeps the drain ports when the devices sit on the wiring nodes")
+    (tmp_path / "cells.spice").write_text(WIRED_CELLS)
+    deck = tmp_path / "run.sp"
+    deck.write_text(STACK_DECK)
+    lines = savelist.save_lines(deck, [tmp_path / "cells.spice"], ["dp", "dn"], ["vcas"])
+    for node in ("dp", "dn", "xdut.dp_wiring", "xdut.dn_wiring", "vcas"):
+        assert f".save v({node})" in lines
+    currents = sorted(line for line in lines if "@m" in line)
+    assert currents == sorted(f".save {current_name(device)[2:-1]}" for device in ("xb1p", "xb2p", "xbn"))
