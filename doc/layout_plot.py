@@ -15,7 +15,7 @@ NOTE_LAYER = (1000, 0)
 
 # Layers drawn, as GDS layer/datatype: diffusion, tap, poly, li, metals, MIM, pin labels and the notes added here
 SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44),
-         (69, 5), (70, 5), (71, 5), NOTE_LAYER}
+         (72, 20), (69, 5), (70, 5), (71, 5), (72, 5), NOTE_LAYER}
 
 # Device of each unit row, from the bottom up, as layout/pa_core.tcl places them
 ROWS = ["bottom P", "top P", "top N", "bottom N", "bottom N", "top N", "top P", "bottom P"]

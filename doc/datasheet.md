@@ -106,7 +106,7 @@ The lines come from the Verilog-A model and the dots from the transistors (extra
 
 The burst and drive plots are made by `make plots` from the waveforms of the CI run named in `README.md`, with the output stage extracted from its layout and every other block from its schematic.
 
-![Output stage layout, 74.3 by 111.2 um](plots/layout.png)
+![Output stage layout, 84.5 by 111.2 um](plots/layout.png)
 
 The layout is drawn by `layout/pa_core.tcl` and pictured by `$PYTHON_EXE doc/layout_plot.py REVISION` (KLayout's Python), which names the revision in the title.
 

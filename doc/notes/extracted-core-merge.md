@@ -4,7 +4,7 @@ Magic extracts every finger of `pa_core` as its own transistor (w = 5 um), 544 w
 
 ## Build
 
-`make core_netlist` (part of `make all`) runs these steps (the gate-resistance step is described in `pa-core-layout.md`):
+`make core_netlist` (part of `make all`) runs these steps (the wiring-resistance steps are described in `wiring-resistance.md`):
 
 1. `signoff extract -D core_netlist= --to build/layout/magic signoff/burst_driver.toml pa_core` writes Magic's flat netlist to `build/layout/magic/pa_core.spice`. The variable must be cleared, because with the `extracted` key set, `signoff extract` copies the project's own netlist in place of Magic's.
 2. `layout/merge_fingers.py --most-fingers 32` writes `build/layout/pa_core_merged.spice`.
