@@ -33,6 +33,7 @@ saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/wake_
 
 # The node lists name the merged core's own nodes (its inner gates among them), as the benches simulate it.
 # The drive bench also saves the bottom devices' currents, and the drive and wake benches the swing loop's devices.
+# The core's devices sit behind its drain wiring, so the drain ports that the measures read are named.
 CORE := $(BUILD)/layout/pa_core_merged.spice
 LOOP := xdut.xbias.int,xdut.xbias.xmf4,xdut.xbias.xmb
 
@@ -40,16 +41,16 @@ $(BUILD)/save/drive.spice: bench/drive.sp $(wildcard circuit/*.spice) measure/sa
 	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --stack xdut.dp,xdut.dn --loop $(LOOP)
 
 $(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/loop.py $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --loop $(LOOP)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --nodes xdut.dp,xdut.dn --loop $(LOOP)
 
 $(BUILD)/save/wake_rf_hi.spice: bench/wake_rf_hi.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/loop.py $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --loop $(LOOP)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --nodes xdut.dp,xdut.dn --loop $(LOOP)
 
 $(BUILD)/save/burst_disturb.spice: bench/burst_disturb.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
-	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/rail.spice: bench/rail.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice
