@@ -125,7 +125,7 @@ XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 * below its target. VP lies a low-threshold pmos drop under VA. It rises with
 * temperature, as the integrator's operating point with 3 dB more drive does, and
 * stays under the level at which the drive at the fast cold corner vanishes.
-XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; VP about 1.28 V at ff_cold, between the drive that a 3 dB higher source overshoots from and the one that the detector misses
 XRVP VP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; REL at VDDL opens it, which lies above VP at every corner
 
@@ -160,7 +160,7 @@ XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 
 XMIN REL X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLX X REL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRR REL EN_DRV_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCREL REL VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+XCREL REL VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6   ; XMPS opens over some 10 ns, so the loop leaves its preset gently
 XMIP2 NREL REL EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN2 NREL REL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

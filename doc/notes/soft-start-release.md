@@ -1,0 +1,50 @@
+# Soft start released by drain swing
+
+## Design
+
+Until the drains swing, the swing loop's integrator INT is held at a preset VP and the error amplifier's inputs are shorted, so the amplifier cannot pull INT off it. VP lies one low-threshold pmos drop (XMVP, diode-connected at a few uA) under the local rail VA. At the fast corners, where the integrator settles highest, VP sits a little above the settled level with 3 dB more drive, so the steal device holds the pre-driver's drive below its target. At the slow corners VP lies further above the settled level, and the drive starts lower. Its drop falls with temperature, as the integrator's settled level with 3 dB more drive rises, so it tracks ff_hot and ff_cold alike.
+
+The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. The detectors pull on node X, which a 350 kohm resistor from EN_DRV_L holds up. X integrates their excess current on a small MIM, so the swing must last several cycles. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
+
+| Node | Level before the release | Level after it |
+| --- | --- | --- |
+| X | near VDDL less the detectors' idle drop | VSS |
+| REL | VSS | VDDL |
+| NREL | VDDL after en_drv, VSS before | VSS |
+| INT | VP through XMPS | set by the loop |
+
+The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_DRV_LB through the diode-connected XMXP, so the latch cannot set in the first ns after en_drv. The devices on VA that the soft start adds are the divider XMVP and XRVP and the switch XMPS, whose terminals stay within a pmos drop of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
+
+The floor follower XMF4 now takes its drain from VAF, which follows VA through 20 kohm and 0.8 pF. This answers the review's D5, where XMF4 held the whole rail for a moment as the header opened. The floor lift from EN_DRV_LB through XRSL and CSF was removed. The floor is now only the loop's lower limit.
+
+The quiet bench prints `release_v`, the highest level of REL from en_drv on, and the row soft_start_held asks for at most 0.2 V. The footer's closing rings the tanks in common mode, which the detector rejects.
+
+## Failures met
+
+1. A preset that stole a fixed share of the replica current through a mirror (XMPT, sampled onto a hold capacitor at en_drv) and a detector whose source taps returned to VSS through 100 kohm. The rectified current lifted the source taps to 0.17 V, so the detector never fired at ff_cold and the output stayed at 6.69 dBm (wake_rf, ff_cold, run `w1_wrf_ffc`).
+2. With the source taps at 10 kohm the release worked, but the mirror's share did not carry over the corners. At ss_hot XMP5 runs in triode, so the drive bench's operating point put VB_PRE at 0.27 V, the drains carried no swing and the loop was never released (drive, ss_hot, −82.5 dBm, run `w2_drv_ssh`). At ff_cold the preset left VB_PRE above its settled level, and after the release the first cycles reached 2.109 V (wake_rf) and 2.310 V (wake_rf_hi).
+3. A floor lift held until the release (0.44 of VDDL) cannot lift INT far enough at ff_cold. The follower XMF4 runs out of headroom under VA, so INT stopped at 1.17 V against 1.30 V settled with +3 dBm, and wake_rf_hi read 2.051 V (run `w5_wrfhi_ffc`). The lifted VF2 also rested at 1.90 V across XMS10.
+4. A preset from a standard pmos drop gave VP = 0.54 V at ff_cold, because that device's threshold is near 1 V (run `w6_wrf_ffc`, 2.095 V).
+5. A preset that lay a fixed resistor drop under VA (34 kohm at the reference current) met every row at ff_cold but fell with temperature, so with +3 dBm at ff_hot the drive started far above its target and wake_rf_hi read 2.115 V (run `r1_wake_rf_hi_ff_hot`).
+
+A sweep with INT forced from a source (drive deck, estimated core) shows why the preset window is narrow at ff_cold:
+
+| Corner and drive | INT | Drain peak | Drain swing amplitude |
+| --- | --- | --- | --- |
+| ss_hot, 0 dBm | 0.9 V | 2.378 V | 1.065 V |
+| ss_hot, 0 dBm | 1.1 V | 2.220 V | 0.880 V |
+| ss_hot, 0 dBm | 1.3 V | 1.767 V | 0.237 V |
+| ff_cold, 0 dBm | 1.30 V | 2.330 V | 0.532 V |
+| ff_cold, 0 dBm | 1.36 V | 1.992 V | 0.014 V |
+| ff_cold, +3 dBm | 1.20 V | 3.356 V | 1.641 V |
+| ff_cold, +3 dBm | 1.30 V | 3.198 V | 1.538 V |
+| ff_cold, +3 dBm | 1.36 V | 2.052 V | 0.102 V |
+| ff_cold, +3 dBm | 1.40 V | 1.983 V | 0.004 V |
+
+At ff_cold the steal device takes nearly all of XMP5's current between 1.30 and 1.36 V, and the class-C stage stops conducting. A preset above about 1.33 V leaves nothing for the detector at 0 dBm (run `w12_wake_rf_ff_cold`, −7.3 dBm), and one below about 1.30 V lets a drive 3 dB high start above its target. The preset kept lies near 1.30 V there. A lower detector threshold (350 kohm instead of 180 kohm, taps of 4 um instead of 3 um) widened the window at 0 dBm.
+
+6. Twice the error amplifier's tail current made the loop overshoot after the release at ff_cold (3.25 V drain peak against 3.10 V settled, run `w8_wrfhi_ffc`), so the tail stayed at 20 uA.
+
+## Results
+
+(filled from the final runs below)
