@@ -11,18 +11,19 @@ Vddl vddl_src vss {vddl}
 Rddl vddl_src vddl 0.1
 
 * bias enables at 20 ns, cleared one 52 MHz cycle after the drive enable
-Vbias_l bias_l_src vss pwl(0 0 20n 0 20.1n {vddl} 419.2n {vddl} 419.3n 0)
-Vbias_lb bias_lb_src vss pwl(0 {vddl} 20n {vddl} 20.1n 0 419.2n 0 419.3n {vddl})
-Vbias_h bias_h_src vss pwl(0 0 20n 0 20.1n {vdd} 419.2n {vdd} 419.3n 0)
-Vbias_hb bias_hb_src vss pwl(0 {vdd} 20n {vdd} 20.1n 0 419.2n 0 419.3n {vdd})
+Vbias_l bias_l_src vss pwl(0 0 20n 0 20.1n {vddl} 719.2n {vddl} 719.3n 0)
+Vbias_lb bias_lb_src vss pwl(0 {vddl} 20n {vddl} 20.1n 0 719.2n 0 719.3n {vddl})
+Vbias_h bias_h_src vss pwl(0 0 20n 0 20.1n {vdd} 719.2n {vdd} 719.3n 0)
+Vbias_hb bias_hb_src vss pwl(0 {vdd} 20n {vdd} 20.1n 0 719.2n 0 719.3n {vdd})
 Rbias_l bias_l_src en_bias_l 1k
 Rbias_lb bias_lb_src en_bias_lb 1k
 Rbias_h bias_h_src en_bias_h 1k
 Rbias_hb bias_hb_src en_bias_hb 1k
 
-* drive enable 120 ns after the bias
-Vdrv_l drv_l_src vss pwl(0 0 140n 0 140.1n {vddl} 400n {vddl} 400.1n 0)
-Vdrv_lb drv_lb_src vss pwl(0 {vddl} 140n {vddl} 140.1n 0 400n 0 400.1n {vddl})
+* Hold the drive enable for 560 ns, because at ss_cold the loop winds up from
+* its preset for about 300 ns.
+Vdrv_l drv_l_src vss pwl(0 0 140n 0 140.1n {vddl} 700n {vddl} 700.1n 0)
+Vdrv_lb drv_lb_src vss pwl(0 {vddl} 140n {vddl} 140.1n 0 700n 0 700.1n {vddl})
 Rdrv_l drv_l_src en_drv_l 1k
 Rdrv_lb drv_lb_src en_drv_lb 1k
 
@@ -44,6 +45,6 @@ Rln rfout_n 0 50
 .control
 set num_threads=1
 set filetype=binary
-tran 10p 470n 0 10p
+tran 10p 770n 0 10p
 write waves.raw
 .endc

@@ -20,8 +20,8 @@ Rbias_lb bias_lb_src en_bias_lb 1k
 Rbias_h bias_h_src en_bias_h 1k
 Rbias_hb bias_hb_src en_bias_hb 1k
 
-* Hold the drive enable for 560 ns, because the loop winds in from its preset
-* for up to 400 ns at the slow corners with 3 dB more drive.
+* Hold the drive enable for 560 ns, because at ss_cold the loop winds up from
+* its preset for about 300 ns.
 Vdrv_l drv_l_src vss pwl(0 0 140n 0 140.1n {vddl} 700n {vddl} 700.1n 0)
 Vdrv_lb drv_lb_src vss pwl(0 {vddl} 140n {vddl} 140.1n 0 700n 0 700.1n {vddl})
 Rdrv_l drv_l_src en_drv_l 1k
