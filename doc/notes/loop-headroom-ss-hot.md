@@ -30,7 +30,17 @@ At 36 um INT barely leaves its floor, so 40 um (1.25 times the current) was kept
 
 ## Results
 
-(filled from the final runs below)
+One `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run a corner, on the merged core of the `core-rc` branch (revision ec64cfa, gate, ground and drain wiring at the corner's resistor values), with the soft start of `soft-start-release.md`. The +3 dBm headroom comes from wake_rf_hi.
+
+| Corner | pout_dbm | pae_pct | vstress_v | loop_floor_mv | loop_clamp_mv | loop_floor_mv at +3 dBm | loop_clamp_mv at +3 dBm |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 12.37 | 32.4 | 1.666 | 629 | 307 | 831 | 123 |
+| ss_cold | 11.39 | 31.0 | 1.658 | 448 | 423 | 655 | 236 |
+| ss_hot | 10.96 | 27.9 | 1.549 | 461 | 365 | 748 | 109 |
+| ff_cold | 13.35 | 35.3 | 1.906 | 715 | 371 | 823 | 270 |
+| ff_hot | 13.05 | 31.1 | 1.846 | 672 | 349 | 998 | 49 |
+
+The loop regulates at every corner at both drive levels. The least headroom is below the clamp at ff_hot with +3 dBm (49 mV). Conduction stays at 173 degrees or less and the stack's sharing at 0.094 V or less (ss_cold). The loopstep bench gives 19.3% ringing at ff_cold (6.2% before, against the 20% row) and 0% at ss_hot, because the wider pair raises the loop's gain at the fast corners.
 
 ## Loop speed at ss_hot
 
@@ -38,4 +48,4 @@ At ss_hot the plant is compressed, so the error at the detector stays at about 3
 
 ## Core resistance
 
-The runs above use an estimate of the core's resistance at the kit's high values: a copy of the merged netlist with every gate resistor scaled by 1.25 and 0.2 ohm of source wiring under each side's bottom devices (0.75 and 0.15 ohm at the fast corners). It lives only in the build folder.
+The attempts above use an estimate of the core's resistance at the kit's high values: a copy of the merged netlist with every gate resistor scaled by 1.25 and 0.2 ohm of source wiring under each side's bottom devices (0.75 and 0.15 ohm at the fast corners). It lives only in the build folder. The results come from the `core-rc` netlist.
