@@ -4,7 +4,7 @@
 
 Until the drains swing, the swing loop's integrator INT is held at a preset VP and the error amplifier's inputs are shorted, so the amplifier cannot pull INT off it. VP lies one low-threshold pmos drop (XMVP, diode-connected at a few uA) under the local rail VA. At the fast corners, where the integrator settles highest, VP sits a little above the settled level with 3 dB more drive, so the steal device holds the pre-driver's drive below its target. At the slow corners VP lies further above the settled level, and the drive starts lower. Its drop falls with temperature, as the integrator's settled level with 3 dB more drive rises, so it tracks ff_hot and ff_cold alike.
 
-The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. The detectors pull on node X, which a 350 kohm resistor from EN_DRV_L holds up. X integrates their excess current on a small MIM, so the swing must last several cycles. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
+The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. The detectors pull on node X, which a 350 kohm resistor from EN_DRV_L holds up. X integrates their excess current on a small MIM, so the swing must last several cycles. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. REL rises over some 10 ns on XCREL, so XMPS lets go of INT gradually. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
 
 | Node | Level before the release | Level after it |
 | --- | --- | --- |
@@ -13,7 +13,7 @@ The release comes from a differential swing detector. Two small MIM taps on each
 | NREL | VDDL after en_drv, VSS before | VSS |
 | INT | VP through XMPS | set by the loop |
 
-The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_DRV_LB through the diode-connected XMXP, so the latch cannot set in the first ns after en_drv. The devices on VA that the soft start adds are the divider XMVP and XRVP and the switch XMPS, whose terminals stay within a pmos drop of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
+The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_DRV_LB through the diode-connected XMXP, so the latch cannot set in the first ns after en_drv. The devices on VA that the soft start adds are XMVP and XRVP, which set VP, and the switch XMPS, whose source and drain stay within a few hundred mV of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
 
 The floor follower XMF4 now takes its drain from VAF, which follows VA through 20 kohm and 0.8 pF. This answers the review's D5, where XMF4 held the whole rail for a moment as the header opened. The floor lift from EN_DRV_LB through XRSL and CSF was removed. The floor is now only the loop's lower limit.
 
@@ -64,3 +64,7 @@ The wake at ss_cold with +3 dBm is long (188.7 ns) because the preset lies under
 XMF4's drain now lags VA, so at the wake it reads at most 1.90 V (ff_cold). At the return to sleep VF2 is emptied while VAF still holds its charge, and XMF4's |Vgd| reads 1.901 V at 719.4 ns in wake_rf at ff_cold, within the 1.93 V budget.
 
 The burst bench was not run on this circuit, so burst.wake_ns and burst.vstress_v have no figure for it yet.
+
+## Planted fault
+
+The loop divider fault (`tests/faults/loop_divider_swapped.patch`, applied unchanged to a copy of this circuit) still fails wake_rf_stress: wake_rf at ff_cold reads 2.133 V on an output-stage device, with the integrator at 148 mV above its floor and 15.18 dBm of output.
