@@ -79,7 +79,7 @@ XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCR REFH VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * Short the detector to its reference until en_drv, so the integrator holds
-* its lifted floor while the dividers still settle from VDDA.
+* its preset while the dividers still settle from VDDA.
 XMSH HOLD EN_DRV_LB REFH VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Keep the short after en_drv until the release, so the amplifier does not pull
@@ -125,7 +125,7 @@ XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 * below its target. VP lies a low-threshold pmos drop under VA. It rises with
 * temperature, as the integrator's operating point with 3 dB more drive does, and
 * stays under the level at which the drive at the fast cold corner vanishes.
-XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; VP about 1.28 V at ff_cold, between the drive that a 3 dB higher source overshoots from and the one that the detector misses
+XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; VP about 1.28 V at ff_cold, a window of some 30 mV there
 XRVP VP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; REL at VDDL opens it, which lies above VP at every corner
 
@@ -152,7 +152,8 @@ XMS12 VGB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.
 
 * release latch
 * The latch runs from EN_DRV_L, so it holds no node at VDDA and is cleared
-* whenever en_drv is low. X is precharged from EN_DRV_LB to start released-off.
+* whenever en_drv is low. X is precharged from EN_DRV_LB, so the latch
+* cannot set while EN_DRV_L rises.
 XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=350   ; trips at about 1.3 times the detector's idle current
 XMXP EN_DRV_LB EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3   ; integrates the detector over several cycles
@@ -160,7 +161,7 @@ XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 
 XMIN REL X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLX X REL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRR REL EN_DRV_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCREL REL VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6   ; XMPS opens over some 10 ns, so the loop leaves its preset gently
+XCREL REL VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6   ; XMPS opens over about 15 ns, so the loop leaves its preset gently
 XMIP2 NREL REL EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN2 NREL REL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

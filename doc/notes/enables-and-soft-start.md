@@ -21,6 +21,8 @@ The replica gate of XMP5 is fed through 20 kohm (XRPP), so its fall at the refer
 
 ## Soft start
 
+The floor lift described here was replaced by a preset that the drains' differential swing releases (`soft-start-release.md`). EN_DRV_LB no longer lifts VFB, and XRSL and XCSF were removed. The text below records the lift as it was.
+
 The integrator floor is the follower XMF4 from the two-diode stack at VF2. The bottom of that stack (VFB) is returned to VSS through 40 kohm, and a 120 kohm resistor feeds it from EN_DRV_LB. While en_bias is high and en_drv is low, EN_DRV_LB lifts VFB, and with it the floor, by a third of VDDL since XRSL was shortened to 80 um (a quarter before). The error amplifier winds the integrator down onto this raised floor, so at en_drv the steal device holds the drive well below its target. When en_drv rises, EN_DRV_LB falls and the lift decays through 0.8 pF with a time constant of about 25 ns. The drive then rises as fast as the lift decays, or as fast as the loop allows once the drains reach their target, whichever is slower. Because the lift is a floor and not a switch, the drive stays low for about 20 ns even when the RF arrives after en_drv. A fall of en_drv with en_bias still high (a reset mid-burst or a dip in burst_en) lifts the floor again with the same time constant, which has not been simulated. The amplifier is not switched off during the wake; the raised floor holds the integrator against it.
 
 In burst the floor's 1 uA flows through 30 kohm, so the floor sits about 30 mV higher than in the first circuit.
