@@ -50,6 +50,10 @@ At ss_hot the plant is compressed, so the error at the detector stays at about 3
 
 The attempts above use an estimate of the core's resistance at the kit's high values: a copy of the merged netlist with every gate resistor scaled by 1.25 and 0.2 ohm of source wiring under each side's bottom devices (0.75 and 0.15 ohm at the fast corners). It lives only in the build folder. The results come from the `core-rc` netlist.
 
+## Mismatch at ss_hot
+
+Eight mismatch samples of the drive bench at ss_hot (`--samples 8`, same netlist) give 10.73 to 11.02 dBm against the 10.3 dBm row, PAE 27.3 to 28.0%, loop_floor_mv 383 to 583 and loop_clamp_mv 243 to 435, and a drain-peak sigma of 8.7 mV.
+
 ## Gate-resistance cost
 
 With the loop regulating at ss_hot, `make gate-cost` gives 10.957 dBm with the drawn gates' resistance and 11.044 dBm with every gate resistor shorted, a cost of 0.086 dB against the 0.15 dB budget (PAE 27.9% and 28.6%). On the `core-rc` netlist with the 32 um pair the cost was 0.48 dB, because the pre-driver then ran at its highest drive and could not make up the swing that the resistance takes. The pending row on the cost was removed.
