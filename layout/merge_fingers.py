@@ -549,7 +549,7 @@ def at_values(shares, values):
 def wire(items, found, sheet, extension):
     """Feed the merged devices through the wiring of their gate, ground and drain nets.
 
-    Return the new items, and by resistor name its value and layer shares.
+    Return the new items, and by resistor name its layer shares in ohm.
     """
     output = []
     written = {}
@@ -566,7 +566,7 @@ def wire(items, found, sheet, extension):
     used = set()
     for item in items:
         if isinstance(item, Group):
-            drain, gate, source, body = item.first.nets
+            gate = item.first.nets[1]
             if gate.lower() in by_net and gate.upper() in GATE_NETS:
                 inner = f"{gate}_wiring"
                 if gate.lower() not in used:
