@@ -28,7 +28,7 @@ Rdrv_lb drv_lb_src en_drv_lb 1k
 Xreference vdda 0 en_bias_l en_bias_lb en_bias_h en_bias_hb iref_pre iref_bias ref_beta
 
 * load
-Xbias vdda 0 en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb iref_pre iref_bias vdda vdda vb_pre vg_c vcas bias_replica
+Xbias vdda 0 en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb iref_pre iref_bias vdda vdda 0 0 vb_pre vg_c vcas bias_replica
 
 * measure
 .control

@@ -1,5 +1,5 @@
 * Replica bias and swing loop
-.subckt bias_replica VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB EN_DRV_L EN_DRV_LB IREF_PRE IREF_BIAS DP DN VB_PRE VG_C VCAS
+.subckt bias_replica VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB EN_DRV_L EN_DRV_LB IREF_PRE IREF_BIAS DP DN INP INN VB_PRE VG_C VCAS
 
 * local rail
 XMhead VA HG VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=45.16 ps=60.32 ; 300 uA with little drop at ss_cold
@@ -121,10 +121,10 @@ XRSF VFB VFS VSS sky130_fd_pr__res_high_po W=0.35 L=40
 XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; no floor current in sleep
 
 * soft-start preset
-* Hold the integrator at VP until the drains swing, so every burst starts
-* below its target. VP lies a low-threshold pmos drop under VA. It rises with
-* temperature, as the integrator's operating point with 3 dB more drive does, and
-* stays under the level at which the drive at the fast cold corner vanishes.
+* Hold the integrator at VP until the drains or the input swing, so every burst
+* starts below its target. VP lies a low-threshold pmos drop under VA. It rises
+* with temperature, as the integrator's operating point with 3 dB more drive does,
+* and stays near the level at which the drive at the fast cold corner vanishes.
 XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; VP about 1.28 V at ff_cold, a window of some 30 mV there
 XRVP VP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; REL at VDDL opens it, which lies above VP at every corner
@@ -149,6 +149,21 @@ XMDB VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 p
 XMD1 X GTP STN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 X GTN STP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS12 VGB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input swing detector
+* Release on the drive at the input as well as on the drain swing, because a
+* mismatch sample whose preset leaves no drive gives the drains nothing to show. Each device sees
+* one input's gate tap against the other input's source tap, like the drain pair.
+XCIG1 INP GIP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCIS1 INN SIN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCIG2 INN GIN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCIS2 INP SIP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XRGIP VGB GIP VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRGIN VGB GIN VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRSIP SIP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRSIN SIN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XMI1 X GIP SIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; a twentieth of the drain pair's idle current, so the trip level barely moves
+XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release latch
 * The latch runs from EN_DRV_L, so it holds no node at VDDA and is cleared
@@ -202,4 +217,6 @@ CWX2 X VSS 3f
 CWRL REL VSS 3f
 CWVP VP VSS 3f
 CWNR NREL VSS 3f
+CWGI GIP VSS 2f
+CWGJ GIN VSS 2f
 .ends bias_replica

@@ -11,7 +11,7 @@
 
 * reference and bias
 Xref VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB IREF_PRE IREF_BIAS ref_beta
-Xbias VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB EN_DRV_L EN_DRV_LB IREF_PRE IREF_BIAS DP DN VB_PRE VG_C VCAS bias_replica
+Xbias VDDA VSS EN_BIAS_L EN_BIAS_LB EN_BIAS_H EN_BIAS_HB EN_DRV_L EN_DRV_LB IREF_PRE IREF_BIAS DP DN RFIN_P RFIN_N VB_PRE VG_C VCAS bias_replica
 
 * signal path
 Xpre VDDA VSS EN_DRV_L RFIN_P RFIN_N VB_PRE VG_C GP GN predriver

@@ -143,7 +143,7 @@ def bias_deck(setting):
 Vdda{index} vdda_src{index} 0 {{vsupply}}
 Rdda{index} vdda_src{index} vdda{index} 0.1
 Xref{index} vdda{index} 0 en_bias_l en_bias_lb en_bias_h en_bias_hb iref_pre{index} iref_bias{index} ref_beta
-Xbias{index} vdda{index} 0 en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb iref_pre{index} iref_bias{index} dp{index} dn{index} vb_pre{index} vg_c{index} vcas{index} bias_replica
+Xbias{index} vdda{index} 0 en_bias_l en_bias_lb en_bias_h en_bias_hb en_drv_l en_drv_lb iref_pre{index} iref_bias{index} dp{index} dn{index} 0 0 vb_pre{index} vg_c{index} vcas{index} bias_replica
 Vdp{index} dp{index} 0 dc {{vsupply}} sin({{vsupply}} {{{share}*vsupply}} {RF:.6g} 0 0 0)
 Vdn{index} dn{index} 0 dc {{vsupply}} sin({{vsupply}} {{{share}*vsupply}} {RF:.6g} 0 0 180)
 CWVG{index} vg_c{index} 0 20f
