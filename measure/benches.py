@@ -18,6 +18,7 @@ ENABLE_SWING_V = 0.5
 WAKE_BAND_DB = 1.0
 SETTLE_BAND_DB = 0.1
 NOISE_FLOOR_DB = 0.001
+SLEEP_HALVES_LIMIT = 0.05
 QUIET_FLOOR_V = 1e-12
 
 
@@ -188,6 +189,32 @@ def clock_window(start, stop, period, what):
     return stop - count * period, stop
 
 
+def settled_sleep(waves, specs, start, stop, clock):
+    """Sleep current of the whole clock cycles from start to stop, once its two halves agree."""
+    count = math.floor((stop - start) / clock + 1e-9)
+    count -= count % 2
+    if count < 2:
+        raise MeasureError(f"sleep current: {ns(stop - start)} from {ns(start)} holds fewer than two whole clock "
+                           f"cycles of {ns(clock)}, so the window has no two halves of whole cycles to compare")
+    begin, middle = stop - count * clock, stop - count // 2 * clock
+    say(f"sleep current: {count} whole clock cycles, {ns(begin)} to {ns(stop)}, in two halves")
+
+    # compare the halves
+    first, _ = supplies(waves, specs, begin, middle)
+    second, _ = supplies(waves, specs, middle, stop)
+    mean = 0.5 * (first + second)
+    if not mean > 0:
+        raise MeasureError(f"sleep current: the supplies deliver {mean * 1e6:.4g} uA over {ns(begin)} to "
+                           f"{ns(stop)}, which is no sleep current")
+    step = (second - first) / mean
+    say(f"sleep current halves: {first * 1e6:.4g} uA, then {second * 1e6:.4g} uA ({step:+.2%} of their mean)")
+    if abs(step) > SLEEP_HALVES_LIMIT:
+        raise MeasureError(f"unsettled sleep current: {second * 1e6:.4g} uA over {ns(middle)} to {ns(stop)} against "
+                           f"{first * 1e6:.4g} uA over {ns(begin)} to {ns(middle)}, {step:+.2%} of their mean, over "
+                           f"the {SLEEP_HALVES_LIMIT:.0%} limit")
+    return mean, step
+
+
 def burst(options):
     waves = load(options)
     period = 1.0 / (options.rf_ghz * 1e9)
@@ -215,15 +242,20 @@ def burst(options):
     # average burst and sleep currents
     idd_start, idd_stop = clock_window(awake, reading.stop, clock, "burst current")
     burst_current, _ = supplies(waves, options.supply, idd_start, idd_stop)
-    sleep_start, sleep_stop = clock_window(fall + options.sleep_delay_ns * 1e-9, waves.stop, clock, "sleep current")
-    sleep_current, _ = supplies(waves, options.supply, sleep_start, sleep_stop)
+    if options.no_sleep:
+        say("sleep current not read (--no-sleep)")
+    else:
+        sleep_current, sleep_step = settled_sleep(waves, options.supply, fall + options.sleep_delay_ns * 1e-9,
+                                                  waves.stop, clock)
 
     worst, blocks = stress.device_stress(waves, folder(options) / options.deck)
 
     figure("pout_dbm", reading.pout_dbm)
     figure("wake_ns", wake * 1e9)
     figure("idd_ma", burst_current * 1e3)
-    figure("sleep_ua", sleep_current * 1e6)
+    if not options.no_sleep:
+        figure("sleep_ua", sleep_current * 1e6)
+        figure("sleep_halves_pct", sleep_step * 100)
     figure("vstress_v", worst.volts)
     for block, result in sorted(blocks.items()):
         figure(stress.figure_name(block), result.volts)

@@ -41,7 +41,7 @@ def edge(time, at, width=100e-12):
 
 
 def burst_columns(tau=15e-9, sleep_after=300e-9 + 3.5 / CLOCK, invert=False, sleep_sign=1.0,
-                  pa_peak=2.2, sequencer_peak=1.9):
+                  pa_peak=2.2, sequencer_peak=1.9, sleep_slope=0.0):
     time = time_axis(FALL + sleep_after, per_cycle=24)
     enable = 1.8 * (edge(time, RISE) - edge(time, FALL))
     if invert:
@@ -60,6 +60,10 @@ def burst_columns(tau=15e-9, sleep_after=300e-9 + 3.5 / CLOCK, invert=False, sle
     supply_a = np.where(running, BURST_A + 5e-3 * np.sin(2 * math.pi * RF * time), np.where(tail, 1e-3, SLEEP_A))
     supply_d = np.where(running, BURST_D + 20e-6 * clock, 1.5e-6 + 2e-6 * (1 + clock))
     supply_d = np.where(time > FALL + 250e-9, sleep_sign * supply_d, supply_d)
+
+    # Sleep current drifting at a constant slope, centred on the middle of the last four clock cycles.
+    middle = FALL + sleep_after - 2 / CLOCK
+    supply_d += np.where(time > FALL + 300e-9, sleep_slope * (time - middle), 0.0)
     return {
         "time": time,
         "v(burst_en)": enable,
@@ -89,6 +93,7 @@ def test_known_burst(tmp_path, measure, tau):
     assert found["wake_ns"] == pytest.approx(expected_wake(tau) * 1e9, abs=0.55 * PERIOD * 1e9)
     assert found["idd_ma"] == pytest.approx((BURST_A + BURST_D) * 1e3, rel=1e-4)
     assert found["sleep_ua"] == pytest.approx((SLEEP_A + SLEEP_D) * 1e6, abs=0.005)
+    assert found["sleep_halves_pct"] == pytest.approx(0.0, abs=0.05)
 
 
 @pytest.mark.parametrize("pa_peak, sequencer_peak", [(2.2, 1.9), (1.9, 2.2)], ids=["pa_worst", "sequencer_worst"])
@@ -111,12 +116,36 @@ def test_swapped_enable_edge_fails(tmp_path, measure):
     assert not outcome.figures
 
 
-def test_sleep_without_whole_clock_cycle_fails(tmp_path, measure):
-    print("burst: a record that ends 10 ns into the sleep window must fail")
-    folder = write_folder(tmp_path, burst_columns(sleep_after=310e-9), deck=DECK, cells=CELLS)
+@pytest.mark.parametrize("cycles", [0.5, 1.5], ids=["half_cycle", "one_cycle"])
+def test_sleep_window_too_short_fails(tmp_path, measure, cycles):
+    print(f"burst: a sleep window of {cycles} clock cycles has no two halves and must fail")
+    folder = write_folder(tmp_path, burst_columns(sleep_after=300e-9 + cycles / CLOCK), deck=DECK, cells=CELLS)
     outcome = measure("burst", "--dir", folder)
     assert outcome.code != 0
-    assert "sleep current" in outcome.err and "no whole clock cycle" in outcome.err
+    assert "sleep current" in outcome.err and "fewer than two whole clock cycles" in outcome.err
+    assert "sleep_ua" not in outcome.figures
+
+
+def sleep_slope(step):
+    """Slope that makes the second half of a four-cycle window differ by step from the first."""
+    return step * (SLEEP_A + SLEEP_D) / (2 / CLOCK)
+
+
+def test_settled_sleep_reads_the_window_mean(tmp_path, measure):
+    print("burst: a sleep current drifting 2% between the halves of a four-cycle window passes")
+    columns = burst_columns(sleep_after=300e-9 + 4.5 / CLOCK, sleep_slope=sleep_slope(0.02))
+    found = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS)).figures
+    assert found["sleep_ua"] == pytest.approx((SLEEP_A + SLEEP_D) * 1e6, abs=0.005)
+    assert found["sleep_halves_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("step", [0.08, -0.08], ids=["rising", "falling"])
+def test_unsettled_sleep_fails(tmp_path, measure, step):
+    print(f"burst: halves of the sleep window {step:+.0%} apart must fail")
+    columns = burst_columns(sleep_after=300e-9 + 4.5 / CLOCK, sleep_slope=sleep_slope(step))
+    outcome = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
+    assert outcome.code != 0
+    assert "unsettled sleep current" in outcome.err and f"{step:+.2%}" in outcome.err
     assert "sleep_ua" not in outcome.figures
 
 
@@ -134,3 +163,12 @@ def test_unsettled_burst_fails(tmp_path, measure):
     outcome = measure("burst", "--dir", folder)
     assert outcome.code != 0
     assert "unsettled record" in outcome.err
+
+
+def test_no_sleep_reads_no_sleep_current(tmp_path, measure):
+    print("burst: --no-sleep reads the burst of a record that ends 10 ns into the sleep window")
+    folder = write_folder(tmp_path, burst_columns(sleep_after=310e-9), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder, "--no-sleep")
+    assert outcome.code == 0
+    assert outcome.figures["pout_dbm"] == pytest.approx(POUT_DBM, abs=0.01)
+    assert "sleep_ua" not in outcome.figures and "sleep_halves_pct" not in outcome.figures
