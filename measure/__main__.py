@@ -57,8 +57,10 @@ def parser():
                      help="the read window ends this long before the enable falls (default: 5)")
     sub.add_argument("--clock-mhz", type=float, default=52.0, help="clock frequency in MHz (default: 52)")
     sub.add_argument("--sleep-delay-ns", type=float, default=300.0,
-                     help="sleep current is read from this long after the enable falls, in whole clock cycles "
-                          "whose two halves must agree within 5%% (default: 300)")
+                     help="the sleep window starts this long after the enable falls at the earliest (default: 300)")
+    sub.add_argument("--sleep-cycles", type=int, default=4,
+                     help="sleep current is read over this even number of whole clock cycles at the end of the "
+                          "record, whose two halves must agree within 5%% (default: 4)")
     sub.add_argument("--no-sleep", action="store_true",
                      help="read no sleep current, for a record that ends before the IP has settled asleep")
 

@@ -189,15 +189,15 @@ def clock_window(start, stop, period, what):
     return stop - count * period, stop
 
 
-def settled_sleep(waves, specs, start, stop, clock):
-    """Sleep current of the whole clock cycles from start to stop, once its two halves agree."""
-    count = math.floor((stop - start) / clock + 1e-9)
-    count -= count % 2
-    if count < 2:
-        raise MeasureError(f"sleep current: {ns(stop - start)} from {ns(start)} holds fewer than two whole clock "
-                           f"cycles of {ns(clock)}, so the window has no two halves of whole cycles to compare")
-    begin, middle = stop - count * clock, stop - count // 2 * clock
-    say(f"sleep current: {count} whole clock cycles, {ns(begin)} to {ns(stop)}, in two halves")
+def settled_sleep(waves, specs, earliest, stop, clock, cycles):
+    """Sleep current of the last whole clock cycles before stop, once its two halves agree."""
+    if cycles < 2 or cycles % 2:
+        raise MeasureError(f"sleep current: a window of {cycles} clock cycles has no two halves of whole cycles")
+    begin, middle = stop - cycles * clock, stop - cycles // 2 * clock
+    if begin < earliest - 1e-9 * clock:
+        raise MeasureError(f"sleep current: {ns(stop - earliest)} from {ns(earliest)} to the end of the record holds "
+                           f"fewer than {cycles} whole clock cycles of {ns(clock)}")
+    say(f"sleep current: {cycles} whole clock cycles, {ns(begin)} to {ns(stop)}, in two halves")
 
     # compare the halves
     first, _ = supplies(waves, specs, begin, middle)
@@ -246,7 +246,7 @@ def burst(options):
         say("sleep current not read (--no-sleep)")
     else:
         sleep_current, sleep_step = settled_sleep(waves, options.supply, fall + options.sleep_delay_ns * 1e-9,
-                                                  waves.stop, clock)
+                                                  waves.stop, clock, options.sleep_cycles)
 
     worst, blocks = stress.device_stress(waves, folder(options) / options.deck)
 

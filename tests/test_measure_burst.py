@@ -40,7 +40,7 @@ def edge(time, at, width=100e-12):
     return np.clip((time - at) / width, 0.0, 1.0)
 
 
-def burst_columns(tau=15e-9, sleep_after=300e-9 + 3.5 / CLOCK, invert=False, sleep_sign=1.0,
+def burst_columns(tau=15e-9, sleep_after=300e-9 + 4.5 / CLOCK, invert=False, sleep_sign=1.0,
                   pa_peak=2.2, sequencer_peak=1.9, sleep_slope=0.0):
     time = time_axis(FALL + sleep_after, per_cycle=24)
     enable = 1.8 * (edge(time, RISE) - edge(time, FALL))
@@ -116,14 +116,22 @@ def test_swapped_enable_edge_fails(tmp_path, measure):
     assert not outcome.figures
 
 
-@pytest.mark.parametrize("cycles", [0.5, 1.5], ids=["half_cycle", "one_cycle"])
+@pytest.mark.parametrize("cycles", [0.5, 3.5], ids=["half_cycle", "three_cycles"])
 def test_sleep_window_too_short_fails(tmp_path, measure, cycles):
-    print(f"burst: a sleep window of {cycles} clock cycles has no two halves and must fail")
+    print(f"burst: a record that ends {cycles} clock cycles into the sleep window must fail")
     folder = write_folder(tmp_path, burst_columns(sleep_after=300e-9 + cycles / CLOCK), deck=DECK, cells=CELLS)
     outcome = measure("burst", "--dir", folder)
     assert outcome.code != 0
-    assert "sleep current" in outcome.err and "fewer than two whole clock cycles" in outcome.err
+    assert "sleep current" in outcome.err and "fewer than 4 whole clock cycles" in outcome.err
     assert "sleep_ua" not in outcome.figures
+
+
+def test_odd_sleep_window_fails(tmp_path, measure):
+    print("burst: a sleep window of three cycles has no two halves of whole cycles and must fail")
+    folder = write_folder(tmp_path, burst_columns(), deck=DECK, cells=CELLS)
+    outcome = measure("burst", "--dir", folder, "--sleep-cycles", 3)
+    assert outcome.code != 0
+    assert "no two halves of whole cycles" in outcome.err
 
 
 def sleep_slope(step):
@@ -133,16 +141,27 @@ def sleep_slope(step):
 
 def test_settled_sleep_reads_the_window_mean(tmp_path, measure):
     print("burst: a sleep current drifting 2% between the halves of a four-cycle window passes")
-    columns = burst_columns(sleep_after=300e-9 + 4.5 / CLOCK, sleep_slope=sleep_slope(0.02))
+    columns = burst_columns(sleep_slope=sleep_slope(0.02))
     found = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS)).figures
     assert found["sleep_ua"] == pytest.approx((SLEEP_A + SLEEP_D) * 1e6, abs=0.005)
     assert found["sleep_halves_pct"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_sleep_window_is_the_end_of_the_record(tmp_path, measure):
+    print("burst: a 20 uA excess decaying over 10 ns after the wait stays out of the last four cycles")
+    columns = burst_columns(sleep_after=300e-9 + 10.5 / CLOCK)
+    time = columns["time"]
+    decay = np.where(time > FALL + 300e-9, 20e-6 * np.exp(-(time - FALL - 300e-9) / 10e-9), 0.0)
+    columns["i(vddd)"] = columns["i(vddd)"] - decay
+    found = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS)).figures
+    assert found["sleep_ua"] == pytest.approx((SLEEP_A + SLEEP_D) * 1e6, abs=0.005)
+    assert found["sleep_halves_pct"] == pytest.approx(0.0, abs=0.05)
+
+
 @pytest.mark.parametrize("step", [0.08, -0.08], ids=["rising", "falling"])
 def test_unsettled_sleep_fails(tmp_path, measure, step):
     print(f"burst: halves of the sleep window {step:+.0%} apart must fail")
-    columns = burst_columns(sleep_after=300e-9 + 4.5 / CLOCK, sleep_slope=sleep_slope(step))
+    columns = burst_columns(sleep_slope=sleep_slope(step))
     outcome = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
     assert outcome.code != 0
     assert "unsettled sleep current" in outcome.err and f"{step:+.2%}" in outcome.err
