@@ -35,6 +35,9 @@ CLr ready 0 5f
 * node list for the stress measure
 .include ../build/save/burst_disturb.spice
 
+* solver
+.option klu
+
 .control
 set num_threads=1
 set filetype=binary
