@@ -31,11 +31,13 @@ XMPD PD PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.5
 XMP VDDL PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 
 * adaptive tail, 0.3 of the pass current
-XMPS1 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPS2 NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MPS copies 0.15 of the pass current and MT1 doubles it, so the mirror's own side draws half of
+* what a one-to-one mirror would in sleep. A tenth, tripled, slowed NS enough to add 1.8 mV of
+* droop at ss and -40 C.
+XMPS NS PD VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=1 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MNS and MT1 are wide to keep them near weak inversion, because TAIL falls to about 45 mV at
 * ss and -40 C during a burst and a 2 um device left the tail current in triode there.
-XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMNS NS NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74   ; half of MT1
 XMT1 TAIL NS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * burst boost
