@@ -48,8 +48,11 @@ The bench now takes 397 s of CPU at tt, 6.6 minutes, and reads sleep_ua 3.997 uA
 | ff_hot | tail mirror halved | 105,261 (1,971) | 277,244 | 452 s | 4.431 | +1.25% |
 | ss_cold | tail mirror halved | 105,756 (2,443) | 294,486 | 541 s | 3.283 | -2.66% |
 | ss_hot | tail mirror halved | 103,711 (915) | 280,207 | 585 s | 3.548 | -3.09% |
+| ff_cold | tail mirror halved | 106,356 (2,592) | 287,053 | 460 s | 4.173 | +1.29% |
 
-The 8 CPU-minute budget is met at tt and ff_hot and missed at ss_cold and ss_hot in these runs. At the 1.41 ms an iteration of the tt run, ss_cold would take about 415 s and ss_hot about 395 s, but the ss_hot run took 2.09 ms an iteration with the machine's load average near 2, so the CPU time of one iteration is not settled either. The old bench took 303,954 iterations at tt, so the new record saves 7% of the iterations although it is 100 ns longer and ends in a settled sleep window. The rest of the saving is KLU's cheaper iteration, and a loaded machine can still take the bench past 8 minutes at the slow corners. About 300 s go to the first 540 ns (request, wake, burst and shutdown with the drive running), and each 100 ns of sleep after the drive stops costs about 33 s. A looser abstol saved only 1.3% of the iterations, which the machine's load hid, so it was not kept. The per-block stress figures of the new record agree with the old within 0.2 mV, but for ref_beta (1.6750 V against 1.6764 V, about 4 ns after the request). The logic rail has had less time to sag at the earlier request (1.391 V against 1.381 V), and the enable edges that reach ref_beta move by about 0.1 ns with it. The predriver reads 1.7023 V against 1.7022 V.
+Every corner reads a sleep window whose halves agree within 3.1%. The other figures at the four corners with the tail-mirror change match the CI run of d73cacb in `README.md` within its rounding (pout_dbm 13.24, 12.64, 11.44 and 10.61 dBm at ff_cold, ff_hot, ss_cold and ss_hot, vstress_v 1.938, 1.910, 1.634 and 1.582 V), but for the wake at ss_cold, 166.9 ns against 169.2 ns. That run carried both the new record and the tail-mirror change, which were not separated there.
+
+The 8 CPU-minute budget is met at tt, ff_hot and ff_cold and missed at ss_cold and ss_hot in these runs. At the 1.41 ms an iteration of the tt run, ss_cold would take about 415 s and ss_hot about 395 s, but the ss_hot run took 2.09 ms an iteration with the machine's load average near 2, so the CPU time of one iteration is not settled either. The old bench took 303,954 iterations at tt, so the new record saves 7% of the iterations although it is 100 ns longer and ends in a settled sleep window. The rest of the saving is KLU's cheaper iteration, and a loaded machine can still take the bench past 8 minutes at the slow corners. About 300 s go to the first 540 ns (request, wake, burst and shutdown with the drive running), and each 100 ns of sleep after the drive stops costs about 33 s. A looser abstol saved only 1.3% of the iterations, which the machine's load hid, so it was not kept. The per-block stress figures of the new record agree with the old within 0.2 mV, but for ref_beta (1.6750 V against 1.6764 V, about 4 ns after the request). The logic rail has had less time to sag at the earlier request (1.391 V against 1.381 V), and the enable edges that reach ref_beta move by about 0.1 ns with it. The predriver reads 1.7023 V against 1.7022 V.
 
 A first version of the new record started the carrier at its phase of 97.65 degrees at t = 0, which stepped the source by 0.44 V there. The pre-driver's input device then read 1.856 V at tt and 2.041 V at ff_hot at 0.27 ns. The carrier now starts on a zero crossing 0.42 ns into the record, as the old one did at t = 0.
 
