@@ -12,7 +12,7 @@ Xpackage vdda_board vddd_board vdda vddd vss package
 Vclk clk_src 0 pulse(0 {vddd} 0 100p 100p 9.515n 19.231n)
 Rclk clk_src clk 50
 
-* reset, then a burst requested just after the second clock edge
+* reset, then a burst requested just after the clock edge at 38.46 ns
 Vrst rst_src 0 pwl(0 0 20n 0 20.1n {vddd})
 Rrst rst_src rst_n 50
 Ven en_src 0 pwl(0 0 38.945n 0 39.045n {vddd} 438.845n {vddd} 438.945n 0)
