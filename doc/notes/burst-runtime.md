@@ -45,6 +45,7 @@ The bench now takes 397 s of CPU at tt, 6.6 minutes, and reads sleep_ua 3.997 uA
 | Corner | Circuit | Timepoints (rejected) | Iterations | CPU | sleep_ua | Halves |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | before | 105,150 (1,981) | 281,558 | 397 s | 3.997 | -0.61% |
+| tt | tail mirror halved | 105,137 (1,974) | 281,532 | 392 s | 3.677 | -0.55% |
 | ff_hot | tail mirror halved | 105,261 (1,971) | 277,244 | 452 s | 4.431 | +1.25% |
 | ss_cold | tail mirror halved | 105,756 (2,443) | 294,486 | 541 s | 3.283 | -2.66% |
 | ss_hot | tail mirror halved | 103,711 (915) | 280,207 | 585 s | 3.548 | -3.09% |
