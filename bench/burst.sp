@@ -15,7 +15,7 @@ Rclk clk_src clk 50
 * reset, then a burst requested just after the clock edge at 38.46 ns
 Vrst rst_src 0 pwl(0 0 20n 0 20.1n {vddd})
 Rrst rst_src rst_n 50
-Ven en_src 0 pwl(0 0 38.945n 0 39.045n {vddd} 438.845n {vddd} 438.945n 0)
+Ven en_src 0 pwl(0 0 38.945n 0 39.045n {vddd} 554.2296n {vddd} 554.3296n 0)
 Ren en_src burst_en 50
 
 * 0 dBm available from 100 ohm differential, at 153 degrees on the request edge
@@ -25,11 +25,11 @@ Rsp src_p rfin_p 50
 Rsn src_n rfin_n 50
 
 * drive stopped 100 ns after the request falls, once the chain sleeps
-* The transceiver ends its drive with the slot. A carrier of opposite phase, started 944 whole
+* The transceiver ends its drive with the slot. A carrier of opposite phase, started 1146 whole
 * cycles after the first, cancels it, so the sleep that follows needs about two Newton
 * iterations a timepoint instead of three.
-Vsp_stop src_p drive_p sin(0 0.447 1.75g 539.27357142857n 0 180)
-Vsn_stop src_n drive_n sin(0 0.447 1.75g 539.27357142857n 0 0)
+Vsp_stop src_p drive_p sin(0 0.447 1.75g 654.70214285714n 0 180)
+Vsn_stop src_n drive_n sin(0 0.447 1.75g 654.70214285714n 0 0)
 
 Xdut vdda vddd vss rfin_p rfin_n rfout_p rfout_n clk rst_n burst_en ready burst_driver
 
@@ -52,7 +52,7 @@ set filetype=binary
 * Limit the step to 9.9 ps. With 10 ps the summed time lands a few ulps short of the CLK fall
 * breakpoint at 48.077 ns, and ngspice aborts on the remaining 1e-23 s step.
 * The sleep current is read from the last four clock cycles, 484 to 561 ns after the request falls.
-tran 10p 1000n 0 9.9p
+tran 10p 1115.3846n 0 9.9p
 
 * analysis time and counts against the run-time budget
 rusage time tranpoints traniter accept rejected

@@ -127,7 +127,7 @@ XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 * and stays near the level at which the drive at the fast cold corner vanishes.
 XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; VP about 1.28 V at ff_cold, a window of some 30 mV there
 XRVP VP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; REL at VDDL opens it, which lies above VP at every corner
+XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; brings INT to VP within the wake at ss_cold; REL at VDDL opens it, which lies above VP at every corner
 
 * differential swing detector
 * Each device sees one drain's gate tap against the other drain's source tap,
@@ -170,7 +170,8 @@ XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps
 * whenever en_drv is low. X is precharged from EN_DRV_LB, so the latch
 * cannot set while EN_DRV_L rises.
 XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=350   ; trips at about 1.3 times the detector's idle current
-XMXP EN_DRV_LB EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMXP EN_DRV_LB EN_DRV_LB XQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMXQ XQ EN_BIAS_L X VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; precharge in the wake only, since in sleep XRUP would carry it into the low EN_DRV_L
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3   ; integrates the detector over several cycles
 XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN REL X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

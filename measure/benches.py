@@ -197,7 +197,7 @@ def clock_window(start, stop, period, what):
 
 
 def settled_sleep(waves, specs, earliest, stop, clock, cycles):
-    """Sleep current of the last whole clock cycles before stop, once its two halves agree."""
+    """Sleep current of the last whole clock cycles before stop, or None where its two halves disagree."""
     if cycles < 2 or cycles % 2:
         raise MeasureError(f"sleep current: a window of {cycles} clock cycles has no two halves of whole cycles")
     begin, middle = stop - cycles * clock, stop - cycles // 2 * clock
@@ -216,9 +216,10 @@ def settled_sleep(waves, specs, earliest, stop, clock, cycles):
     step = (second - first) / mean
     say(f"sleep current halves: {first * 1e6:.4g} uA, then {second * 1e6:.4g} uA ({step:+.2%} of their mean)")
     if abs(step) > SLEEP_HALVES_LIMIT:
-        raise MeasureError(f"unsettled sleep current: {second * 1e6:.4g} uA over {ns(middle)} to {ns(stop)} against "
-                           f"{first * 1e6:.4g} uA over {ns(begin)} to {ns(middle)}, {step:+.2%} of their mean, over "
-                           f"the {SLEEP_HALVES_LIMIT:.0%} limit")
+        say(f"unsettled sleep current: {second * 1e6:.4g} uA over {ns(middle)} to {ns(stop)} against "
+            f"{first * 1e6:.4g} uA over {ns(begin)} to {ns(middle)}, {step:+.2%} of their mean, over the "
+            f"{SLEEP_HALVES_LIMIT:.0%} limit, so no sleep current is printed")
+        return None, step
     return mean, step
 
 
@@ -265,8 +266,10 @@ def burst(options):
     figure("wake_ns", wake * 1e9)
     figure("idd_ma", burst_current * 1e3)
     if not options.no_sleep:
-        figure("sleep_ua", sleep_current * 1e6)
+        if sleep_current is not None:
+            figure("sleep_ua", sleep_current * 1e6)
         figure("sleep_halves_pct", sleep_step * 100)
+        figure("sleep_drift_pct", abs(sleep_step) * 100)
     figure("vstress_v", worst.volts)
     for block, result in sorted(blocks.items()):
         figure(stress.figure_name(block), result.volts)

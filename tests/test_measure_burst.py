@@ -145,6 +145,7 @@ def test_settled_sleep_reads_the_window_mean(tmp_path, measure):
     found = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS)).figures
     assert found["sleep_ua"] == pytest.approx((SLEEP_A + SLEEP_D) * 1e6, abs=0.005)
     assert found["sleep_halves_pct"] == pytest.approx(2.0, abs=0.05)
+    assert found["sleep_drift_pct"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_sleep_window_is_the_end_of_the_record(tmp_path, measure):
@@ -159,13 +160,15 @@ def test_sleep_window_is_the_end_of_the_record(tmp_path, measure):
 
 
 @pytest.mark.parametrize("step", [0.08, -0.08], ids=["rising", "falling"])
-def test_unsettled_sleep_fails(tmp_path, measure, step):
-    print(f"burst: halves of the sleep window {step:+.0%} apart must fail")
+def test_unsettled_sleep_prints_no_sleep_current(tmp_path, measure, step):
+    print(f"burst: halves of the sleep window {step:+.0%} apart must give no sleep current and their drift")
     columns = burst_columns(sleep_slope=sleep_slope(step))
     outcome = measure("burst", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
-    assert outcome.code != 0
-    assert "unsettled sleep current" in outcome.err and f"{step:+.2%}" in outcome.err
+    assert outcome.code == 0
+    assert "unsettled sleep current" in outcome.out and f"{step:+.2%}" in outcome.out
     assert "sleep_ua" not in outcome.figures
+    assert outcome.figures["sleep_halves_pct"] == pytest.approx(step * 100, abs=0.05)
+    assert outcome.figures["sleep_drift_pct"] == pytest.approx(abs(step) * 100, abs=0.05)
 
 
 def test_sleep_current_sign_error_fails(tmp_path, measure):
