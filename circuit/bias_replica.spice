@@ -127,6 +127,7 @@ XMSR VFS EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd
 * and stays near the level at which the drive at the fast cold corner vanishes.
 XMVP VP VP VA VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; VP about 1.28 V at ff_cold, a window of some 30 mV there
 XRVP VP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRVQ VA VP VSS sky130_fd_pr__res_high_po W=0.35 L=140   ; takes over where the pmos drop is large, which lifts VP at ss_cold toward its settled integrator
 XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   ; brings INT to VP within the wake at ss_cold; REL at VDDL opens it, which lies above VP at every corner
 
 * differential swing detector
@@ -162,16 +163,15 @@ XRGIP VGB GIP VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRGIN VGB GIN VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRSIP SIP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XRSIN SIN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XMI1 X GIP SIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; a twentieth of the drain pair's idle current, so the trip level barely moves
-XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI1 X GIP SIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; under a hundredth of the drain pair's idle current, so the trip level barely moves
+XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release latch
 * The latch runs from EN_DRV_L, so it holds no node at VDDA and is cleared
-* whenever en_drv is low. X is precharged from EN_DRV_LB, so the latch
+* whenever en_drv is low. X is precharged in the wake, so the latch
 * cannot set while EN_DRV_L rises.
-XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=350   ; trips at about 1.3 times the detector's idle current
-XMXP EN_DRV_LB EN_DRV_LB XQ VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMXQ XQ EN_BIAS_L X VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; precharge in the wake only, since in sleep XRUP would carry it into the low EN_DRV_L
+XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=250   ; trips at about twice the detectors' idle current, which the drain pair at ff_hot approaches without RF
+XMXP EN_BIAS_L EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; fed from EN_BIAS_L, so in sleep it holds X at VSS and no current flows into the low EN_DRV_L
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3   ; integrates the detector over several cycles
 XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN REL X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

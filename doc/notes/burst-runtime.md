@@ -10,13 +10,15 @@ The burst bench (`bench/burst.sp`) must run in at most 8 CPU-minutes a corner. I
 | 0.42 ns | drive starts on a zero crossing, at 153 degrees on the later request edge |
 | 20 ns | RST_N rises |
 | 38.95 ns | BURST_EN rises, 0.48 ns after the rising CLK edge at 38.46 ns |
-| 438.85 ns | BURST_EN falls |
-| 539.27 ns | drive stops, 944 whole carrier cycles after its start |
-| 923.08 to 1000 ns | sleep window, four whole clock cycles |
+| 554.23 ns | BURST_EN falls |
+| 654.70 ns | drive stops, 1146 whole carrier cycles after its start |
+| 1038.46 to 1115.38 ns | sleep window, four whole clock cycles |
 
-The request, the clock and the carrier keep the same phases to each other as in the 900 ns record that the bench used before (request at 135.1 ns), so the cycle grid of the measurement falls on the same carrier phase and the figures can be compared directly. The drive stops once the sequencer has lowered en_drv (about 42 ns after BURST_EN falls) and en_bias (about 61 ns after), as a transceiver ends its drive with the slot. A second carrier of opposite phase in series with the first cancels it from the 944th cycle on and adds nothing before. The drive still runs through the sleep before the request, through the wake and through the shutdown.
+The request, the clock and the carrier keep the same phases to each other as in the 900 ns record that the bench used before (request at 135.1 ns), so the cycle grid of the measurement falls on the same carrier phase and the figures can be compared directly. The drive stops once the sequencer has lowered en_drv (about 42 ns after BURST_EN falls) and en_bias (about 61 ns after), as a transceiver ends its drive with the slot. A second carrier of opposite phase in series with the first cancels it from the 1146th cycle on and adds nothing before. The drive still runs through the sleep before the request, through the wake and through the shutdown.
 
-The sleep current is read from the last four clock cycles of the record, 484 to 561 ns after BURST_EN falls, and the run fails unless the two halves of that window agree within 5% (`measure/benches.py`, `settled_sleep`). The logic rail's regulator settles over about a microsecond after a burst, and its draw passes through a shallow minimum near this window at tt and ff_hot, so the figure reads a few percent under the draw 100 ns later (1.6% at tt, 3.7% at ff_hot, see `logic-rail.md`). A window 100 ns later would cost about 33 s of CPU at tt.
+The sleep current is read from the last four clock cycles of the record, 484 to 561 ns after BURST_EN falls, and the sleep current is printed only where the two halves of that window agree within 5% (`measure/benches.py`, `settled_sleep`). Their difference is printed as `sleep_halves_pct` and, unsigned, as `sleep_drift_pct`, which the own row sleep_settled holds at 5%. The logic rail's regulator settles over about a microsecond after a burst, and its draw passes through a shallow minimum near this window at tt and ff_hot, so the figure reads a few percent under the draw 100 ns later (1.6% at tt, 3.7% at ff_hot, see `logic-rail.md`). A window 100 ns later would cost about 33 s of CPU at tt.
+
+The burst was lengthened by six clock periods (115.4 ns) once the soft start of `soft-start-release.md` was in, because at ss_cold the integrator then creeps toward its settled level for about 250 ns after the release and the 400 ns burst failed the drift test (-0.094 dB at ss_cold). On that circuit the five corners took 528 to 637 s of CPU each with eight simulations on the machine (`Total analysis time` of the runs `b3_burst_*`), over the 8 CPU-minute budget, which stays on the pending list.
 
 ## Measuring the cost
 

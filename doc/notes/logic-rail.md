@@ -92,6 +92,8 @@ The whole IP's sleep figure comes from the burst bench, from the last four clock
 
 The 5.61 uA of the CI run was read 300 ns after BURST_EN fell, while the RF chain's bias nodes were still discharging (VDDA carried 0.5 uA there at tt, decaying with a time constant of about 110 ns) and the regulator's draw was still falling at tt and rising at ff_hot.
 
+After the loop's soft start was merged, the regulator rang for longer than the record after a burst. In the burst bench (runs `b2_burst_tt` and `b3_burst_*`, 1115 ns record) the VDDD draw at tt fell to 1.95 uA 250 ns after the drive stopped and rose again to 4.4 uA 430 ns later, and at ff_cold it swung from 2.0 to 5.2 uA with a period of 600 to 800 ns, while VDDL moved by 10 to 20 mV. The two halves of the sleep window then differ by 7 to 13% at tt, ss_cold, ss_hot and ff_cold, so no sleep current is printed there and the own row sleep_settled fails. At ff_hot the window is settled (-0.002%) and reads 6.28 uA, over the 5 uA budget and within the locked 10 uA. The regulator's loop is slow and lightly damped in sleep, where its adaptive tail carries only a fraction of a microampere. A damped sleep loop (a larger minimum tail, or a zero on PD) was not tried.
+
 ### Attempts on the sleep current
 
 The regulator's runs are `signoff sim signoff/burst_driver.toml rail --corner C --samples 0` on the schematic, revision 0e13fd5 plus the change named. The receiver's runs are a deck of the CLK receiver alone with the synthesised sequencer as its load, ideal supplies (VDDD 1.98 V and VDDL 1.522 V at ff_hot, 1.62 V and 1.25 V at ss_cold) and the clock of the benches, outside the project. The charge is the VDDL charge a clock cycle of the receiver, averaged over nine cycles, and the delay is the worse of rise and fall.

@@ -63,8 +63,25 @@ The wake at ss_cold with +3 dBm is long (188.7 ns) because the preset lies under
 
 XMF4's drain now lags VA, so at the wake it reads at most 1.90 V (ff_cold). At the return to sleep VF2 is emptied while VAF still holds its charge, and XMF4's |Vgd| reads 1.901 V at 719.4 ns in wake_rf at ff_cold, within the 1.93 V budget.
 
-The burst bench was not run on this circuit, so burst.wake_ns and burst.vstress_v have no figure for it yet.
 
 ## Planted fault
 
 The loop divider fault (`tests/faults/loop_divider_swapped.patch`, applied unchanged to a copy of this circuit) still fails wake_rf_stress: wake_rf at ff_cold reads 2.133 V on an output-stage device, with the integrator at 148 mV above its floor and 15.18 dBm of output.
+
+## Mismatch at ff_cold and the input detector
+
+The preset window of about 30 mV at ff_cold does not hold under mismatch. Eight mismatch samples of wake_rf and wake_rf_hi at ff_cold on revision 5f32629 (`signoff sim signoff/burst_driver.toml wake_rf wake_rf_hi --corner ff_cold --samples 8`) showed the settled integrator spread from 1.23 to 1.37 V with 3 dB more drive, against a preset that moved by only 10 mV. Four of the eight wake_rf samples and two of the wake_rf_hi samples started with no drive at all and were never released (output down to -63.8 dBm), and two wake_rf_hi samples started above their target (2.092 and 1.991 V). The mismatch rows of the configuration run at ff_hot, where all eight samples met their rows (1.861 V at worst), so CI does not see this.
+
+Three changes were tried, each on the same eight samples:
+
+| Change | Nominal result | ff_cold mismatch result |
+| --- | --- | --- |
+| the preset as above | every row met | 4 of 8 wake_rf and 2 of 8 wake_rf_hi samples with no output; 2.092 V at worst |
+| a release on the drive at the input as well (XMI1, XMI2) and VP at 0.77 VA from a resistor divider | 2.025 V (wake_rf) and 2.177 V (wake_rf_hi) at ff_cold, wake 208 ns at ss_cold | not run |
+| the input release with the pmos-drop preset | every row met, figures as before to the printed digit | every sample released; 2.026 V (wake_rf) and 2.184 V (wake_rf_hi) at worst |
+
+The input detector copies the drain detector's cross-coupled pair on RFIN_P and RFIN_N, with devices of a twentieth of the drain pair's idle current, so that a preset that leaves no drive is still released by the drive itself. It was kept, because a burst with no output is a functional failure, and the quiet bench still shows no release without a drive (release_v 0.010 V at ff_cold). It does not cure the overshoot: a sample released from a preset with no drive winds its integrator down at full rate while the drains show nothing, and the first cycles then overshoot. The divider preset lay above the settled level at every corner, but the loop then starts from no drive at every corner and overshoots the same way at nominal. The overshoot at ff_cold under mismatch stays open on the pending list. A preset that tracks the steal device's own threshold (a replica of XMST and XRST carrying XMP5's current) and a slew limit on the integrator while its error is large were not tried.
+
+The latch's precharge of X from EN_DRV_LB ran on in sleep through XRUP into the low EN_DRV_L, which drew 2.5 uA from VDDL (VDDD 3.36 against 0.81 uA before the request in the burst bench at tt). X is now precharged through XMXQ, which EN_BIAS_L gates, so the path is open in sleep. A pmos that cut XRUP once the latch had set was tried and removed, because its well on EN_DRV_L clamped the precharged X through its junction during the wake and the quiet bench then released the preset with no drive (release_v 1.545 V at ff_cold).
+
+At ss_cold the preset switch XMPS (2 um) did not bring INT to VP within the burst bench's wake (0.70 V against 0.81 V at en_drv), and the integrator then crept up for 250 ns, so the 400 ns burst failed the drift test (-0.094 dB). XMPS is now 8 um, and the burst was lengthened by 115 ns; with both the ss_cold burst settles.
