@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation and without simulation, and a built revision once more (third round, at the end). The tables keep each failing case, what was done about it, and the run or test that now covers it. Status is taken from the runs of ``signoff run signoff/burst_driver.toml`` named in ``README.md``, with the output stage extracted from its layout and every other block from its schematic.
+The plan was reviewed twice before design work, by hand calculation and without simulation, and built revisions twice more (third and fourth rounds, at the end). The tables keep each failing case, what was done about it, and the run or test that now covers it. Status is taken from the runs of ``signoff run signoff/burst_driver.toml`` named in ``README.md``, with the output stage extracted from its layout and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +233,91 @@ The third round read a whole revision on which every locked row was met: its net
      - The drive bench at ss_hot was run at reltol 1e-3 and 1e-4 (``make reltol``).
      - ``doc/notes/numerical-tolerance.md``
      - done: 10.6404 and 10.6409 dBm
+
+Fourth round
+------------
+
+The fourth round read and simulated the revision of the CI run of d73cacb, on which every locked row was met at the nominal point: nominal drive, a 100 ohm load and a core with typical gate resistance and no source or drain wiring. The rows below are those that this revision answers. The status comes from the CI run named in ``README.md`` unless the row names another run. D6 and D10 to D14 (the outputs' common-mode second harmonic, the segmented layout, load mismatch and the request's synchroniser) and the plan reviewer's Q3 belong to later parts and are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 18 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - D1
+     - The slow corners simulated the core's gate network at typical resistance; the kit's high values took ss_hot from 10.64 to 10.44 dBm.
+     - high
+     - Every resistor of the merged core netlist carries its layers' shares as a ``scale`` of the kit's resistor parameters, so each corner's ``parameters_res`` file sets it (``doc/notes/wiring-resistance.md``).
+     - every RF bench at every corner; the merge's table at typical, high and low values
+     - done: GP wiring 1.60, 2.41 and 0.98 ohm at typical, high and low
+   * - D2
+     - No source or drain wiring was simulated; an extraction of it cost 0.42 dB at ss_hot.
+     - high
+     - VSS, DP and DN are extracted like the gates and reduced into the merged devices; ground and drains run on metal 5 stripes over the array with a pin tab at each stripe, and via2 is drawn in blocks.
+     - ``make wiring-cost`` (drive at ss_hot with and without the wiring)
+     - met: 0.025 dB at ss_hot (10.924 against 10.949 dBm) on d7a3f6c; 0.099 dB before the pre-driver was widened
+   * - D3
+     - The loop's integrator rested on its floor for the whole ss_hot burst, so ss_hot was open loop and drive-limited.
+     - high
+     - The pre-driver's pair and cascodes went from 32 to 40 um, the smallest width of three runs at which the loop regulates at ss_hot (``doc/notes/loop-headroom-ss-hot.md``). The drive and wake_rf_hi benches print the integrator's distance above its floor and below its clamp.
+     - own rows output_power_ss_hot, loop_floor, loop_clamp, loop_floor_hi, loop_clamp_hi; ``output_power_mismatch_ss_hot``
+     - met: ss_hot 10.92 dBm, its 8 mismatch samples at least 10.72 dBm; the integrator at least 448 mV above its floor at every corner; the gate costs 0.088 dB (``make gate-cost``)
+   * - D4
+     - The floor's lift decayed on a fixed time, so at ff_cold the first cycles reached 1.945 V, and 2.059 V with 3 dB more drive.
+     - high
+     - The integrator is held at a preset until a latch sees several cycles of differential swing on the drains or on the inputs; the preset is a low-threshold pmos drop under VA, lifted at the cold corners (``doc/notes/soft-start-release.md``).
+     - wake_rf and wake_rf_hi at every corner, drive 20 ns after en_drv; own row wake_rf_hi_stress
+     - met at nominal: wake_rf at most 1.944 V and wake_rf_hi 1.951 V (ff_cold), over the 1.93 V budget; open under mismatch at ff_cold (up to 2.184 V, outside CI, pending)
+   * - D5
+     - XMF4 held the whole local rail as the header opened (1.935 V at ff_cold).
+     - medium
+     - XMF4's drain is fed from VA through 20 kohm and 0.8 pF, which empties with VA in sleep.
+     - burst.vstress_bias_replica_v and wake_rf at ff_cold
+     - met: bias_replica at most 1.90 V in wake_rf at ff_cold
+   * - D7
+     - Sleep was read over three clock cycles while the logic rail still recovered.
+     - medium
+     - The burst bench reads sleep from the last four clock cycles of a longer record and prints it only where the two halves agree within 5%; the regulator's tail mirror was halved.
+     - own row sleep_settled; locked sleep_current at ff_hot
+     - open: settled at ff_hot only (6.25 uA, 1.2%); the regulator rings after a burst, 7.6 to 13.0% elsewhere (pending)
+   * - D8
+     - Both-end gate contacts were assumed; with one end removed every check passed.
+     - medium
+     - The merge counts every finger's contacted ends in the extracted gate network and stops below two.
+     - planted fault ``layout_gate_end_missing`` in ``signoff/pa_core.toml``
+     - caught: the build of the merged netlist stops with "not at both"
+   * - D9
+     - One ground edge strap alone carried 9.2 mA/um on met4 against 6.8.
+     - medium
+     - Edge straps of 6 um and a VSS tab at each stripe; the port table states the joins (all three VSS tabs of at least one edge, both tabs of each drain).
+     - the layout note's current table against the LEF limits (``doc/notes/pa-core-layout.md``)
+     - met with one edge joined: 3.45 mA/um at worst (the middle ground exit); currents from the earlier ff_hot run, not saved again on this layout
+   * - Q1
+     - The loop's range from ss_hot at full drive to ff_cold with +3 dBm has no room for a floor and a step-up.
+     - high
+     - No VB_PRE floor or second actuator was added; the extra drive is current, not a step-up, and both ends of the range are printed.
+     - loop_floor, loop_clamp at 0 dBm and loop_floor_hi, loop_clamp_hi at +3 dBm, every corner
+     - met at 0 and +3 dBm: at least 448 mV above the floor and 49 mV below the clamp (+3 dBm, ff_hot); the code-3 and VSWR cases are not built
+   * - Q2
+     - The footer's common-mode ring would release a single-ended swing detector with no RF.
+     - high
+     - The drain and input detectors are cross-coupled pairs (one side's gate tap against the other side's source tap), so common mode cancels.
+     - quiet bench, own row soft_start_held (release node at most 0.2 V with no drive)
+     - met: the release node stays at most 0.012 V with no drive at every corner
+   * - Q4
+     - A higher preset lengthens the ss_hot wake by the integrator's slew.
+     - high
+     - The preset lies close to each corner's settled level instead of high everywhere; no slew boost was built.
+     - burst.wake_ns at every corner, budget 180 ns
+     - within the 200 ns row, over the budget: 155 to 170 ns, and 187.4 ns at ss_hot (pending)
+   * - Q5
+     - The burst bench cannot fit its 660 ns record into 5 CPU-minutes.
+     - medium
+     - KLU, the request five clock cycles earlier and the drive stopped once the chain sleeps; the burst was then lengthened by 115 ns for ss_cold.
+     - the CPU time of each burst run (``rusage`` in its run log); CI's run-time table in ``README.md``
+     - open: 699 to 785 s a corner in CI under load (pending), CI 27.9 minutes and 156.6 CPU-minutes

@@ -27,7 +27,7 @@ Every figure in this datasheet assumes the package of the RF testbenches (`bench
 | Mode | Entered when | Bias and reference | Pre-driver | Swing loop | Supply current |
 | --- | --- | --- | --- | --- | --- |
 | Sleep | BURST_EN low, sequence ended | off, gates at their off rails, headers open | footer open | reset | a few uA |
-| Wake | BURST_EN rises | starting at once, without the clock | footer open | floor lifted, integrator held | bias only |
+| Wake | BURST_EN rises | starting at once, without the clock | footer open | integrator held at its preset | bias only |
 | Burst | the settle count has passed | on | footer closed, READY high | regulating | about 30 mA |
 
 The logic rail VDDL (about 0.78 VDDD) is made by an always-on regulator and comes up within about 1.2 us of a 1 us supply ramp. The enables stay at their sleep levels while it comes up, so a supply ramp wakes nothing.
@@ -36,11 +36,11 @@ The logic rail VDDL (about 0.78 VDDD) is made by an always-on regulator and come
 
 Hold RST_N low until both supplies are up, then release it with CLK running. The RF drive may run in sleep.
 
-To send a burst, raise BURST_EN. The reference and the bias start at once. The sequencer synchronises the request in two clock stages, counts four clock cycles and then closes the pre-driver's footer and raises READY, 115 to 135 ns after BURST_EN in the RTL and up to about 145 ns at ss_cold with the cells' delays on the logic rail. The swing loop starts from a lifted floor, so the first RF cycles run below their final drive, and the output settles within 1 dB of its final power in the wake time of the table below.
+To send a burst, raise BURST_EN. The reference and the bias start at once. The sequencer synchronises the request in two clock stages, counts four clock cycles and then closes the pre-driver's footer and raises READY, 115 to 135 ns after BURST_EN in the RTL and up to about 145 ns at ss_cold with the cells' delays on the logic rail. The swing loop holds its integrator at a preset drive below its target until it has seen several cycles of differential swing on the drains or on RFIN, so the first RF cycles run below their final drive even when the drive arrives after READY, and the output settles within 1 dB of its final power in the wake time of the table below. With the drive absent the preset is never released.
 
 BURST_EN must stay high until READY rises. A request dropped earlier ends the wake, the driver returns to sleep, and the next request gets a wake of full length.
 
-To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowers READY at the third clock edge after BURST_EN falls, and disables the bias one edge later. The sleep current in the table is read 300 ns after BURST_EN falls.
+To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowers READY at the third clock edge after BURST_EN falls, and disables the bias one edge later. The sleep current in the table is read from four clock cycles 484 to 561 ns after BURST_EN falls, and only where the two halves of that window agree within 5%, because the logic rail's regulator is still recovering from the burst before then.
 
 | Timing | Value |
 | --- | --- |
@@ -51,46 +51,54 @@ To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowe
 
 ## Electrical characteristics
 
-The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run of revision d73cacb named in `README.md` (`signoff run signoff/burst_driver.toml`), in the package, printed by `python3 doc/tables.py`. A mismatch row gives the worst of its 8 samples, and drain_peak_sigma their sigma. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
+The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run of revision d7a3f6c named in `README.md` (`signoff run signoff/burst_driver.toml`), in the package, printed by `python3 doc/tables.py`. A mismatch row gives the worst of its 8 samples, and drain_peak_sigma their sigma. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
 
 | Row | Figure | Limit | Worst | Where | View |
 | --- | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 10.64 | ss_hot | extracted core, other blocks schematic |
-| pae | drive.pae_pct | at least 15 % | 27.14 | ss_hot | extracted core, other blocks schematic |
-| device_stress | burst.vstress_v | at most 1.98 V | 1.938 | ff_cold | extracted core and sequencer cells, other blocks schematic |
-| wake_time | burst.wake_ns | at most 200 ns | 169.2 | ss_cold | extracted core and sequencer cells, other blocks schematic |
-| sleep_current | burst.sleep_ua | at most 10 uA | 5.607 | ff_hot | extracted core and sequencer cells, other blocks schematic |
-| burst_current | burst.idd_ma | at most 40 mA | 28.04 | tt | extracted core and sequencer cells, other blocks schematic |
-| function_typical | burst.pout_dbm | at least 10 dBm | 12.29 | tt | extracted core and sequencer cells, other blocks schematic |
-| function | burst.pout_dbm | at least 10 dBm | 10.61 | ss_hot | extracted core and sequencer cells, other blocks schematic |
-| reference_startup | startup.time_ns | at most 100 ns | 62.18 | ss_cold | schematic |
-| stability | quiet.pout_dbm | at most -40 dBm | -126.9 | ss_hot | extracted core, other blocks schematic |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 5.04 | ff_cold | extracted core, other blocks schematic |
-| model_agreement | model.pout_error_db | at most 1 dB | 0.7597 | ff_cold | model against extracted core |
+| output_power | drive.pout_dbm | at least 10 dBm | 10.92 | ss_hot | extracted core, other blocks schematic |
+| pae | drive.pae_pct | at least 15 % | 27.84 | ss_hot | extracted core, other blocks schematic |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.941 | ff_cold | extracted core and sequencer cells, other blocks schematic |
+| wake_time | burst.wake_ns | at most 200 ns | 187.4 | ss_hot | extracted core and sequencer cells, other blocks schematic |
+| sleep_current | burst.sleep_ua | at most 10 uA | 6.254 | ff_hot | extracted core and sequencer cells, other blocks schematic |
+| burst_current | burst.idd_ma | at most 40 mA | 27.93 | tt | extracted core and sequencer cells, other blocks schematic |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.35 | tt | extracted core and sequencer cells, other blocks schematic |
+| function | burst.pout_dbm | at least 10 dBm | 10.89 | ss_hot | extracted core and sequencer cells, other blocks schematic |
+| reference_startup | startup.time_ns | at most 100 ns | 63.15 | ss_cold | schematic |
+| stability | quiet.pout_dbm | at most -40 dBm | -128.7 | ss_hot | extracted core, other blocks schematic |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 19.16 | ff_cold | extracted core, other blocks schematic |
+| model_agreement | model.pout_error_db | at most 1 dB | 0.7979 | ff_hot | model against extracted core |
 | sequencer_bench | logic.failures | at most 0  | 0 | tt | RTL in Icarus |
 | sequencer_reset | logic.unknown_outputs | at most 0  | 0 | tt | RTL in Icarus |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 | tt | routed layout, OpenSTA |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 | tt | routed layout, OpenSTA |
 | sequencer_route | flow.route_violations | at most 0  | 0 | tt | routed layout, OpenSTA |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -51.6 | tt | extracted core, other blocks schematic |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.04 | tt | extracted core, other blocks schematic |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 3.039e-05 | ff_hot | extracted core, other blocks schematic |
-| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 11.99 | tt | extracted core, other blocks schematic |
-| pae_mismatch | drive.pae_pct | at least 15 % | 31.2 | tt | extracted core, other blocks schematic |
-| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.682 | tt | extracted core, other blocks schematic |
-| output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm | 10.56 | ss_hot | extracted core, other blocks schematic |
-| wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V | 1.882 | ff_hot | extracted core, other blocks schematic |
-| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01192 | tt | extracted core, other blocks schematic |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -50.85 | tt | extracted core, other blocks schematic |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.43 | tt | extracted core, other blocks schematic |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 4.761e-05 | ss_cold | extracted core, other blocks schematic |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.11 | tt | extracted core, other blocks schematic |
+| pae_mismatch | drive.pae_pct | at least 15 % | 31.76 | tt | extracted core, other blocks schematic |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.664 | tt | extracted core, other blocks schematic |
+| output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm | 10.72 | ss_hot | extracted core, other blocks schematic |
+| wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V | 1.854 | ff_hot | extracted core, other blocks schematic |
+| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01067 | tt | extracted core, other blocks schematic |
 | conduction | drive.conduction_deg | at most 180 deg | 173 | ff_hot | extracted core, other blocks schematic |
-| stack_sharing | drive.sharing_v | at most 0.15 V | 0.1452 | ss_cold | extracted core, other blocks schematic |
-| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.945 | ff_cold | extracted core, other blocks schematic |
+| stack_sharing | drive.sharing_v | at most 0.15 V | 0.09484 | ss_cold | extracted core, other blocks schematic |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.944 | ff_cold | extracted core, other blocks schematic |
+| output_power_ss_hot | drive.pout_dbm | at least 10.5 dBm | 10.92 | ss_hot | extracted core, other blocks schematic |
+| loop_floor | drive.loop_floor_mv | at least 20 mV | 448.1 | ss_cold | extracted core, other blocks schematic |
+| loop_clamp | drive.loop_clamp_mv | at least 20 mV | 308.1 | tt | extracted core, other blocks schematic |
+| loop_floor_hi | wake_rf_hi.loop_floor_mv | at least 20 mV | 653.7 | ss_cold | extracted core, other blocks schematic |
+| loop_clamp_hi | wake_rf_hi.loop_clamp_mv | at least 20 mV | 49.24 | ff_hot | extracted core, other blocks schematic |
+| wake_rf_hi_stress | wake_rf_hi.vstress_v | at most 1.98 V | 1.951 | ff_cold | extracted core, other blocks schematic |
+| soft_start_held | quiet.release_v | at most 0.2 V | 0.012 | ff_hot | extracted core, other blocks schematic |
+| sleep_settled | burst.sleep_drift_pct | at most 5 % | 13 | tt | extracted core and sequencer cells, other blocks schematic |
 | logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.213 | ss_cold | schematic, sequencer cells extracted |
-| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.55 | ff_hot | schematic, sequencer cells extracted |
-| logic_rail_droop | rail.droop_mv | at most 20 mV | 36.86 | ss_cold | schematic, sequencer cells extracted |
-| logic_rail_ramp | rail.ramp_us | at most 2 us | 1.157 | ss_cold | schematic, sequencer cells extracted |
-| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.832 | ff_cold | schematic, sequencer cells extracted |
+| logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.549 | ff_hot | schematic, sequencer cells extracted |
+| logic_rail_droop | rail.droop_mv | at most 20 mV | 36.54 | ss_cold | schematic, sequencer cells extracted |
+| logic_rail_ramp | rail.ramp_us | at most 2 us | 1.158 | ss_cold | schematic, sequencer cells extracted |
+| logic_sleep_current | rail.sleep_ua | at most 3 uA | 4.421 | ff_cold | schematic, sequencer cells extracted |
 | logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.1375 | ff_hot | schematic, sequencer cells extracted |
-| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.881 | ss_cold | schematic, sequencer cells extracted |
+| clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 1.884 | ss_cold | schematic, sequencer cells extracted |
 
 ## Curves
 
@@ -120,15 +128,18 @@ These items are on the pending list (`signoff/pending`) and are printed as unmet
 
 | Item | Limit or budget | Worst figure | Reason |
 | --- | --- | --- | --- |
-| logic_rail_min | VDDL at least 1.24 V | 1.213 V (ss_cold) | the regulator sits about 15 mV above the floor at the slow corners, and the input pair's offset grows when the clock gate steps the load from about 1.5 to 25 uA (`doc/notes/logic-rail.md`) |
-| logic_rail_droop | at most 20 mV | 36.86 mV (ss_cold) | the same cause as logic_rail_min |
-| logic_sleep_current | regulator and boundary at most 3 uA | 4.832 uA (ff_cold) | the receivers, the sequencer and the regulator with the clock running; the whole IP's 10 uA limit is met |
-| gate resistance | at most 0.15 dB of output power at ss_hot | 0.31 dB | the finger poly and contacts of 5 um fingers alone cost about 0.27 dB (`doc/notes/layout-narrow-fingers.md`) |
+| sleep_settled | the two halves of the sleep window within 5% | 13.0% (tt) | the logic regulator rings for over a microsecond after a burst, so the sleep current is printed at ff_hot only (`doc/notes/logic-rail.md`) |
+| logic_rail_min | VDDL at least 1.24 V | 1.213 V (ss_cold) | the regulator sits about 15 mV above the floor at the slow corners, and the input pair's offset grows when the clock gate steps the load (`doc/notes/logic-rail.md`) |
+| logic_rail_droop | at most 20 mV | 36.54 mV (ss_cold) | the same cause as logic_rail_min |
+| logic_sleep_current | regulator and boundary at most 3 uA | 4.421 uA (ff_cold) | the CLK receiver and the regulator's bias with the clock running; the whole IP's 10 uA limit is met |
+| sleep budget | whole IP at most 5 uA at ff_hot | 6.25 uA | the same parts |
+| wake budget | at most 180 ns | 187.4 ns (ss_hot) | the soft start's preset lies above the settled drive there and the loop winds down from it |
+| soft start under mismatch | stress at most 1.98 V | 2.184 V (wake_rf_hi, ff_cold, 8 samples, outside CI) | the preset window at ff_cold is about 30 mV wide (`doc/notes/soft-start-release.md`) |
 
 ## Known limits
 
-- The drawn core's gate resistance (2.8 ohm a side on the bottom gates) costs 0.31 dB of output power at ss_hot, against a budget of 0.15 dB (`make gate-cost`, `doc/notes/pa-core-layout.md`).
-- The model reads 0.1 to 0.9 dB low at 0 dBm, where the loop settles, and more than 1 dB off at -10 dBm and at some corners at 1.5 V and +6 dBm (`doc/notes/model-sweeps.md`). Its PAE reads 2 to 7 points high, because the square law underestimates the stage's mean current.
-- Device stress reaches 1.938 V at ff_cold in the burst (the integrator floor's follower as the local rail rises in the wake) and 1.945 V in wake_rf at ff_cold (an output-stage device in the first cycles), above the 1.93 V budget of the fast corners and within the specification's 1.98 V.
-- The whole IP sleeps at 5.61 uA at ff_hot, within the specification's 10 uA and above the 5 uA budget.
+- In the burst at ff_cold the output first rises to about 11 dBm, falls to about 2 dBm as the preset hands the integrator to the loop, and then passes its final 13.35 dBm by about 1 dB before it settles (`doc/plots/burst.png`). The stress stays within 1.941 V.
+- The first cycles of a burst at the fast corners reach 1.944 V (wake_rf) and 1.951 V (wake_rf_hi, +3 dBm) at ff_cold, above the 1.93 V budget of the fast corners and within the specification's 1.98 V.
+- The loop's integrator sits 49 mV below its clamp with +3 dBm at ff_hot, the least headroom of any corner and drive.
+- The model reads 0.3 to 0.8 dB low at 0 dBm, where the loop settles, and its sweeps (`doc/notes/model-sweeps.md`) come from an earlier circuit.
 - The burst and rail benches simulate the sequencer as synthesised by `rtl/synth.tcl`, not the routed netlist of the flow, whose clock tree and hold buffer are therefore not simulated at transistor level. BURST_EN reaches the clock gate's latch without a synchroniser, which static timing does not cover (`doc/notes/sequencer-flow.md`).

@@ -2,7 +2,7 @@
 
 ## Design
 
-Until the drains swing, the swing loop's integrator INT is held at a preset VP and the error amplifier's inputs are shorted, so the amplifier cannot pull INT off it. VP lies one low-threshold pmos drop (XMVP, diode-connected at a few uA) under the local rail VA. At the fast corners, where the integrator settles highest, VP sits a little above the settled level with 3 dB more drive, so the steal device holds the pre-driver's drive below its target. At the slow corners VP lies further above the settled level, and the drive starts lower. Its drop falls with temperature, as the integrator's settled level with 3 dB more drive rises, so it tracks ff_hot and ff_cold alike.
+Until the drains swing, the swing loop's integrator INT is held at a preset VP and the error amplifier's inputs are shorted, so the amplifier cannot pull INT off it. VP lies one low-threshold pmos drop (XMVP, diode-connected at a few uA) under the local rail VA, lifted at the cold corners by XRVQ (see below). At the fast corners, where the integrator settles highest, VP sits a little above the settled level with 3 dB more drive, so the steal device holds the pre-driver's drive below its target. At the slow corners VP lies further above the settled level, and the drive starts lower. Its drop falls with temperature, as the integrator's settled level with 3 dB more drive rises, so it tracks ff_hot and ff_cold alike.
 
 The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. The detectors pull on node X, which a 350 kohm resistor from EN_DRV_L holds up. X integrates their excess current on a small MIM, so the swing must last several cycles. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. REL rises over some 10 ns on XCREL, so XMPS lets go of INT gradually. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
 
@@ -47,6 +47,8 @@ At ff_cold the steal device takes nearly all of XMP5's current between 1.30 and 
 
 ## Results
 
+These runs come before the input detector and the later changes below. The CI run named in `README.md` gives the present figures.
+
 One `signoff sim signoff/burst_driver.toml BENCH --corner C --samples 0` run a corner, on the merged core of the `core-rc` branch (revision ec64cfa). The drive starts 20 ns after en_drv, and wake_ns counts from en_drv.
 
 | Corner | wake_rf vstress_v | wake_rf wake_ns | wake_rf_hi vstress_v | wake_rf_hi wake_ns |
@@ -82,6 +84,18 @@ Three changes were tried, each on the same eight samples:
 
 The input detector copies the drain detector's cross-coupled pair on RFIN_P and RFIN_N, with devices of a twentieth of the drain pair's idle current, so that a preset that leaves no drive is still released by the drive itself. It was kept, because a burst with no output is a functional failure, and the quiet bench still shows no release without a drive (release_v 0.010 V at ff_cold). It does not cure the overshoot: a sample released from a preset with no drive winds its integrator down at full rate while the drains show nothing, and the first cycles then overshoot. The divider preset lay above the settled level at every corner, but the loop then starts from no drive at every corner and overshoots the same way at nominal. The overshoot at ff_cold under mismatch stays open on the pending list. A preset that tracks the steal device's own threshold (a replica of XMST and XRST carrying XMP5's current) and a slew limit on the integrator while its error is large were not tried.
 
-The latch's precharge of X from EN_DRV_LB ran on in sleep through XRUP into the low EN_DRV_L, which drew 2.5 uA from VDDL (VDDD 3.36 against 0.81 uA before the request in the burst bench at tt). X is now precharged through XMXQ, which EN_BIAS_L gates, so the path is open in sleep. A pmos that cut XRUP once the latch had set was tried and removed, because its well on EN_DRV_L clamped the precharged X through its junction during the wake and the quiet bench then released the preset with no drive (release_v 1.545 V at ff_cold).
+The latch's precharge of X from EN_DRV_LB ran on in sleep through XRUP into the low EN_DRV_L, which drew 2.5 uA from VDDL (VDDD 3.36 against 0.81 uA before the request in the burst bench at tt). XMXP now takes its drain from EN_BIAS_L and its gate from EN_DRV_LB, so it precharges X one threshold under VDDL in the wake, holds X at VSS in sleep and is off in the burst. A first fix with a second nmos in series gated by EN_BIAS_L precharged X two thresholds down, to 0.65 V at ff_hot, and the CI run of f74406a then released the preset with no drive in the quiet bench at ff_hot (release_v 1.540 V). With the new precharge the quiet bench at ff_hot still read 0.646 V, because at ff_hot the drain pair's idle current nearly matches XRUP's pull-up. XRUP was shortened from 350 to 250 um, so the latch trips at about twice the idle current, and release_v reads 0.012 V there (run `d3_quiet_ff_hot`). The input detector's devices were lengthened from 1 to 4 um at the same time, which takes their idle current under a hundredth of the drain pair's. A pmos that cut XRUP once the latch had set was tried and removed, because its well on EN_DRV_L clamped the precharged X through its junction during the wake and the quiet bench then released the preset with no drive (release_v 1.545 V at ff_cold).
 
-At ss_cold the preset switch XMPS (2 um) did not bring INT to VP within the burst bench's wake (0.70 V against 0.81 V at en_drv), and the integrator then crept up for 250 ns, so the 400 ns burst failed the drift test (-0.094 dB). XMPS is now 8 um, and the burst was lengthened by 115 ns; with both the ss_cold burst settles.
+At ss_cold the preset switch XMPS (2 um) did not bring INT to VP within the burst bench's wake (0.70 V against 0.81 V at en_drv), and the integrator then crept up for 250 ns, so the 400 ns burst failed the drift test (-0.094 dB). XMPS is now 8 um, and the burst was lengthened by 115 ns; with both the ss_cold burst settles. In the CI run of f74406a the loopstep bench at ss_cold still failed, because its 1 dB step at 150 ns came while the integrator was creeping up from its preset and the drains, driven above their target, did not respond. A resistor XRVQ from VA to VP now lifts the preset where the pmos drop is large, which is at the cold corners. Its length was chosen from three runs:
+
+| XRVQ | loopstep ss_cold | wake_rf ff_cold | wake_rf_hi ff_cold |
+| --- | --- | --- | --- |
+| 100 um | ringing 0%, settled 95 ns | 1.961 V | 1.989 V |
+| 200 um | no response to the step | 1.930 V | 1.931 V |
+| 140 um, kept | ringing 0%, settled 100 ns | 1.944 V | 1.951 V |
+
+The kept value lifts VP at ff_cold toward the level at which the drive vanishes, so the first cycles there read 1.94 to 1.95 V, over the 1.93 V budget of the fast corners and within the 1.98 V rows, and the ss_hot wake_rf reads 57.9 ns.
+
+## In the burst bench
+
+In the CI run of d7a3f6c the burst at ff_cold first rises to about 11 dBm as the drive arrives on the preset, falls to about 2 dBm while the release hands the integrator to the loop, and then passes its final 13.35 dBm by about 1 dB before it settles (`doc/plots/burst.png`). Its worst device reads 1.941 V. The preset there lies near the level at which the drive vanishes, so the loop's handover is not monotonic. tt and ss_hot rise to their final power from below.

@@ -50,3 +50,15 @@ Resistance of each written resistor at the kit's typical, high and low values, o
 | DN | 0.131 | 0.199 | 0.084 |
 
 The high gate wiring is 50% above the typical, mostly because the kit's poly contact rises from 145 to 229 ohm. DP reads 8% above DN, because its stripes lie farther from the middle of the array than DN's.
+
+## Cost on the regulating chain
+
+Once the pre-driver was widened and the loop regulated at ss_hot, the wiring cost little power, because the loop buys back the drive that the resistance takes. On revision d7a3f6c (the circuit of the CI run named in `README.md`), `make gate-cost` and `make wiring-cost` gave these drive figures at ss_hot:
+
+| Run | pout_dbm | pae_pct |
+| --- | --- | --- |
+| every resistor at the corner's values | 10.924 | 27.84 |
+| gate resistors at 1 uohm | 11.011 | 28.49 |
+| ground and drain resistors at 1 uohm | 10.949 | 28.05 |
+
+The gate costs 0.088 dB against its 0.15 dB budget and the ground and drain wiring 0.025 dB against 0.1 dB. PAE falls by 0.65 and 0.21 points, because the loop raises the pre-driver's drive to hold the drain peak.
