@@ -29,7 +29,7 @@ logic:
 	rtl/logic_bench.sh
 
 # Node lists for the stress measure
-saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/wake_rf_hi.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
+saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/wake_rf_hi.spice $(BUILD)/save/request.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
 
 # The node lists name the merged core's own nodes (its inner gates among them), as the benches simulate it.
 # The drive bench also saves the bottom devices' currents, and the drive and wake benches the swing loop's devices.
@@ -44,6 +44,9 @@ $(BUILD)/save/wake_rf.spice: bench/wake_rf.sp $(wildcard circuit/*.spice) measur
 	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --nodes xdut.dp,xdut.dn --loop $(LOOP)
 
 $(BUILD)/save/wake_rf_hi.spice: bench/wake_rf_hi.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/loop.py $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --nodes xdut.dp,xdut.dn --loop $(LOOP)
+
+$(BUILD)/save/request.spice: bench/request.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py measure/loop.py $(CORE)
 	$(PYTHON) -m measure.savelist $< $@ --cells $(CORE) --nodes xdut.dp,xdut.dn --loop $(LOOP)
 
 $(BUILD)/save/burst_disturb.spice: bench/burst_disturb.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)

@@ -94,7 +94,7 @@ XMWE WK EN_BIAS_L VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 
 * error amplifier
 * Draw XMA with XMB and XMNA with XMNB common-centroid.
-XMP2 TAIL PB VA VA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 TAIL PB VA VA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 10 uA, which limits how far INT runs past its target after a release from no drive
 XMA NA HOLD TAIL VA sky130_fd_pr__pfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMB INT REFH TAIL VA sky130_fd_pr__pfet_01v8 W=24 L=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMNA NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; low transconductance, so its offset counts little against the pair
@@ -155,16 +155,22 @@ XMS12 VGB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.
 * Release on the drive at the input as well as on the drain swing, because a
 * mismatch sample whose preset leaves no drive gives the drains nothing to show. Each device sees
 * one input's gate tap against the other input's source tap, like the drain pair.
+* The pair idles on its own bias a quarter of the drain pair's current density, so
+* with 0 dBm at the input it sinks at least five times what XRUP sources, and with no
+* drive under a tenth of it.
+XMRI VGI PB VA VA sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 0.5 uA
+XMDI VGI VGI VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMS13 VGI EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCIG1 INP GIP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XCIS1 INN SIN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCIS1 INN SIN sky130_fd_pr__cap_mim_m3_1 W=8 L=8   ; four times the gate tap's area, so the source tap follows its input across XRSIN
 XCIG2 INN GIN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XCIS2 INP SIP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XRGIP VGB GIP VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRGIN VGB GIN VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRSIP SIP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XRSIN SIN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XMI1 X GIP SIN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; under a hundredth of the drain pair's idle current, so the trip level barely moves
-XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCIS2 INP SIP sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XRGIP VGI GIP VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRGIN VGI GIN VSS sky130_fd_pr__res_high_po W=0.35 L=100
+XRSIP SIP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=3   ; low, so the rectified current barely lifts the source tap
+XRSIN SIN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=3
+XMI1 X GIP SIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 19 to 35 uA rectified with 0 dBm, 0.1 to 0.2 uA without
+XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * release latch
 * The latch runs from EN_DRV_L, so it holds no node at VDDA and is cleared
@@ -220,4 +226,5 @@ CWVP VP VSS 3f
 CWNR NREL VSS 3f
 CWGI GIP VSS 2f
 CWGJ GIN VSS 2f
+CWVI VGI VSS 3f
 .ends bias_replica

@@ -7,8 +7,8 @@ XRT INP INN VSS sky130_fd_pr__res_high_po W=10 L=1.77   ; 100 ohm differential
 * input coupling and bias
 XCIP INP XP sky130_fd_pr__cap_mim_m3_1 W=16 L=16   ; ten times the input gate
 XCIN INN XN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-XRBP VB_PRE XP VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XRBN VB_PRE XN VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRBP VB_PRE XP VSS sky130_fd_pr__res_high_po W=0.35 L=4   ; about 2 ns with XCIP, so the pair follows the loop's VB_PRE without a lag of its own
+XRBN VB_PRE XN VSS sky130_fd_pr__res_high_po W=0.35 L=4
 
 * input pair
 XM1P CP XP FOOT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48   ; class A, 1.25 times the first width, so the loop still regulates at ss_hot

@@ -283,7 +283,7 @@ Rln rfout_n 0 {LOAD_OHM:g}
 set num_threads=1
 set filetype=binary
 save v(rfout_p) v(rfout_n) v(xdut.gp) v(xdut.gn) i(vdda) i(vddd)
-tran 5p 350n 0 5p
+tran 5p 450n 0 5p
 write {name}.raw
 .endc
 """)

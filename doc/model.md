@@ -51,7 +51,7 @@ Every parameter without a default must be set, and the model stops the simulatio
 
 ## Model bench
 
-The `model` bench of `signoff/burst_driver.toml` runs `python3 -m model.bench` at every corner. The script writes its own small decks into `$SIGNOFF_DIR` around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every block is simulated as signoff sees it (pa_core from its merged extraction). In the core DC curves the top gate follows the drain by the share that the network run measures, as it does at RF. The script fits the parameters, runs the compiled model once, and runs the RF chain once at 0 dBm in the deck of `bench/drive.sp` (350 ns, settled-cycle power from the `measure` package). It prints these figures:
+The `model` bench of `signoff/burst_driver.toml` runs `python3 -m model.bench` at every corner. The script writes its own small decks into `$SIGNOFF_DIR` around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so every block is simulated as signoff sees it (pa_core from its merged extraction). In the core DC curves the top gate follows the drain by the share that the network run measures, as it does at RF. The script fits the parameters, runs the compiled model once, and runs the RF chain once at 0 dBm in the deck of `bench/drive.sp` with its supplies at the pins (450 ns, settled-cycle power from the `measure` package). It prints these figures:
 
 | Figure | Meaning |
 | --- | --- |

@@ -4,7 +4,7 @@
 
 Until the drains swing, the swing loop's integrator INT is held at a preset VP and the error amplifier's inputs are shorted, so the amplifier cannot pull INT off it. VP lies one low-threshold pmos drop (XMVP, diode-connected at a few uA) under the local rail VA, lifted at the cold corners by XRVQ (see below). At the fast corners, where the integrator settles highest, VP sits a little above the settled level with 3 dB more drive, so the steal device holds the pre-driver's drive below its target. At the slow corners VP lies further above the settled level, and the drive starts lower. Its drop falls with temperature, as the integrator's settled level with 3 dB more drive rises, so it tracks ff_hot and ff_cold alike.
 
-The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. The detectors pull on node X, which a 350 kohm resistor from EN_DRV_L holds up. X integrates their excess current on a small MIM, so the swing must last several cycles. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. REL rises over some 10 ns on XCREL, so XMPS lets go of INT gradually. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
+The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. A second pair, XMI1 and XMI2, sees RFIN_P against RFIN_N in the same cross-coupled way, so the drive itself releases a burst whose preset leaves the drains quiet. It idles on its own bias VGI (XMRI at about 0.5 uA into XMDI, a quarter of XMDB's current density), so with 0 dBm at the input it sinks 19 to 35 uA and with no drive 0.1 to 0.2 uA (a probe deck at the five corners with X held at 0.7 V). The detectors pull on node X, which XRUP (about 230 kohm) from EN_DRV_L holds up with 2.4 to 4 uA. X integrates their excess current on a small MIM, so a drain swing must last several cycles. With the drive running before the request, the input pair holds X down through the wake against its precharge, and the latch sets as soon as EN_DRV_L rises. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. REL rises over some 10 ns on XCREL, so XMPS lets go of INT gradually. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
 
 | Node | Level before the release | Level after it |
 | --- | --- | --- |
@@ -13,11 +13,13 @@ The release comes from a differential swing detector. Two small MIM taps on each
 | NREL | VDDL after en_drv, VSS before | VSS |
 | INT | VP through XMPS | set by the loop |
 
-The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_DRV_LB through the diode-connected XMXP, so the latch cannot set in the first ns after en_drv. The devices on VA that the soft start adds are XMVP and XRVP, which set VP, and the switch XMPS, whose source and drain stay within a few hundred mV of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
+The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_BIAS_L through XMXP while EN_DRV_LB is high, so with the source quiet the latch cannot set in the first ns after en_drv. The devices on VA that the soft start adds are XMVP and XRVP, which set VP, XMRI, which biases the input pair, and the switch XMPS, whose source and drain stay within a few hundred mV of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
 
 The floor follower XMF4 now takes its drain from VAF, which follows VA through 20 kohm and 0.8 pF. This answers the review's D5, where XMF4 held the whole rail for a moment as the header opened. The floor lift from EN_DRV_LB through XRSL and CSF was removed. The floor is now only the loop's lower limit.
 
 The quiet bench prints `release_v`, the highest level of REL from en_drv on, and the row soft_start_held asks for at most 0.2 V. The footer's closing rings the tanks in common mode, which the detector rejects.
+
+A release from a preset that leaves no drive lets the error amplifier wind INT down at its full rate while the drains show nothing, and it runs past its target until the drains answer. Two sizes keep that run short. The amplifier's tail is 10 uA, which halves the rate, and the pre-driver's bias resistors XRBP and XRBN are 3.6 kohm, so the pair's gates follow VB_PRE within about 2 ns (`soft-start-release-mismatch.md`).
 
 ## Failures met
 
@@ -82,7 +84,7 @@ Three changes were tried, each on the same eight samples:
 | a release on the drive at the input as well (XMI1, XMI2) and VP at 0.77 VA from a resistor divider | 2.025 V (wake_rf) and 2.177 V (wake_rf_hi) at ff_cold, wake 208 ns at ss_cold | not run |
 | the input release with the pmos-drop preset | every row met, figures as before to the printed digit | every sample released; 2.026 V (wake_rf) and 2.184 V (wake_rf_hi) at worst |
 
-The input detector copies the drain detector's cross-coupled pair on RFIN_P and RFIN_N, with devices of a twentieth of the drain pair's idle current, so that a preset that leaves no drive is still released by the drive itself. It was kept, because a burst with no output is a functional failure, and the quiet bench still shows no release without a drive (release_v 0.010 V at ff_cold). It does not cure the overshoot: a sample released from a preset with no drive winds its integrator down at full rate while the drains show nothing, and the first cycles then overshoot. The divider preset lay above the settled level at every corner, but the loop then starts from no drive at every corner and overshoots the same way at nominal. The overshoot at ff_cold under mismatch stays open on the pending list. A preset that tracks the steal device's own threshold (a replica of XMST and XRST carrying XMP5's current) and a slew limit on the integrator while its error is large were not tried.
+The input detector of this table copied the drain detector's cross-coupled pair on RFIN_P and RFIN_N, with devices of a twentieth of the drain pair's idle current, so that a preset that leaves no drive is still released by the drive itself. It was kept, because a burst with no output is a functional failure, and the quiet bench still showed no release without a drive (release_v 0.010 V at ff_cold). It did not cure the overshoot: a sample released from a preset with no drive winds its integrator down at full rate while the drains show nothing, and the first cycles then overshoot. The divider preset lay above the settled level at every corner, but the loop then starts from no drive at every corner and overshoots the same way at nominal. The pair was later lengthened to 4 um (below), after which it no longer released every sample, and it now runs on its own bias with a slower amplifier and a faster pre-driver bias (`soft-start-release-mismatch.md`).
 
 The latch's precharge of X from EN_DRV_LB ran on in sleep through XRUP into the low EN_DRV_L, which drew 2.5 uA from VDDL (VDDD 3.36 against 0.81 uA before the request in the burst bench at tt). XMXP now takes its drain from EN_BIAS_L and its gate from EN_DRV_LB, so it precharges X one threshold under VDDL in the wake, holds X at VSS in sleep and is off in the burst. A first fix with a second nmos in series gated by EN_BIAS_L precharged X two thresholds down, to 0.65 V at ff_hot, and the CI run of f74406a then released the preset with no drive in the quiet bench at ff_hot (release_v 1.540 V). With the new precharge the quiet bench at ff_hot still read 0.646 V, because at ff_hot the drain pair's idle current nearly matches XRUP's pull-up. XRUP was shortened from 350 to 250 um, so the latch trips at about twice the idle current, and release_v reads 0.012 V there (run `d3_quiet_ff_hot`). The input detector's devices were lengthened from 1 to 4 um at the same time, which takes their idle current under a hundredth of the drain pair's. A pmos that cut XRUP once the latch had set was tried and removed, because its well on EN_DRV_L clamped the precharged X through its junction during the wake and the quiet bench then released the preset with no drive (release_v 1.545 V at ff_cold).
 
