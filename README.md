@@ -1,6 +1,6 @@
 # 1.75 GHz class-C burst driver
 
-This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at a few microamperes (6.25 uA at 1.98 V, 85 C and fast devices in the burst bench of the CI run named below), and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share a drain peak of about 1.5 times the supply. Every figure assumes a package of one 1 nH bond wire on each supply and 0.5 nH from VSS to the board.
+This IP is the power-amplifier driver of a SKY130 TDMA transceiver. It takes 0 dBm of differential drive at 1.75 GHz from a 100 ohm source and delivers at least 10 dBm into a 100 ohm differential load, using only the 1.8 V thin-oxide devices of the kit. Between bursts it sleeps at a few microamperes (6.65 uA at 1.98 V, 85 C and fast devices in the burst bench of the CI run named below), and a burst request brings the output to within 1 dB of its final power in under 200 ns. The output stage is a source-grounded differential stacked cascode in class C, whose top gates follow part of the drain swing, so the two devices of each stack share a drain peak of about 1.5 times the supply. Every figure assumes a package of one 1 nH bond wire on each supply and 0.5 nH from VSS to the board.
 
 ```
                      analog domain (VDDA, thin-oxide devices and the kit's passives)
@@ -18,53 +18,55 @@ VDDA, VDDD and VSS enter through the package's bond wires; decap, the chokes' MI
 
 The IP has three supply domains. The RF chain and its bias run from VDDA on thin-oxide devices. The burst sequencer runs from VDDL, about 0.78 VDDD, which the always-on regulator `rail_logic` makes, because the kit's standard cells pump their inner nodes up to 0.38 V past their rail and would pass the 1.98 V stress limit on a 1.98 V rail. Thick-oxide receivers (`level_in`) bring BURST_EN, CLK and RST_N down to VDDL, and thick-oxide level shifters (`level_up`) lift en_bias to VDDA and ready to VDDD. Every node that swings across a whole VDDA or VDDD rail touches only thick-oxide devices, and no thin-oxide device rests across a whole 1.98 V supply in any mode.
 
-A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the class-C gate bias VG_C, the cascode gate VCAS and the pre-driver bias VB_PRE. VG_C comes from a dense diode replica of the output device, less a drop that grows with the supply, so the bottom devices conduct for less than 180 degrees of the cycle at every corner. VCAS is pulled below VDDA by a device whose gate sits on a VDDA divider, so the pull grows with supply and temperature and the two devices of each stack share the drain peak within 0.15 V. The mirrors and followers of both blocks sit on local rails behind thick-oxide headers that close in sleep. A swing loop in `bias_replica` senses the drain peaks through capacitive dividers and lowers the pre-driver's bias until the drain peak is about 1.5 times VDDA. The pre-driver's pair and cascodes are 40 um wide, so the loop regulates at every corner, ss_hot included, and the drive and wake benches print the loop's integrator above its floor and below its clamp. Each burst starts from a preset drive below its target: the integrator is held at a preset under the local rail until a latch has seen several cycles of differential swing on the drains or on the inputs, so neither the footer's common-mode ring nor a drive that arrives late releases it early (`doc/notes/soft-start-release.md`). The sequencer (SystemVerilog, synthesised onto sky130_fd_sc_hd without cells that have series pmos stacks, and simulated at transistor level) wakes the bias on burst_en, counts four 52 MHz cycles after its synchroniser and then enables the pre-driver.
+A beta-multiplier reference (`ref_beta`) feeds `bias_replica`, which sets the class-C gate bias VG_C, the cascode gate VCAS and the pre-driver bias VB_PRE. VG_C comes from a dense diode replica of the output device, less a drop that grows with the supply, so the bottom devices conduct for less than 180 degrees of the cycle at every corner. VCAS is pulled below VDDA by a device whose gate sits on a VDDA divider, so the pull grows with supply and temperature and the two devices of each stack share the drain peak within 0.15 V. The mirrors and followers of both blocks sit on local rails behind thick-oxide headers that close in sleep. A swing loop in `bias_replica` senses the drain peaks through capacitive dividers and lowers the pre-driver's bias until the drain peak is about 1.5 times VDDA. The pre-driver's pair and cascodes are 40 um wide, so the loop regulates at every corner, ss_hot included, and the drive and wake benches print the loop's integrator above its floor and below its clamp. Each burst starts from a preset drive below its target: the integrator is held at a preset under the local rail until a latch sees differential swing on the drains or on the inputs, so the footer's common-mode ring does not release it and the drive itself releases it, whether it runs before the request or arrives late (`doc/notes/soft-start-release.md`, `doc/notes/soft-start-release-mismatch.md`). The sequencer (SystemVerilog, synthesised onto sky130_fd_sc_hd without cells that have series pmos stacks, and simulated at transistor level) wakes the bias on burst_en, counts four 52 MHz cycles after its synchroniser and then enables the pre-driver.
 
 The IP carries its own decoupling against the bond wires: a damped 54.5 pF bank on VDDA and 20 pF on VDDD in `decap`, 14.5 pF at the chokes, and the pre-driver's tanks and cascode gates on local nodes held to VSS, 0.059 mm2 of MIM in all (`doc/notes/package-decoupling.md`). The output stage is drawn in Magic in eight segments a side in common centroid, with every gate finger contacted at both ends, and VSS, DP and DN on metal 5 stripes over the array with a pin tab at each stripe (`layout/pa_core.tcl`, `doc/plots/layout.png`, `doc/notes/pa-core-layout.md`). Every RF bench simulates its extracted netlist with the resistance of its gate, ground and drain wiring from resistance extractions of those nets, each resistor scaled by the kit's resistor parameters, so the slow corners see the kit's high values and the fast corners its low ones (`doc/notes/wiring-resistance.md`). The build stops when a gate finger reaches its wiring at fewer than two ends.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision d7a3f6c, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. Every RF bench (drive, burst, wake_rf, wake_rf_hi, quiet and loopstep) feeds VDDA and VDDD through 1 nH and 0.1 ohm and returns the chip's VSS to the board through 0.5 nH and 0.05 ohm (`bench/package.sp`). The startup, rail and model benches keep their supplies at the pins. The RF benches simulate the output stage from its extracted layout (capacitance, fingers merged into devices of 32, and the resistance of its gate, ground and drain wiring at the corner's resistor values, written in by `layout/merge_fingers.py`), the burst and rail benches the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The model row compares the Verilog-A model with the same transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed sequencer timed in OpenSTA. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, and a mismatch row shows the worst of its 8 samples (drain_peak_sigma shows their sigma).
+Every figure below comes from one run of `.ci/run` on a clean clone of revision 14914e1, that is from `signoff run signoff/burst_driver.toml` and `signoff run signoff/pa_core.toml`. Every RF bench (drive, burst, wake_rf, wake_rf_hi, request, quiet and loopstep) feeds VDDA and VDDD through 1 nH and 0.1 ohm and returns the chip's VSS to the board through 0.5 nH and 0.05 ohm (`bench/package.sp`). The startup, rail and model benches keep their supplies at the pins. The RF benches simulate the output stage from its extracted layout (capacitance, fingers merged into devices of 32, and the resistance of its gate, ground and drain wiring at the corner's resistor values, written in by `layout/merge_fingers.py`), the burst and rail benches the sequencer's cells from their extracted layouts, and every other block from its schematic with estimated wire loads. signoff labels the rows "schematic" because most blocks are. The model row compares the Verilog-A model with the same transistors, the logic rows come from the RTL in Icarus, and the flow rows from the routed sequencer timed in OpenSTA. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The table was printed by `python3 doc/tables.py`. The limits are the specification's, except the rows from output_dc down, which are the project's own. A blank cell is a corner that the row does not use, and a mismatch row shows the worst of its 8 samples (drain_peak_sigma shows their sigma).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| output_power | drive.pout_dbm | at least 10 dBm | 12.37 | 11.36 | 10.92 | 13.35 | 13.04 |
-| pae | drive.pae_pct | at least 15 % | 32.43 | 30.94 | 27.84 | 35.34 | 31.03 |
-| device_stress | burst.vstress_v | at most 1.98 V | 1.744 | 1.652 | 1.581 | 1.941 | 1.911 |
-| wake_time | burst.wake_ns | at most 200 ns | 158.3 | 155.4 | 187.4 | 167.4 | 169.7 |
-| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 6.254 |
-| burst_current | burst.idd_ma | at most 40 mA | 27.93 |  |  |  |  |
-| function_typical | burst.pout_dbm | at least 10 dBm | 12.35 |  |  |  |  |
-| function | burst.pout_dbm | at least 10 dBm | 12.35 | 11.34 | 10.89 | 13.35 | 13.02 |
+| output_power | drive.pout_dbm | at least 10 dBm | 12.38 | 11.45 | 10.88 | 13.36 | 13.03 |
+| pae | drive.pae_pct | at least 15 % | 32.45 | 31.15 | 27.72 | 35.37 | 30.96 |
+| device_stress | burst.vstress_v | at most 1.98 V | 1.744 | 1.655 | 1.581 | 1.902 | 1.91 |
+| wake_time | burst.wake_ns | at most 200 ns | 158.9 | 156.6 | 179.4 | 160 | 173.7 |
+| sleep_current | burst.sleep_ua | at most 10 uA |  |  |  |  | 6.647 |
+| burst_current | burst.idd_ma | at most 40 mA | 27.84 |  |  |  |  |
+| function_typical | burst.pout_dbm | at least 10 dBm | 12.37 |  |  |  |  |
+| function | burst.pout_dbm | at least 10 dBm | 12.37 | 11.44 | 10.86 | 13.36 | 13.01 |
 | reference_startup | startup.time_ns | at most 100 ns | 21.45 | 63.15 | 23.5 | 16.06 | 16.37 |
-| stability | quiet.pout_dbm | at most -40 dBm | -141.7 | -156.9 | -128.7 | -191.6 | -143.9 |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 1.007 | 0 | 0 | 19.16 | 0 |
-| model_agreement | model.pout_error_db | at most 1 dB | 0.4998 | 0.3301 | 0.3458 | 0.7781 | 0.7979 |
+| stability | quiet.pout_dbm | at most -40 dBm | -142.1 | -152.9 | -128.8 | -191.6 | -144.1 |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 0 | 0 | 0 | 1.576 | 0 |
+| model_agreement | model.pout_error_db | at most 1 dB | 0.522 | 0.3889 | 0.3407 | 0.7865 | 0.8288 |
 | sequencer_bench | logic.failures | at most 0  | 0 |  |  |  |  |
 | sequencer_reset | logic.unknown_outputs | at most 0  | 0 |  |  |  |  |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 |  |  |  |  |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 |  |  |  |  |
 | sequencer_route | flow.route_violations | at most 0  | 0 |  |  |  |  |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -50.85 |  |  |  |  |
-| pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.43 |  |  |  |  |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 4.722e-05 | 4.761e-05 | 2.662e-05 | 8.228e-06 | 3.204e-05 |
-| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.11 |  |  |  |  |
-| pae_mismatch | drive.pae_pct | at least 15 % | 31.76 |  |  |  |  |
-| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.664 |  |  |  |  |
-| output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm |  |  | 10.72 |  |  |
-| wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V |  |  |  |  | 1.854 |
-| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01067 |  |  |  |  |
-| conduction | drive.conduction_deg | at most 180 deg | 168 | 160 | 164.5 | 166 | 173 |
-| stack_sharing | drive.sharing_v | at most 0.15 V | 0.03301 | 0.09484 | 0.04115 | 0.02448 | 0.08186 |
-| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.689 | 1.724 | 1.61 | 1.944 | 1.847 |
-| output_power_ss_hot | drive.pout_dbm | at least 10.5 dBm |  |  | 10.92 |  |  |
-| loop_floor | drive.loop_floor_mv | at least 20 mV | 627.9 | 448.1 | 467 | 714.1 | 672.1 |
-| loop_clamp | drive.loop_clamp_mv | at least 20 mV | 308.1 | 422.7 | 359.7 | 372 | 348.7 |
-| loop_floor_hi | wake_rf_hi.loop_floor_mv | at least 20 mV | 830.5 | 653.7 | 746.9 | 822.7 | 996.9 |
-| loop_clamp_hi | wake_rf_hi.loop_clamp_mv | at least 20 mV | 123.3 | 236.6 | 110.1 | 270.6 | 49.24 |
-| wake_rf_hi_stress | wake_rf_hi.vstress_v | at most 1.98 V | 1.769 | 1.8 | 1.637 | 1.951 | 1.914 |
-| soft_start_held | quiet.release_v | at most 0.2 V | 0.01069 | 0.009096 | 0.008973 | 0.01038 | 0.012 |
-| sleep_settled | burst.sleep_drift_pct | at most 5 % | 13 | 8.736 | 7.599 | 11.35 | 1.216 |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -50.29 |  |  |  |  |
+| pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.45 |  |  |  |  |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 6.366e-06 | 5.116e-05 | 7.598e-06 | 4.614e-05 | 2.172e-05 |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.14 |  |  |  |  |
+| pae_mismatch | drive.pae_pct | at least 15 % | 31.77 |  |  |  |  |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.635 |  |  |  |  |
+| output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm |  |  | 10.67 |  |  |
+| wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V |  |  |  |  | 1.865 |
+| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.009877 |  |  |  |  |
+| conduction | drive.conduction_deg | at most 180 deg | 168 | 161 | 164.5 | 166 | 173 |
+| stack_sharing | drive.sharing_v | at most 0.15 V | 0.03482 | 0.08935 | 0.0382 | 0.02358 | 0.08228 |
+| wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.689 | 1.724 | 1.61 | 1.903 | 1.847 |
+| output_power_ss_hot | drive.pout_dbm | at least 10.5 dBm |  |  | 10.88 |  |  |
+| loop_floor | drive.loop_floor_mv | at least 20 mV | 620.9 | 432.6 | 473 | 709.8 | 660.2 |
+| loop_clamp | drive.loop_clamp_mv | at least 20 mV | 306.6 | 429.2 | 343.1 | 370.7 | 352 |
+| loop_floor_hi | wake_rf_hi.loop_floor_mv | at least 20 mV | 826 | 650.1 | 734.9 | 820.2 | 990.7 |
+| loop_clamp_hi | wake_rf_hi.loop_clamp_mv | at least 20 mV | 119.5 | 232.4 | 110 | 267.8 | 47.51 |
+| wake_rf_hi_stress | wake_rf_hi.vstress_v | at most 1.98 V | 1.762 | 1.799 | 1.637 | 1.94 | 1.9 |
+| soft_start_held | quiet.release_v | at most 0.2 V | 0.01027 | 0.009018 | 0.008848 | 0.01009 | 0.01209 |
+| sleep_settled | burst.sleep_drift_pct | at most 5 % | 18.39 | 8.857 | 7.173 | 15.86 | 4.364 |
+| request_power_mismatch | request.pout_dbm | at least 10 dBm |  |  |  | 13.06 | 12.69 |
+| request_wake_mismatch | request.wake_ns | at most 200 ns | 172.6 |  |  | 171.5 | 183.5 |
 | logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.374 | 1.213 | 1.228 | 1.515 | 1.515 |
 | logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.4 | 1.257 | 1.259 | 1.546 | 1.549 |
 | logic_rail_droop | rail.droop_mv | at most 20 mV | 7.285 | 36.54 | 16.01 | 1.236 | 4.981 |
@@ -73,20 +75,20 @@ Every figure below comes from one run of `.ci/run` on a clean clone of revision 
 | logic_enables_at_ramp | rail.ramp_enable_v | at most 0.2 V | 0.06636 | 0.07385 | 0.06798 | 0.0697 | 0.1375 |
 | clock_receiver_delay | rail.clk_delay_ns | at most 3 ns | 0.8127 | 1.884 | 1.323 | 0.5218 | 0.5128 |
 
-The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners, the planted gate-open fault, which LVS catches, and the planted missing gate contact bar, which stops the merge). Every locked row is met at every corner in the package, on the core extracted with its resistance at the corner's values. The three planted faults of `burst_driver` are caught: the start-up gate tied off fails reference_startup, the settle count compared one state early fails sequencer_bench, and the swapped length in the loop's reference divider fails wake_rf_stress (2.133 V at ff_cold). The project's own rows for the loop's headroom (at least 49 mV below the clamp with +3 dBm at ff_hot, and hundreds of mV elsewhere), the soft start's hold with no drive, wake_rf_hi, class C, the stack's sharing, the drain peak's spread and the mismatch samples at ss_hot and ff_hot are met. The stretch rows hd2 (-50.9 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
+The run ends `SIGNOFF OPEN` for `burst_driver` and `SIGNOFF PASS` for `pa_core` (DRC in KLayout and Magic, LVS, extraction, the core bench at five corners, the planted gate-open fault, which LVS catches, and the planted missing gate contact bar, which stops the merge). Every locked row is met at every corner in the package, on the core extracted with its resistance at the corner's values. The three planted faults of `burst_driver` are caught: the start-up gate tied off fails reference_startup, the settle count compared one state early fails sequencer_bench, and the swapped length in the loop's reference divider fails wake_rf_stress (2.125 V at ff_cold). The project's own rows for the loop's headroom (at least 47.5 mV below the clamp with +3 dBm at ff_hot, and hundreds of mV elsewhere), the soft start's hold with no drive, wake_rf_hi, class C, the stack's sharing, the drain peak's spread, the mismatch samples at ss_hot and ff_hot, and a request with the drive already running under mismatch (every one of 8 samples at tt, ff_cold and ff_hot released, 12.69 dBm and 183.5 ns at worst) are met. The stretch rows hd2 (-50.3 dBc at worst under mismatch, eight samples at tt) and pae_typical are met.
 
 These items are open and on the pending list (`signoff/pending`), each with its figures:
 
-- The burst bench's sleep window is not settled at four corners, because the logic regulator rings for over a microsecond after a burst (own row sleep_settled, 7.6 to 13.0% between the halves; `doc/notes/logic-rail.md`). Its sleep current is printed only at ff_hot, where the window is settled: 6.25 uA, within the specification's 10 uA and above the 5 uA budget.
+- The burst bench's sleep window is not settled at four corners, because the logic regulator rings for over a microsecond after a burst (own row sleep_settled, 7.2 to 18.4% between the halves; `doc/notes/logic-rail.md`). Its sleep current is printed only at ff_hot, where the window is settled (4.4%): 6.65 uA, within the specification's 10 uA and above the 5 uA budget.
 - The logic rail misses three of its own rows at the slow or fast corners (VDDL down to 1.213 V at ss_cold in a burst, 36.5 mV of droop at ss_cold, and 4.42 uA with the boundary at ff_cold).
-- Under mismatch at ff_cold, outside CI, the soft start overshoots in some samples (up to 2.026 V in wake_rf and 2.184 V in wake_rf_hi over 8 samples on an earlier revision; `doc/notes/soft-start-release.md`).
-- The wake at ss_hot is 187.4 ns against the 180 ns budget, the burst bench takes 699 to 785 s of CPU a corner against 8 minutes, and CI took 27.9 minutes against 25.
+- Under mismatch at ff_cold, outside CI, about half of the samples start from a preset that leaves no drive. The drive releases them, and with 3 dB more drive their first cycles then pass the target: wake_rf_hi reads up to 2.116 V over 8 samples, while wake_rf stays within 1.939 V (`doc/notes/soft-start-release-mismatch.md`).
+- The burst bench takes 780 to 836 s of CPU a corner against 8 minutes, and CI took 34.6 minutes against 25.
 - The package's planted fault is not built, because no single slip of the decoupling fails a row (`doc/notes/package-decoupling.md`).
 - The power steps, the model's open-loop row, the request's metastability run and the drawing of the pre-driver, the bias and the reference are not built yet.
 
-Device stress is met at every corner: 1.744 V at tt (a `level_in` device) and at most 1.941 V at the fast corners in the burst. wake_rf reads 1.944 V and wake_rf_hi 1.951 V at ff_cold, on an output-stage device in the first cycles of a burst, above the 1.93 V budget of the fast corners and within the 1.98 V rows. The pre-driver's pair and cascodes are 1.25 times their former width, so the loop regulates at ss_hot at 10.92 dBm with the kit's high resistor values (`doc/notes/loop-headroom-ss-hot.md`).
+Device stress is met at every corner: 1.744 V at tt (a `level_in` device) and at most 1.910 V at the fast corners in the burst. wake_rf reads 1.903 V and wake_rf_hi 1.940 V at ff_cold, on an output-stage device in the first cycles of a burst; wake_rf_hi lies above the 1.93 V budget of the fast corners and within its 1.98 V row. The wake is 156.6 to 179.4 ns at the five corners, within the 180 ns budget. The pre-driver's pair and cascodes are 1.25 times their former width, so the loop regulates at ss_hot at 10.88 dBm with the kit's high resistor values (`doc/notes/loop-headroom-ss-hot.md`).
 
-Outside CI, on the circuit of this revision: `make gate-cost` and `make wiring-cost` (drive at ss_hot with each group of resistors shorted: 11.011 and 10.949 dBm against 10.924 dBm, so the gate costs 0.088 dB and the ground and drain wiring 0.025 dB; `doc/notes/wiring-resistance.md`). On earlier revisions of this work, and not repeated: mismatch runs of wake_rf and wake_rf_hi at ff_cold (`doc/notes/soft-start-release.md`) and the burst bench's CPU comparison (`doc/notes/burst-runtime.md`). The bond-wire sweep (`make package-sweep`), the tighter reltol (`make reltol`), the crossings, the burst disturbances and the model sweeps (`make sweeps`) were run on earlier circuits and were not repeated.
+Outside CI, on the circuit of revision d7a3f6c and not repeated since: `make gate-cost` and `make wiring-cost` (drive at ss_hot with each group of resistors shorted: 11.011 and 10.949 dBm against 10.924 dBm, so the gate costs 0.088 dB and the ground and drain wiring 0.025 dB; `doc/notes/wiring-resistance.md`). On the circuit of this revision, with `signoff sim`: 8 mismatch samples of wake_rf and wake_rf_hi at ff_cold, and 3 samples of the whole burst at tt, ff_cold and ff_hot, each released, with wakes of 139.4 to 196.6 ns (`doc/notes/soft-start-release-mismatch.md`). On earlier revisions of this work, and not repeated: the burst bench's CPU comparison (`doc/notes/burst-runtime.md`). The bond-wire sweep (`make package-sweep`), the tighter reltol (`make reltol`), the crossings, the burst disturbances and the model sweeps (`make sweeps`) were run on earlier circuits and were not repeated.
 
 ## Getting started
 
@@ -126,13 +128,14 @@ Wall time of one run of each bench in that CI run, with one ngspice thread a run
 
 | Bench | Runs | Time of one run |
 | --- | --- | --- |
-| burst | 5 corners | 708 to 792 s (699 to 785 s of ngspice analysis time) |
-| rail | 5 corners | 94 to 107 s |
-| drive | 5 corners, 8 mismatch samples at tt and 8 at ss_hot | 65 to 92 s |
-| wake_rf | 5 corners and 8 mismatch samples at ff_hot, and 5 more for a planted fault | 74 to 99 s |
-| wake_rf_hi | 5 corners | 81 to 91 s |
-| loopstep | 5 corners | 51 to 57 s |
-| startup | 5 corners, and 5 more for a planted fault | 27 to 34 s |
-| quiet | 5 corners | 20 to 26 s |
+| burst | 5 corners | 788 to 844 s (780 to 836 s of ngspice analysis time) |
+| rail | 5 corners | 87 to 100 s |
+| drive | 5 corners, 8 mismatch samples at tt and 8 at ss_hot | 72 to 96 s |
+| wake_rf | 5 corners and 8 mismatch samples at ff_hot, and 5 more for a planted fault | 86 to 102 s |
+| wake_rf_hi | 5 corners | 92 to 99 s |
+| request | 8 mismatch samples at tt, ff_cold and ff_hot | 61 to 73 s |
+| loopstep | 5 corners | 60 to 67 s |
+| startup | 5 corners, and 5 more for a planted fault | 40 to 49 s |
+| quiet | 5 corners | 21 to 32 s |
 
-The spec check of `burst_driver` took 1126 s and its fault check 246 s, the pa_core configuration about 3 minutes with its two faults, and the whole of `.ci/run` 27 minutes 54 seconds of wall time, over the 25 minute aim. CI printed 154.7 minutes of user and 1.9 minutes of system CPU time for every process it started, 156.6 CPU-minutes in all. The runs of the spec check add up to 133 minutes of wall time: the five burst runs take 62 of them, the 21 drive runs 27 and the 13 wake_rf runs 19.
+The spec check of `burst_driver` took 1418 s and its fault check 310 s, the pa_core configuration about 3 minutes with its two faults, and the whole of `.ci/run` 34 minutes 33 seconds of wall time, over the 25 minute aim. CI printed 198.9 minutes of user and 2.3 minutes of system CPU time for every process it started, 201.2 CPU-minutes in all. The runs of the spec check add up to 183 minutes of wall time: the five burst runs take 68 of them, the 21 drive runs 29, the 24 request runs 27 and the 13 wake_rf runs 20.

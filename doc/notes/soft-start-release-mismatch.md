@@ -32,7 +32,7 @@ The shorter bias resistors remove a 4.5 ns lag between VB_PRE and the pre-driver
 
 ## Results
 
-Runs of `signoff sim signoff/burst_driver.toml BENCH` on the kept circuit, before the CI run that the README names:
+Runs of `signoff sim signoff/burst_driver.toml BENCH` on the kept circuit, before the CI run of 14914e1, which gave the same figures for the rows it holds:
 
 | Bench | Corners and samples | Result |
 | --- | --- | --- |

@@ -100,4 +100,4 @@ The kept value lifts VP at ff_cold toward the level at which the drive vanishes,
 
 ## In the burst bench
 
-In the CI run of d7a3f6c the burst at ff_cold first rises to about 11 dBm as the drive arrives on the preset, falls to about 2 dBm while the release hands the integrator to the loop, and then passes its final 13.35 dBm by about 1 dB before it settles (`doc/plots/burst.png`). Its worst device reads 1.941 V. The preset there lies near the level at which the drive vanishes, so the loop's handover is not monotonic. tt and ss_hot rise to their final power from below.
+In the CI run of 14914e1 the burst at ff_cold first rises to about -1 dBm as the drive arrives on the preset, then, once the release has handed the integrator to the loop, passes its final 13.36 dBm by about 0.4 dB before it settles (`doc/plots/burst.png`). Its worst device reads 1.902 V. tt and ss_hot rise to their final power from below.
