@@ -19,12 +19,15 @@ XMout1 IREF_PRE pgate VA VA sky130_fd_pr__pfet_01v8 W=11 L=0.5 ad=3.19 as=3.19 p
 XMout2 IREF_BIAS pgate VA VA sky130_fd_pr__pfet_01v8 W=11 L=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; 19 uA into a diode at tt
 
 * start-up
-XMkick pgate kick VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold, because kick reaches only a threshold below VDDL at ss_cold
+XMkick pgate kick VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold, because EN_BIAS_L is only 1.2 V at ss_cold
 XMsense kick ngate VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice Mn1, outruns the pull-up
 XMreset kick EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Pull kick up from the logic-level enable, so no start-up device spans VA.
-XMpull EN_BIAS_L EN_BIAS_L kick VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Pull kick up to the logic-level enable itself, so no start-up device spans VA.
+* The MIM lifts kick with the enable's edge, because at ss_cold the pull-up
+* alone takes some 40 ns to bring kick over the threshold of XMkick.
+XMpull kick EN_BIAS_LB EN_BIAS_L EN_BIAS_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCkick EN_BIAS_L kick sky130_fd_pr__cap_mim_m3_1 W=4 L=4   ; about twice the node's own capacitance
 
 * power-down
 XMoffp pgate EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

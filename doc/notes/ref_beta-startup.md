@@ -6,7 +6,7 @@
 
 The mirror, its outputs and the start-up's pull-up sit on a local rail VA behind a thick-oxide pmos header (XMhead, gate EN_BIAS_HB). In sleep a thick nmos (XMdrain) empties VA, and thin nmos switches on EN_BIAS_LB hold `pgate`, `ngate` and `kick` at VSS, so no thin device holds VDDA in sleep. At wake VA rises and `pgate` follows it through the gate capacitance of the pmos devices, whose bodies are on VA, so the mirror starts from the zero-current state.
 
-The start-up device Mkick pulls `pgate` down while its gate `kick` is high. An nmos diode from EN_BIAS_L (Mpull, W=0.42 L=4) raises `kick` to a threshold below VDDL once the enable is asserted, and Msense, which mirrors twice the Mn1 current, pulls `kick` back to about 40 mV as soon as the loop carries current. Pulling up from the VDDL-level enable keeps every start-up device below VDDL. Mpull and Mkick are nfet_01v8_lvt devices, because at ss_cold `kick` rises only to a threshold below VDDL (1.26 V there), which left an ordinary Mkick off and the reference dead.
+The start-up device Mkick pulls `pgate` down while its gate `kick` is high. A 4 by 4 um MIM from EN_BIAS_L lifts `kick` with the enable's edge, and a thin pmos from EN_BIAS_L (Mpull, W=0.42 L=1, gate on EN_BIAS_LB) then holds it at the enable's level. Msense, which mirrors twice the Mn1 current, pulls `kick` back to a few mV as soon as the loop carries current. Pulling up from the VDDL-level enable keeps every start-up device below VDDL. Mkick is an nfet_01v8_lvt device, because EN_BIAS_L is only about 1.2 V at ss_cold on the IP's own rail. An earlier nmos diode from EN_BIAS_L left `kick` a threshold under the enable, which made the reference start slowly at ss_cold on the real rail (`reference-startup-rail.md`).
 
 The schematic contains estimated wire loads (5 fF on `pgate` and `ngate`, 2 to 3 fF on the local nets). Remove them when the block is drawn.
 
@@ -22,6 +22,8 @@ The schematic contains estimated wire loads (5 fF on `pgate` and `ngate`, 2 to 3
 `time_ns` is taken from the EN edge (or from the end of the ramp) to the last sample outside 5% of the settled current of the first wake. `iref_ua` is the drain current of the IREF_PRE load device. `burst_ua` and `sleep_ua` are the current of the supply source of `ref_beta`, so they include both outputs. `sleep_ua` is averaged over 240 to 300 ns after EN falls. If the first wake does not settle (below 5 uA, or drifting by more than 1%), every case reports its whole record (300 or 400 ns) and the row fails.
 
 Run it with `signoff sim signoff/burst_driver.toml startup --corner tt`.
+
+`bench/startup_rail.sp` times the same start-up with the enables and VDDL from the IP's own regulator, receivers, sequencer and level shifter (`reference-startup-rail.md`).
 
 ## Results
 
