@@ -237,7 +237,7 @@ The third round read a whole revision on which every locked row was met: its net
 Fourth round
 ------------
 
-The fourth round read and simulated the revision of the CI run of d73cacb, on which every locked row was met at the nominal point: nominal drive, a 100 ohm load and a core with typical gate resistance and no source or drain wiring. The rows below are those that this revision answers. The status comes from the CI run named in ``README.md`` unless the row names another run. D6 and D10 to D14 (the outputs' common-mode second harmonic, the segmented layout, load mismatch and the request's synchroniser) and the plan reviewer's Q3 belong to later parts and are on the pending list. S1 was found later, in mismatch runs of the whole IP.
+The fourth round read and simulated the revision of the CI run of d73cacb, on which every locked row was met at the nominal point: nominal drive, a 100 ohm load and a core with typical gate resistance and no source or drain wiring. The rows below are those that this revision answers. The status comes from the CI run named in ``README.md`` unless the row names another run. D6 and D10 to D14 (the outputs' common-mode second harmonic, the segmented layout, load mismatch and the request's synchroniser) and the plan reviewer's Q3 belong to later parts and are on the pending list. S1 and S2 were found later, in runs of the whole IP.
 
 .. list-table::
    :header-rows: 1
@@ -266,13 +266,13 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - high
      - The pre-driver's pair and cascodes went from 32 to 40 um, the smallest width of three runs at which the loop regulates at ss_hot (``doc/notes/loop-headroom-ss-hot.md``). The drive and wake_rf_hi benches print the integrator's distance above its floor and below its clamp.
      - own rows output_power_ss_hot, loop_floor, loop_clamp, loop_floor_hi, loop_clamp_hi; ``output_power_mismatch_ss_hot``
-     - met: ss_hot 10.88 dBm, its 8 mismatch samples at least 10.67 dBm; the integrator at least 433 mV above its floor at every corner; the gate costs 0.088 dB (``make gate-cost``)
+     - met: ss_hot 10.88 dBm, its 8 mismatch samples at least 10.78 dBm; the integrator at least 432 mV above its floor at every corner; the gate costs 0.088 dB (``make gate-cost``)
    * - D4
      - The floor's lift decayed on a fixed time, so at ff_cold the first cycles reached 1.945 V, and 2.059 V with 3 dB more drive.
      - high
      - The integrator is held at a preset until a latch sees several cycles of differential swing on the drains or on the inputs; the preset is a low-threshold pmos drop under VA, lifted at the cold corners (``doc/notes/soft-start-release.md``).
      - wake_rf and wake_rf_hi at every corner, drive 20 ns after en_drv; own row wake_rf_hi_stress
-     - met at nominal: wake_rf at most 1.903 V and wake_rf_hi 1.940 V (ff_cold), the second over the 1.93 V budget; open under mismatch at ff_cold (up to 2.116 V, outside CI, pending)
+     - met at nominal: wake_rf at most 1.902 V and wake_rf_hi 1.940 V (ff_cold), the second over the 1.93 V budget; open under mismatch at ff_cold (up to 2.116 V, outside CI, pending)
    * - D5
      - XMF4 held the whole local rail as the header opened (1.935 V at ff_cold).
      - medium
@@ -284,7 +284,7 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - medium
      - The burst bench reads sleep from the last four clock cycles of a longer record and prints it only where the two halves agree within 5%; the regulator's tail mirror was halved.
      - own row sleep_settled; locked sleep_current at ff_hot
-     - open: settled at ff_hot only (6.65 uA, 4.4%); the regulator rings after a burst, 7.2 to 18.4% elsewhere (pending)
+     - open: settled at ff_hot only (6.61 uA, 4.0%); the regulator rings after a burst, 7.2 to 17.8% elsewhere (pending)
    * - D8
      - Both-end gate contacts were assumed; with one end removed every check passed.
      - medium
@@ -302,7 +302,7 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - high
      - No VB_PRE floor or second actuator was added; the extra drive is current, not a step-up, and both ends of the range are printed.
      - loop_floor, loop_clamp at 0 dBm and loop_floor_hi, loop_clamp_hi at +3 dBm, every corner
-     - met at 0 and +3 dBm: at least 433 mV above the floor and 47.5 mV below the clamp (+3 dBm, ff_hot); the code-3 and VSWR cases are not built
+     - met at 0 and +3 dBm: at least 432 mV above the floor and 47.7 mV below the clamp (+3 dBm, ff_hot); the code-3 and VSWR cases are not built
    * - Q2
      - The footer's common-mode ring would release a single-ended swing detector with no RF.
      - high
@@ -314,16 +314,22 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - high
      - The preset lies close to each corner's settled level instead of high everywhere; no slew boost was built.
      - burst.wake_ns at every corner, budget 180 ns
-     - met: 156.6 to 179.4 ns at the five corners
+     - met: 149.7 to 179.4 ns at the five corners
    * - Q5
      - The burst bench cannot fit its 660 ns record into 5 CPU-minutes.
      - medium
      - KLU, the request five clock cycles earlier and the drive stopped once the chain sleeps; the burst was then lengthened by 115 ns for ss_cold.
      - the CPU time of each burst run (``rusage`` in its run log); CI's run-time table in ``README.md``
-     - open: 780 to 836 s a corner in CI under load (pending), CI 34.6 minutes and 201.2 CPU-minutes
+     - open: 681 to 729 s a corner in CI under load (pending), CI 36.6 minutes and 216.5 CPU-minutes
    * - S1
      - With the drive running before the request, mismatch samples at ff_cold were never released.
      - high
      - Input pair on its own low bias; amplifier tail 10 uA; pre-driver bias 3.6 kohm.
      - request_power_mismatch, request_wake_mismatch
-     - met: 12.69 dBm, 183.5 ns
+     - met: 12.79 dBm, 184.0 ns
+   * - S2
+     - On the IP's own logic rail the reference started in 104.5 ns at ss_cold.
+     - high
+     - A MIM lifts the kick gate with EN_BIAS_L; a pmos holds it there.
+     - own row reference_startup_rail
+     - met: 95.6 ns (ramp), 30.0 ns (requests)
