@@ -272,7 +272,7 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - high
      - The integrator is held at a preset until a latch sees several cycles of differential swing on the drains or on the inputs; the preset is a low-threshold pmos drop under VA, lifted at the cold corners (``doc/notes/soft-start-release.md``).
      - wake_rf and wake_rf_hi at every corner, drive 20 ns after en_drv; own row wake_rf_hi_stress
-     - met at nominal: wake_rf at most 1.902 V and wake_rf_hi 1.940 V (ff_cold), the second over the 1.93 V budget; open under mismatch at ff_cold (up to 2.116 V, outside CI, pending)
+     - met at nominal: wake_rf at most 1.902 V and wake_rf_hi 1.940 V (ff_cold), the second over the 1.93 V budget; open under mismatch at ff_cold (up to 2.116 V, outside CI on 14914e1, pending)
    * - D5
      - XMF4 held the whole local rail as the header opened (1.935 V at ff_cold).
      - medium

@@ -82,7 +82,7 @@ These items are open and on the pending list (`signoff/pending`), each with its 
 
 - The burst bench's sleep window is not settled at four corners, because the logic regulator rings for over a microsecond after a burst (own row sleep_settled, 7.2 to 17.8% between the halves; `doc/notes/logic-rail.md`). Its sleep current is printed only at ff_hot, where the window is settled (4.0%): 6.61 uA, within the specification's 10 uA and above the 5 uA budget.
 - The logic rail misses three of its own rows at the slow or fast corners (VDDL down to 1.213 V at ss_cold in a burst, 36.5 mV of droop at ss_cold, and 4.42 uA with the boundary at ff_cold).
-- Under mismatch at ff_cold, outside CI, about half of the samples start from a preset that leaves no drive. The drive releases them, and with 3 dB more drive their first cycles then pass the target: wake_rf_hi reads up to 2.116 V over 8 samples, while wake_rf stays within 1.939 V (`doc/notes/soft-start-release-mismatch.md`).
+- Under mismatch at ff_cold, outside CI, about half of the samples start from a preset that leaves no drive. The drive releases them, and with 3 dB more drive their first cycles then pass the target: wake_rf_hi reads up to 2.116 V over 8 samples on revision 14914e1, while wake_rf stays within 1.939 V (`doc/notes/soft-start-release-mismatch.md`).
 - The burst bench takes 681 to 729 s of CPU a corner against 8 minutes, and CI took 36.6 minutes against 25.
 - The package's planted fault is not built, because no single slip of the decoupling fails a row (`doc/notes/package-decoupling.md`).
 - The power steps, the model's open-loop row, the request's metastability run and the drawing of the pre-driver, the bias and the reference are not built yet.

@@ -136,7 +136,7 @@ These items are on the pending list (`signoff/pending`) and are printed as unmet
 | logic_rail_droop | at most 20 mV | 36.54 mV (ss_cold) | the same cause as logic_rail_min |
 | logic_sleep_current | regulator and boundary at most 3 uA | 4.421 uA (ff_cold) | the CLK receiver and the regulator's bias with the clock running; the whole IP's 10 uA limit is met |
 | sleep budget | whole IP at most 5 uA at ff_hot | 6.61 uA | the same parts |
-| soft start under mismatch | stress at most 1.98 V | 2.116 V (wake_rf_hi, ff_cold, 8 samples, outside CI) | the preset leaves no drive in about half of the samples at ff_cold, and with 3 dB more drive the loop passes its target after the release (`doc/notes/soft-start-release-mismatch.md`) |
+| soft start under mismatch | stress at most 1.98 V | 2.116 V (wake_rf_hi, ff_cold, 8 samples, outside CI on revision 14914e1) | the preset leaves no drive in about half of the samples at ff_cold, and with 3 dB more drive the loop passes its target after the release (`doc/notes/soft-start-release-mismatch.md`) |
 
 ## Known limits
 
