@@ -29,7 +29,7 @@ logic:
 	rtl/logic_bench.sh
 
 # Node lists for the stress measure
-saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/wake_rf_hi.spice $(BUILD)/save/request.spice $(BUILD)/save/burst.spice $(BUILD)/save/rail.spice
+saves: $(BUILD)/save/drive.spice $(BUILD)/save/wake_rf.spice $(BUILD)/save/wake_rf_hi.spice $(BUILD)/save/request.spice $(BUILD)/save/burst.spice $(BUILD)/save/rerequest.spice $(BUILD)/save/rail.spice
 
 # The node lists name the merged core's own nodes (its inner gates among them), as the benches simulate it.
 # The drive bench also saves the bottom devices' currents, and the drive and wake benches the swing loop's devices.
@@ -53,6 +53,9 @@ $(BUILD)/save/burst_disturb.spice: bench/burst_disturb.sp $(wildcard circuit/*.s
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/burst.spice: bench/burst.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
+	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
+
+$(BUILD)/save/rerequest.spice: bench/rerequest.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done $(CORE)
 	$(PYTHON) -m measure.savelist $< $@ --cells $(BUILD)/extracted/sky130_fd_sc_hd__*.spice $(CORE) --nodes xdut.dp,xdut.dn
 
 $(BUILD)/save/rail.spice: bench/rail.sp $(wildcard circuit/*.spice) measure/savelist.py measure/stress.py $(BUILD)/extracted/cells.done

@@ -133,6 +133,7 @@ XMPS INT REL VP VA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 p
 * differential swing detector
 * Each device sees one drain's gate tap against the other drain's source tap,
 * so common-mode ringing of the tanks at the footer's closing cancels.
+* Its source taps return through XMSET with the input pair's (below).
 XCGP1 DP GTP sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCGP2 GTP VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XCGN1 DN GTN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -143,8 +144,8 @@ XCTN1 DN STN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCTN2 STN VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XRGTP VGB GTP VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRGTN VGB GTN VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRSTP STP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XRSTN STN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRSTP STP SRET VSS sky130_fd_pr__res_high_po W=0.35 L=10
+XRSTN STN SRET VSS sky130_fd_pr__res_high_po W=0.35 L=10
 XMRB VGB PB VA VA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 1 uA
 XMDB VGB VGB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; weak inversion, so the tap swing rectifies sharply
 XMD1 X GTP STN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -158,6 +159,10 @@ XMS12 VGB EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.
 * The pair idles on its own bias a quarter of the drain pair's current density, so
 * with 0 dBm at the input it sinks at least five times what XRUP sources, and with no
 * drive under a tenth of it.
+* The source taps of both pairs return to VSS through XMSET only while en_drv is high.
+* With en_drv low the taps float up until the pairs are cut off, so neither the drive
+* running between bursts nor the pairs' idle current draws on X, whose precharge comes
+* from EN_BIAS_L.
 XMRI VGI PB VA VA sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; about 0.5 uA
 XMDI VGI VGI VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMS13 VGI EN_BIAS_LB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -167,8 +172,9 @@ XCIG2 INN GIN sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCIS2 INP SIP sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XRGIP VGI GIP VSS sky130_fd_pr__res_high_po W=0.35 L=100
 XRGIN VGI GIN VSS sky130_fd_pr__res_high_po W=0.35 L=100
-XRSIP SIP VSS VSS sky130_fd_pr__res_high_po W=0.35 L=3   ; low, so the rectified current barely lifts the source tap
-XRSIN SIN VSS VSS sky130_fd_pr__res_high_po W=0.35 L=3
+XRSIP SIP SRET VSS sky130_fd_pr__res_high_po W=0.35 L=3   ; low, so the rectified current barely lifts the source tap
+XRSIN SIN SRET VSS sky130_fd_pr__res_high_po W=0.35 L=3
+XMSET SRET EN_DRV_L VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so the return lifts the taps about 3 mV on average in a burst
 XMI1 X GIP SIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 19 to 35 uA rectified with 0 dBm, 0.1 to 0.2 uA without
 XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -177,7 +183,7 @@ XMI2 X GIN SIP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps
 * whenever en_drv is low. X is precharged in the wake, so the latch
 * cannot set while EN_DRV_L rises.
 XRUP EN_DRV_L X VSS sky130_fd_pr__res_high_po W=0.35 L=250   ; trips at about twice the detectors' idle current, which the drain pair at ff_hot approaches without RF
-XMXP EN_BIAS_L EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; fed from EN_BIAS_L, so in sleep it holds X at VSS and no current flows into the low EN_DRV_L
+XMXP EN_BIAS_L EN_DRV_LB X VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; fed from EN_BIAS_L, so in sleep it holds X at VSS and no current flows into the low EN_DRV_L; long, so charging X draws a few uA at most from the enable
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3   ; integrates the detector over several cycles
 XMIP REL X EN_DRV_L EN_DRV_L sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN REL X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -227,4 +233,5 @@ CWNR NREL VSS 3f
 CWGI GIP VSS 2f
 CWGJ GIN VSS 2f
 CWVI VGI VSS 3f
+CWSR SRET VSS 2f
 .ends bias_replica

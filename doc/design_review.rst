@@ -237,7 +237,7 @@ The third round read a whole revision on which every locked row was met: its net
 Fourth round
 ------------
 
-The fourth round read and simulated the revision of the CI run of d73cacb, on which every locked row was met at the nominal point: nominal drive, a 100 ohm load and a core with typical gate resistance and no source or drain wiring. The rows below are those that this revision answers. The status comes from the CI run named in ``README.md`` unless the row names another run. D6 and D10 to D14 (the outputs' common-mode second harmonic, the segmented layout, load mismatch and the request's synchroniser) and the plan reviewer's Q3 belong to later parts and are on the pending list. S1 and S2 were found later, in runs of the whole IP.
+The fourth round read and simulated the revision of the CI run of d73cacb, on which every locked row was met at the nominal point: nominal drive, a 100 ohm load and a core with typical gate resistance and no source or drain wiring. The rows below are those that this revision answers. The status comes from the CI run named in ``README.md`` unless the row names another run. D6 and D10 to D14 (the outputs' common-mode second harmonic, the segmented layout, load mismatch and the request's synchroniser) and the plan reviewer's Q3 belong to later parts and are on the pending list. S1 to S3 were found later, in runs of the whole IP.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +333,9 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - A MIM lifts the kick gate with EN_BIAS_L; a pmos holds it there.
      - own row reference_startup_rail
      - met: 95.6 ns (ramp), 30.0 ns (requests)
+   * - S3
+     - With the drive running, the input detector pulled EN_BIAS_L low after en_drv fell; re-requests woke in 218 ns at ss_cold.
+     - medium
+     - Both detectors' taps return through a switch closed by en_drv; XMXP 4 um long.
+     - own row rerequest_wake
+     - STATUS_S3

@@ -12,6 +12,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 # what each bench simulates
 VIEWS = {
     "burst": "extracted core and sequencer cells, other blocks schematic",
+    "rerequest": "extracted core and sequencer cells, other blocks schematic",
+    "startup_rail": "schematic, sequencer cells extracted",
     "startup": "schematic",
     "rail": "schematic, sequencer cells extracted",
     "model": "model against extracted core",

@@ -72,6 +72,13 @@ def parser():
                      help="read no sleep current, for a record that ends before the IP has settled asleep")
     loop(sub)
 
+    sub = bench("requests", "Wake time and power of each burst requested again after an earlier one ended.")
+    outputs(sub)
+    sub.add_argument("--enable", default="burst_en",
+                     help="burst enable node, which rises and falls again at least twice (default: burst_en)")
+    sub.add_argument("--guard-ns", type=float, default=5.0,
+                     help="each read window ends this long before the enable falls (default: 5)")
+
     sub = bench("quiet", "Output power of the enabled chain with its source quiet, all frequencies.")
     outputs(sub)
     sub.add_argument("--window-ns", type=float, default=50.0, help="read the last this many ns (default: 50)")

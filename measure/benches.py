@@ -223,29 +223,43 @@ def settled_sleep(waves, specs, earliest, stop, clock, cycles):
     return mean, step
 
 
+def wake_start(output, rise, end, period, final_dbm, load):
+    """Start of the first whole cycle from rise on after which every cycle up to end lies within the wake band of
+    final_dbm. Cycles end at end, so output left over from an earlier burst that dips after the rise sets the wake
+    by the end of its dip."""
+    count = math.floor((end - rise) / period)
+    if count < 1:
+        raise MeasureError(f"{ns(rise)} to {ns(end)} holds no whole RF cycle")
+    starts = whole_cycles_before(end, count, period)
+    levels = dbm(phasors(output, starts, period), load)
+    outside = np.flatnonzero(~(np.abs(levels - final_dbm) <= WAKE_BAND_DB))
+    if len(outside) and outside[-1] == count - 1:
+        raise MeasureError(f"the output is not within {WAKE_BAND_DB:g} dB of {final_dbm:.3f} dBm in the cycle "
+                           f"ending at {ns(end)} ({levels[-1]:.3f} dBm), so the burst from {ns(rise)} never woke")
+    awake = starts[outside[-1] + 1] if len(outside) else starts[0]
+    say(f"output within {WAKE_BAND_DB:g} dB of {final_dbm:.3f} dBm from {ns(awake)} on")
+    return awake
+
+
+def settled_wake(output, rise, fall, period, options):
+    """Settled power of a burst from rise to fall, and the time from which every cycle stays within the wake band."""
+    end = fall - options.guard_ns * 1e-9
+    if end - READ_CYCLES * period <= rise:
+        raise MeasureError(f"the burst from {ns(rise)} to {ns(fall)} is too short to read")
+    reading = settled_power(output, end, period, options.load)
+    return reading, wake_start(output, rise, reading.stop, period, reading.pout_dbm, options.load)
+
+
 def burst(options):
     waves = load(options)
     period = 1.0 / (options.rf_ghz * 1e9)
     clock = 1.0 / (options.clock_mhz * 1e6)
     rise, fall = enable_edges(waves, options.enable)
 
-    # read the settled burst
+    # read the settled burst and find the wake time
     output = differential(waves, pair(options.outputs, "--outputs"))
-    end = fall - options.guard_ns * 1e-9
-    if end - READ_CYCLES * period <= rise:
-        raise MeasureError(f"the burst from {ns(rise)} to {ns(fall)} is too short to read")
-    reading = settled_power(output, end, period, options.load)
-
-    # find the wake time
-    count = math.floor((reading.start - rise) / period)
-    starts = whole_cycles_before(reading.start, count, period)
-    earlier = dbm(phasors(output, starts, period), options.load) if count else np.empty(0)
-    levels = np.concatenate((earlier, reading.cycle_dbm))
-    starts = np.concatenate((starts, reading.start + period * np.arange(READ_CYCLES)))
-    outside = np.flatnonzero(~(np.abs(levels - reading.pout_dbm) <= WAKE_BAND_DB))
-    awake = starts[outside[-1] + 1] if len(outside) else starts[0]
+    reading, awake = settled_wake(output, rise, fall, period, options)
     wake = awake - rise
-    say(f"output within {WAKE_BAND_DB:g} dB of {reading.pout_dbm:.3f} dBm from {ns(awake)} on")
 
     # average burst and sleep currents
     idd_start, idd_stop = clock_window(awake, reading.stop, clock, "burst current")
@@ -276,6 +290,54 @@ def burst(options):
     if options.loop:
         figure("loop_floor_mv", above * 1e3)
         figure("loop_clamp_mv", below * 1e3)
+
+
+def enable_pulses(waves, node):
+    """Rise and fall times of an enable that rises and falls again at least twice, low at both ends."""
+    values = waves.voltage(node)
+    low, high = float(np.min(values)), float(np.max(values))
+    if high - low < ENABLE_SWING_V:
+        raise MeasureError(f"{node} swings {high - low:.3f} V only, so it carries no enable edge")
+    edges = crossings(waves.time, values, 0.5 * (low + high))
+    shown = ", ".join(f"{'rising' if rising else 'falling'} at {ns(time)}" for time, rising in edges)
+    alternate = all(rising == (index % 2 == 0) for index, (_, rising) in enumerate(edges))
+    if len(edges) < 4 or len(edges) % 2 or not alternate:
+        raise MeasureError(f"{node} must rise and fall again at least twice and end low, but its 50% crossings "
+                           f"are: {shown or 'none'}")
+    pulses = [(edges[index][0], edges[index + 1][0]) for index in range(0, len(edges), 2)]
+    say(f"{node} pulses: " + ", ".join(f"{ns(rise)} to {ns(fall)}" for rise, fall in pulses))
+    return pulses
+
+
+def requests(options):
+    waves = load(options)
+    period = 1.0 / (options.rf_ghz * 1e9)
+    pulses = enable_pulses(waves, options.enable)
+    output = differential(waves, pair(options.outputs, "--outputs"))
+
+    # The first burst wakes from sleep and only sets up the state that the first request after it finds.
+    # Every burst runs at the same drive, so the settled power of the last, long burst is the final power
+    # of each earlier one, which may be too short to settle as closely.
+    say(f"final power from the last burst, {ns(pulses[-1][0])} to {ns(pulses[-1][1])}")
+    final, _ = settled_wake(output, *pulses[-1], period, options)
+    wakes = []
+    for index in range(1, len(pulses)):
+        rise, fall = pulses[index]
+        say(f"request {index}: {ns(rise - pulses[index - 1][1])} after the enable fell")
+        end = fall - options.guard_ns * 1e-9
+        wakes.append(wake_start(output, rise, end, period, final.pout_dbm, options.load) - rise)
+
+    worst = int(np.argmax(wakes))
+    say(f"longest wake after request {worst + 1}")
+    stressed, blocks = stress.device_stress(waves, folder(options) / options.deck)
+
+    for index, wake in enumerate(wakes, start=1):
+        figure(f"wake_{index}_ns", wake * 1e9)
+    figure("wake_ns", wakes[worst] * 1e9)
+    figure("pout_dbm", final.pout_dbm)
+    figure("vstress_v", stressed.volts)
+    for block, result in sorted(blocks.items()):
+        figure(stress.figure_name(block), result.volts)
 
 
 def quiet(options):

@@ -40,7 +40,7 @@ To send a burst, raise BURST_EN. The reference and the bias start at once. The s
 
 BURST_EN must stay high until READY rises. A request dropped earlier ends the wake, the driver returns to sleep, and the next request gets a wake of full length.
 
-To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowers READY at the third clock edge after BURST_EN falls, and disables the bias one edge later. The sleep current in the table is read from four clock cycles 484 to 561 ns after BURST_EN falls, and only where the two halves of that window agree within 5%, because the logic rail's regulator is still recovering from the burst before then.
+To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowers READY at the third clock edge after BURST_EN falls, and disables the bias one edge later. The drive may keep running through this. A new request may come at any time: one raised before the fourth edge keeps the bias on, and the sequencer starts a new wake from its synchroniser, which the rerequest_wake row below times for requests 28 to 77 ns after BURST_EN fell. The sleep current in the table is read from four clock cycles 484 to 561 ns after BURST_EN falls, and only where the two halves of that window agree within 5%, because the logic rail's regulator is still recovering from the burst before then.
 
 | Timing | Value |
 | --- | --- |

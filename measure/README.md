@@ -33,6 +33,10 @@ The read window is ten whole cycles. A record is rejected when the power of two 
 | burst | `idd_ma` | whole 52 MHz clock cycles from the end of the wake to the end of the read window |
 | burst | `sleep_ua` | whole 52 MHz clock cycles ending at the end of the record and starting at least 300 ns after `burst_en` falls |
 | burst | `vstress_BLOCK_v` | `vstress_v` of each block (see Device stress) |
+| requests | `wake_N_ns` | for the Nth request after the first burst, from the rising 50% crossing of `burst_en` to the start of the first cycle after which every cycle up to 5 ns before its fall stays within 1 dB of `pout_dbm`; a request whose last cycle lies outside that band fails the run |
+| requests | `wake_ns` | the longest `wake_N_ns` |
+| requests | `pout_dbm` | ten cycles ending 5 ns before `burst_en` falls for the last time, the final power of every request |
+| requests | `vstress_v`, `vstress_BLOCK_v` | as for burst, over the whole record |
 | quiet | `pout_dbm` | larger of the differential power (over 100 ohm) and the common-mode power (over 25 ohm) in the last 50 ns, every frequency, mean removed |
 | loopstep | `ringing_pct` | largest deviation of the drain peak envelope past its final value, on the side opposite the first excursion, as a share of the first excursion |
 | loopstep | `settle_ns` | from the drive step until the envelope stays within 0.1 dB of final |
@@ -41,21 +45,21 @@ Each drain node is judged on its own in loopstep, and the worse side is printed.
 
 ## Command line
 
-`python3 -m measure BENCH [options]`, with BENCH one of `drive`, `burst`, `quiet` and `loopstep`. `python3 -m measure BENCH --help` lists every option.
+`python3 -m measure BENCH [options]`, with BENCH one of `drive`, `burst`, `requests`, `quiet` and `loopstep`. `python3 -m measure BENCH --help` lists every option.
 
 | Option | Default | Benches |
 | --- | --- | --- |
 | `--dir` | `$SIGNOFF_DIR` | all |
 | `--raw`, `--deck` | `waves.raw`, `run.sp` | all |
 | `--rf-ghz` | 1.75 | all |
-| `--outputs P,N` | `rfout_p,rfout_n` | drive, burst, quiet |
-| `--load` | 100 ohm differential | drive, burst, quiet |
+| `--outputs P,N` | `rfout_p,rfout_n` | drive, burst, requests, quiet |
+| `--load` | 100 ohm differential | drive, burst, requests, quiet |
 | `--supply SOURCE=VOLTAGE` | `vdda=SIGNOFF_VDD`, `vddd=SIGNOFF_VDDD` | drive, burst |
 | `--drains` | `xdut.dp,xdut.dn` | drive, loopstep |
 | `--pin-dbm` | 0 | drive |
-| `--enable` | none (drive), `burst_en` (burst) | drive, burst |
+| `--enable` | none (drive), `burst_en` (burst, requests) | drive, burst, requests |
 | `--stack` | off | drive |
-| `--guard-ns` | 5 | burst |
+| `--guard-ns` | 5 | burst, requests |
 | `--clock-mhz`, `--sleep-delay-ns` | 52, 300 | burst |
 | `--window-ns` | 50 | quiet |
 | `--step-ns` or `--step-node` | none, one is required | loopstep |

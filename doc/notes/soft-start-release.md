@@ -4,16 +4,16 @@
 
 Until the drains swing, the swing loop's integrator INT is held at a preset VP and the error amplifier's inputs are shorted, so the amplifier cannot pull INT off it. VP lies one low-threshold pmos drop (XMVP, diode-connected at a few uA) under the local rail VA, lifted at the cold corners by XRVQ (see below). At the fast corners, where the integrator settles highest, VP sits a little above the settled level with 3 dB more drive, so the steal device holds the pre-driver's drive below its target. At the slow corners VP lies further above the settled level, and the drive starts lower. Its drop falls with temperature, as the integrator's settled level with 3 dB more drive rises, so it tracks ff_hot and ff_cold alike.
 
-The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. A second pair, XMI1 and XMI2, sees RFIN_P against RFIN_N in the same cross-coupled way, so the drive itself releases a burst whose preset leaves the drains quiet. It idles on its own bias VGI (XMRI at about 0.5 uA into XMDI, a quarter of XMDB's current density), so with 0 dBm at the input it sinks 19 to 35 uA and with no drive 0.1 to 0.2 uA (a probe deck at the five corners with X held at 0.7 V). The detectors pull on node X, which XRUP (about 230 kohm) from EN_DRV_L holds up with 2.4 to 4 uA. X integrates their excess current on a small MIM, so a drain swing must last several cycles. With the drive running before the request, the input pair holds X down through the wake against its precharge, and the latch sets as soon as EN_DRV_L rises. When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. REL rises over some 10 ns on XCREL, so XMPS lets go of INT gradually. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
+The release comes from a differential swing detector. Two small MIM taps on each drain feed XMD1 (gate from DP, source from DN) and XMD2 (gate from DN, source from DP). Each device's gate-source voltage is therefore the divided difference DP less DN, and a common-mode swing of both drains cancels. The gate taps are biased from a replica diode XMDB at about 1 uA, so the idle current of XMD1 and XMD2 is a copy of that. A second pair, XMI1 and XMI2, sees RFIN_P against RFIN_N in the same cross-coupled way, so the drive itself releases a burst whose preset leaves the drains quiet. It idles on its own bias VGI (XMRI at about 0.5 uA into XMDI, a quarter of XMDB's current density), so with 0 dBm at the input it sinks 19 to 35 uA and with no drive 0.1 to 0.2 uA (a probe deck at the five corners with X held at 0.7 V). The detectors pull on node X, which XRUP (about 230 kohm) from EN_DRV_L holds up with 2.4 to 4 uA. X integrates their excess current on a small MIM, so a drain swing must last several cycles. The source taps of both pairs return to VSS through one switch, XMSET, which only en_drv closes, so while en_drv is low the taps float up and the pairs draw nothing from X. With the drive running before the request, the input pair therefore pulls X down once EN_DRV_L rises, and the latch sets a few ns later (`rerequest-enable-load.md`). When X falls, a latch on EN_DRV_L sets REL, which opens the preset switch XMPS and, through NREL, the second short XMSH2 between HOLD and REFH. REL rises over some 10 ns on XCREL, so XMPS lets go of INT gradually. The loop then winds INT from the preset to its operating point, so the drive rises to its target from below.
 
 | Node | Level before the release | Level after it |
 | --- | --- | --- |
-| X | near VDDL less the detectors' idle drop | VSS |
+| X | 0.2 to 0.5 V from EN_BIAS_L through XMXP | VSS |
 | REL | VSS | VDDL |
 | NREL | VDDL after en_drv, VSS before | VSS |
 | INT | VP through XMPS | set by the loop |
 
-The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_BIAS_L through XMXP while EN_DRV_LB is high, so with the source quiet the latch cannot set in the first ns after en_drv. The devices on VA that the soft start adds are XMVP and XRVP, which set VP, XMRI, which biases the input pair, and the switch XMPS, whose source and drain stay within a few hundred mV of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
+The latch runs from EN_DRV_L, so it is cleared whenever en_drv is low and holds no node at VDDA. X is precharged from EN_BIAS_L through XMXP while EN_DRV_LB is high, so with the source quiet the latch cannot set in the first ns after en_drv. XMXP is 4 um long, so it draws a few uA at most from the enable. The devices on VA that the soft start adds are XMVP and XRVP, which set VP, XMRI, which biases the input pair, and the switch XMPS, whose source and drain stay within a few hundred mV of each other. Nothing that the soft start adds rests across VA in sleep, because VA is emptied then.
 
 The floor follower XMF4 now takes its drain from VAF, which follows VA through 20 kohm and 0.8 pF. This answers the review's D5, where XMF4 held the whole rail for a moment as the header opened. The floor lift from EN_DRV_LB through XRSL and CSF was removed. The floor is now only the loop's lower limit.
 
