@@ -272,7 +272,7 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - high
      - The integrator is held at a preset until a latch sees several cycles of differential swing on the drains or on the inputs; the preset is a low-threshold pmos drop under VA, lifted at the cold corners (``doc/notes/soft-start-release.md``).
      - wake_rf and wake_rf_hi at every corner, drive 20 ns after en_drv; own row wake_rf_hi_stress
-     - met at nominal: wake_rf at most 1.902 V and wake_rf_hi 1.940 V (ff_cold), the second over the 1.93 V budget; open under mismatch at ff_cold (up to 2.116 V, outside CI on 14914e1, pending)
+     - met at nominal: wake_rf at most 1.902 V and wake_rf_hi 1.939 V (ff_cold), the second over the 1.93 V budget; open under mismatch at ff_cold (up to 2.155 V, outside CI on 2797f8c, pending)
    * - D5
      - XMF4 held the whole local rail as the header opened (1.935 V at ff_cold).
      - medium
@@ -284,7 +284,7 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - medium
      - The burst bench reads sleep from the last four clock cycles of a longer record and prints it only where the two halves agree within 5%; the regulator's tail mirror was halved.
      - own row sleep_settled; locked sleep_current at ff_hot
-     - open: settled at ff_hot only (6.61 uA, 4.0%); the regulator rings after a burst, 7.2 to 17.8% elsewhere (pending)
+     - open: settled at ff_hot only (6.03 uA, 2.3%); the regulator rings after a burst, 7.7 to 10.8% elsewhere (pending)
    * - D8
      - Both-end gate contacts were assumed; with one end removed every check passed.
      - medium
@@ -302,40 +302,40 @@ The fourth round read and simulated the revision of the CI run of d73cacb, on wh
      - high
      - No VB_PRE floor or second actuator was added; the extra drive is current, not a step-up, and both ends of the range are printed.
      - loop_floor, loop_clamp at 0 dBm and loop_floor_hi, loop_clamp_hi at +3 dBm, every corner
-     - met at 0 and +3 dBm: at least 432 mV above the floor and 47.7 mV below the clamp (+3 dBm, ff_hot); the code-3 and VSWR cases are not built
+     - met at 0 and +3 dBm: at least 432 mV above the floor and 46.6 mV below the clamp (+3 dBm, ff_hot); the code-3 and VSWR cases are not built
    * - Q2
      - The footer's common-mode ring would release a single-ended swing detector with no RF.
      - high
      - The drain and input detectors are cross-coupled pairs (one side's gate tap against the other side's source tap), so common mode cancels.
      - quiet bench, own row soft_start_held (release node at most 0.2 V with no drive)
-     - met: the release node stays at most 0.012 V with no drive at every corner
+     - met: the release node stays at most 0.026 V with no drive at every corner
    * - Q4
      - A higher preset lengthens the ss_hot wake by the integrator's slew.
      - high
      - The preset lies close to each corner's settled level instead of high everywhere; no slew boost was built.
      - burst.wake_ns at every corner, budget 180 ns
-     - met: 149.7 to 179.4 ns at the five corners
+     - met: 150.3 to 179.4 ns at the five corners
    * - Q5
      - The burst bench cannot fit its 660 ns record into 5 CPU-minutes.
      - medium
      - KLU, the request five clock cycles earlier and the drive stopped once the chain sleeps; the burst was then lengthened by 115 ns for ss_cold.
      - the CPU time of each burst run (``rusage`` in its run log); CI's run-time table in ``README.md``
-     - open: 681 to 729 s a corner in CI under load (pending), CI 36.6 minutes and 216.5 CPU-minutes
+     - open: 560 to 601 s a corner in CI under load (pending), CI 43.3 minutes and 260.9 CPU-minutes
    * - S1
      - With the drive running before the request, mismatch samples at ff_cold were never released.
      - high
      - Input pair on its own low bias; amplifier tail 10 uA; pre-driver bias 3.6 kohm.
      - request_power_mismatch, request_wake_mismatch
-     - met: 12.79 dBm, 184.0 ns
+     - met: 12.79 dBm, 185.2 ns
    * - S2
      - On the IP's own logic rail the reference started in 104.5 ns at ss_cold.
      - high
      - A MIM lifts the kick gate with EN_BIAS_L; a pmos holds it there.
      - own row reference_startup_rail
-     - met: 95.6 ns (ramp), 30.0 ns (requests)
+     - met: 97.1 ns (ramp), 29.6 ns (requests)
    * - S3
-     - With the drive running, the input detector pulled EN_BIAS_L low after en_drv fell; re-requests woke in 218 ns at ss_cold.
+     - The input detector pulled EN_BIAS_L low after en_drv fell, with drive running; re-requests woke in 218 ns.
      - medium
-     - Both detectors' taps return through a switch closed by en_drv; XMXP 4 um long.
+     - Detector taps return through a switch closed by en_drv; XMXP 4 um long.
      - own row rerequest_wake
-     - STATUS_S3
+     - met: 139.0 to 174.6 ns

@@ -169,13 +169,19 @@ def drive(options):
         figure("loop_clamp_mv", below * 1e3)
 
 
-def enable_edges(waves, node, falls=True):
+def enable_crossings(waves, node):
+    """50% crossings of an enable, as (time, rising) pairs, and their description."""
     values = waves.voltage(node)
     low, high = float(np.min(values)), float(np.max(values))
     if high - low < ENABLE_SWING_V:
         raise MeasureError(f"{node} swings {high - low:.3f} V only, so it carries no enable edge")
     edges = crossings(waves.time, values, 0.5 * (low + high))
     shown = ", ".join(f"{'rising' if rising else 'falling'} at {ns(time)}" for time, rising in edges)
+    return edges, shown
+
+
+def enable_edges(waves, node, falls=True):
+    edges, shown = enable_crossings(waves, node)
     if falls:
         if len(edges) != 2 or not edges[0][1] or edges[1][1]:
             raise MeasureError(f"{node} must rise once and then fall once, but its 50% crossings are: "
@@ -294,12 +300,7 @@ def burst(options):
 
 def enable_pulses(waves, node):
     """Rise and fall times of an enable that rises and falls again at least twice, low at both ends."""
-    values = waves.voltage(node)
-    low, high = float(np.min(values)), float(np.max(values))
-    if high - low < ENABLE_SWING_V:
-        raise MeasureError(f"{node} swings {high - low:.3f} V only, so it carries no enable edge")
-    edges = crossings(waves.time, values, 0.5 * (low + high))
-    shown = ", ".join(f"{'rising' if rising else 'falling'} at {ns(time)}" for time, rising in edges)
+    edges, shown = enable_crossings(waves, node)
     alternate = all(rising == (index % 2 == 0) for index, (_, rising) in enumerate(edges))
     if len(edges) < 4 or len(edges) % 2 or not alternate:
         raise MeasureError(f"{node} must rise and fall again at least twice and end low, but its 50% crossings "

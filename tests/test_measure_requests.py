@@ -126,37 +126,25 @@ def test_wake_counts_from_the_rise_through_a_dip(tmp_path, measure):
     assert found["wake_ns"] == pytest.approx(expected, abs=PERIOD * 1e9)
 
 
-def test_single_burst_fails(tmp_path, measure):
-    print("requests: an enable with one pulse holds no request after a burst and must fail")
-    columns = request_columns((15e-9,), pulses=PULSES[:1])
-    outcome = measure("requests", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
-    assert outcome.code != 0
-    assert "must rise and fall again at least twice" in outcome.err
-    assert not outcome.figures
-
-
-def test_enable_left_high_fails(tmp_path, measure):
-    print("requests: an enable that rises again at the end of the record must fail")
-    columns = request_columns((15e-9, 15e-9, 15e-9), end_high=True)
-    outcome = measure("requests", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
-    assert outcome.code != 0
-    assert "end low" in outcome.err
-
-
-def test_inverted_enable_fails(tmp_path, measure):
-    print("requests: an enable that falls first must fail")
-    columns = request_columns((15e-9, 15e-9, 15e-9))
+def inverted(columns):
     columns["v(burst_en)"] = 1.8 - columns["v(burst_en)"]
-    outcome = measure("requests", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
-    assert outcome.code != 0
-    assert "must rise and fall again" in outcome.err
+    return columns
 
 
-def test_missing_output_fails(tmp_path, measure):
-    print("requests: a record without the negative output must fail")
-    columns = request_columns((15e-9, 15e-9, 15e-9))
+def without_negative_output(columns):
     del columns["v(rfout_n)"]
-    outcome = measure("requests", "--dir", write_folder(tmp_path, columns, deck=DECK, cells=CELLS))
+    return columns
+
+
+@pytest.mark.parametrize("columns, message", [
+    (lambda: request_columns((15e-9,), pulses=PULSES[:1]), "must rise and fall again at least twice"),
+    (lambda: request_columns((15e-9, 15e-9, 15e-9), end_high=True), "end low"),
+    (lambda: inverted(request_columns((15e-9, 15e-9, 15e-9))), "must rise and fall again"),
+    (lambda: without_negative_output(request_columns((15e-9, 15e-9, 15e-9))), "rfout_n"),
+], ids=["single_burst", "enable_left_high", "inverted_enable", "missing_output"])
+def test_unusable_record_fails(tmp_path, measure, columns, message):
+    print(f"requests: an unusable record must fail with '{message}'")
+    outcome = measure("requests", "--dir", write_folder(tmp_path, columns(), deck=DECK, cells=CELLS))
     assert outcome.code != 0
-    assert "rfout_n" in outcome.err
+    assert message in outcome.err
     assert not outcome.figures

@@ -51,50 +51,51 @@ To end the burst, lower BURST_EN. The sequencer disables the pre-driver and lowe
 
 ## Electrical characteristics
 
-The limits are the specification's, apart from the rows from output_dc down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run of revision e6dce4e named in `README.md` (`signoff run signoff/burst_driver.toml`), in the package, printed by `python3 doc/tables.py`. A mismatch row gives the worst of its 8 samples, and drain_peak_sigma their sigma. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
+The limits are the specification's, apart from the rows from rerequest_wake down, which are the project's own. The worst value over the five corners (tt; ss at 1.62 V and -40 or 85 C; ff at 1.98 V and -40 or 85 C) comes from the CI run of revision 2797f8c named in `README.md` (`signoff run signoff/burst_driver.toml`), in the package, printed by `python3 doc/tables.py`. A mismatch row gives the worst of its 8 samples, and drain_peak_sigma their sigma. The View column says what each bench simulates. The logic and flow rows run once, with no analog corner, and signoff files them under tt. The per-corner values are in `README.md`.
 
 | Row | Figure | Limit | Worst | Where | View |
 | --- | --- | --- | --- | --- | --- |
 | output_power | drive.pout_dbm | at least 10 dBm | 10.88 | ss_hot | extracted core, other blocks schematic |
-| pae | drive.pae_pct | at least 15 % | 27.72 | ss_hot | extracted core, other blocks schematic |
+| pae | drive.pae_pct | at least 15 % | 27.71 | ss_hot | extracted core, other blocks schematic |
 | device_stress | burst.vstress_v | at most 1.98 V | 1.91 | ff_hot | extracted core and sequencer cells, other blocks schematic |
 | wake_time | burst.wake_ns | at most 200 ns | 179.4 | ss_hot | extracted core and sequencer cells, other blocks schematic |
-| sleep_current | burst.sleep_ua | at most 10 uA | 6.607 | ff_hot | extracted core and sequencer cells, other blocks schematic |
-| burst_current | burst.idd_ma | at most 40 mA | 27.83 | tt | extracted core and sequencer cells, other blocks schematic |
+| sleep_current | burst.sleep_ua | at most 10 uA | 6.034 | ff_hot | extracted core and sequencer cells, other blocks schematic |
+| burst_current | burst.idd_ma | at most 40 mA | 27.82 | tt | extracted core and sequencer cells, other blocks schematic |
 | function_typical | burst.pout_dbm | at least 10 dBm | 12.37 | tt | extracted core and sequencer cells, other blocks schematic |
 | function | burst.pout_dbm | at least 10 dBm | 10.86 | ss_hot | extracted core and sequencer cells, other blocks schematic |
 | reference_startup | startup.time_ns | at most 100 ns | 21.74 | ss_hot | schematic |
 | stability | quiet.pout_dbm | at most -40 dBm | -128.8 | ss_hot | extracted core, other blocks schematic |
-| loop_stability | loopstep.ringing_pct | at most 20 % | 1.628 | ff_cold | extracted core, other blocks schematic |
+| loop_stability | loopstep.ringing_pct | at most 20 % | 1.565 | ff_cold | extracted core, other blocks schematic |
 | model_agreement | model.pout_error_db | at most 1 dB | 0.8332 | ff_hot | model against extracted core |
 | sequencer_bench | logic.failures | at most 0  | 0 | tt | RTL in Icarus |
 | sequencer_reset | logic.unknown_outputs | at most 0  | 0 | tt | RTL in Icarus |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 ns | 8.175 | tt | routed layout, OpenSTA |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.292 | tt | routed layout, OpenSTA |
 | sequencer_route | flow.route_violations | at most 0  | 0 | tt | routed layout, OpenSTA |
-| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -51.6 | tt | extracted core, other blocks schematic |
+| hd2 (stretch) | drive.hd2_dbc | at most -40 dBc | -51.87 | tt | extracted core, other blocks schematic |
 | pae_typical (stretch) | drive.pae_pct | at least 20 % | 32.45 | tt | extracted core, other blocks schematic |
-| output_dc | drive.rfout_dc_v | at most 0.005 V | 5.121e-05 | ss_cold | extracted core, other blocks schematic |
-| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.28 | tt | extracted core, other blocks schematic |
+| rerequest_wake | rerequest.wake_ns | at most 200 ns | 174.6 | ff_hot | extracted core and sequencer cells, other blocks schematic |
+| output_dc | drive.rfout_dc_v | at most 0.005 V | 4.667e-05 | ss_cold | extracted core, other blocks schematic |
+| output_power_mismatch | drive.pout_dbm | at least 10 dBm | 12.29 | tt | extracted core, other blocks schematic |
 | pae_mismatch | drive.pae_pct | at least 15 % | 32.16 | tt | extracted core, other blocks schematic |
-| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.645 | tt | extracted core, other blocks schematic |
+| stress_mismatch | drive.vstress_v | at most 1.98 V | 1.649 | tt | extracted core, other blocks schematic |
 | output_power_mismatch_ss_hot | drive.pout_dbm | at least 10 dBm | 10.78 | ss_hot | extracted core, other blocks schematic |
 | wake_rf_stress_mismatch | wake_rf.vstress_v | at most 1.98 V | 1.906 | ff_hot | extracted core, other blocks schematic |
-| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01353 | tt | extracted core, other blocks schematic |
+| drain_peak_sigma | drive.drain_peak_v | sigma at most 0.015 V | 0.01332 | tt | extracted core, other blocks schematic |
 | conduction | drive.conduction_deg | at most 180 deg | 173 | ff_hot | extracted core, other blocks schematic |
-| stack_sharing | drive.sharing_v | at most 0.15 V | 0.08935 | ss_cold | extracted core, other blocks schematic |
+| stack_sharing | drive.sharing_v | at most 0.15 V | 0.09004 | ss_cold | extracted core, other blocks schematic |
 | wake_rf_stress | wake_rf.vstress_v | at most 1.98 V | 1.902 | ff_cold | extracted core, other blocks schematic |
 | output_power_ss_hot | drive.pout_dbm | at least 10.5 dBm | 10.88 | ss_hot | extracted core, other blocks schematic |
-| loop_floor | drive.loop_floor_mv | at least 20 mV | 431.7 | ss_cold | extracted core, other blocks schematic |
-| loop_clamp | drive.loop_clamp_mv | at least 20 mV | 307 | tt | extracted core, other blocks schematic |
+| loop_floor | drive.loop_floor_mv | at least 20 mV | 431.9 | ss_cold | extracted core, other blocks schematic |
+| loop_clamp | drive.loop_clamp_mv | at least 20 mV | 307.1 | tt | extracted core, other blocks schematic |
 | loop_floor_hi | wake_rf_hi.loop_floor_mv | at least 20 mV | 649.9 | ss_cold | extracted core, other blocks schematic |
-| loop_clamp_hi | wake_rf_hi.loop_clamp_mv | at least 20 mV | 47.7 | ff_hot | extracted core, other blocks schematic |
-| wake_rf_hi_stress | wake_rf_hi.vstress_v | at most 1.98 V | 1.94 | ff_cold | extracted core, other blocks schematic |
-| soft_start_held | quiet.release_v | at most 0.2 V | 0.01208 | ff_hot | extracted core, other blocks schematic |
-| sleep_settled | burst.sleep_drift_pct | at most 5 % | 17.8 | tt | extracted core and sequencer cells, other blocks schematic |
+| loop_clamp_hi | wake_rf_hi.loop_clamp_mv | at least 20 mV | 46.58 | ff_hot | extracted core, other blocks schematic |
+| wake_rf_hi_stress | wake_rf_hi.vstress_v | at most 1.98 V | 1.939 | ff_cold | extracted core, other blocks schematic |
+| soft_start_held | quiet.release_v | at most 0.2 V | 0.02598 | ff_hot | extracted core, other blocks schematic |
+| sleep_settled | burst.sleep_drift_pct | at most 5 % | 10.78 | tt | extracted core and sequencer cells, other blocks schematic |
 | request_power_mismatch | request.pout_dbm | at least 10 dBm | 12.79 | ff_hot | extracted core, other blocks schematic |
-| request_wake_mismatch | request.wake_ns | at most 200 ns | 184 | ff_hot | extracted core, other blocks schematic |
-| reference_startup_rail | startup_rail.time_ns | at most 100 ns | 95.64 | ss_cold | extracted core, other blocks schematic |
+| request_wake_mismatch | request.wake_ns | at most 200 ns | 185.2 | ff_hot | extracted core, other blocks schematic |
+| reference_startup_rail | startup_rail.time_ns | at most 100 ns | 97.13 | ss_cold | schematic, sequencer cells extracted |
 | logic_rail_min | rail.vddl_min_v | at least 1.24 V | 1.213 | ss_cold | schematic, sequencer cells extracted |
 | logic_rail_max | rail.vddl_max_v | at most 1.55 V | 1.549 | ff_hot | schematic, sequencer cells extracted |
 | logic_rail_droop | rail.droop_mv | at most 20 mV | 36.54 | ss_cold | schematic, sequencer cells extracted |
@@ -131,19 +132,19 @@ These items are on the pending list (`signoff/pending`) and are printed as unmet
 
 | Item | Limit or budget | Worst figure | Reason |
 | --- | --- | --- | --- |
-| sleep_settled | the two halves of the sleep window within 5% | 17.8% (tt) | the logic regulator rings for over a microsecond after a burst, so the sleep current is printed at ff_hot only (`doc/notes/logic-rail.md`) |
+| sleep_settled | the two halves of the sleep window within 5% | 10.8% (tt) | the logic regulator rings for over a microsecond after a burst, so the sleep current is printed at ff_hot only (`doc/notes/logic-rail.md`) |
 | logic_rail_min | VDDL at least 1.24 V | 1.213 V (ss_cold) | the regulator sits about 15 mV above the floor at the slow corners, and the input pair's offset grows when the clock gate steps the load (`doc/notes/logic-rail.md`) |
 | logic_rail_droop | at most 20 mV | 36.54 mV (ss_cold) | the same cause as logic_rail_min |
 | logic_sleep_current | regulator and boundary at most 3 uA | 4.421 uA (ff_cold) | the CLK receiver and the regulator's bias with the clock running; the whole IP's 10 uA limit is met |
-| sleep budget | whole IP at most 5 uA at ff_hot | 6.61 uA | the same parts |
-| soft start under mismatch | stress at most 1.98 V | 2.116 V (wake_rf_hi, ff_cold, 8 samples, outside CI on revision 14914e1) | the preset leaves no drive in about half of the samples at ff_cold, and with 3 dB more drive the loop passes its target after the release (`doc/notes/soft-start-release-mismatch.md`) |
+| sleep budget | whole IP at most 5 uA at ff_hot | 6.03 uA | the same parts |
+| soft start under mismatch | stress at most 1.98 V | 2.155 V (wake_rf_hi, ff_cold, 8 samples, outside CI on revision 2797f8c) | the preset leaves no drive in about half of the samples at ff_cold, and with 3 dB more drive the loop passes its target after the release (`doc/notes/soft-start-release-mismatch.md`) |
 
 ## Known limits
 
-- In the burst at ff_cold the output first rises to about -1 dBm on the preset and then passes its final 13.36 dBm by about 0.4 dB before it settles (`doc/plots/burst.png`). The stress stays within 1.901 V.
-- The first cycles of a burst at the fast corners reach 1.902 V (wake_rf) and 1.940 V (wake_rf_hi, +3 dBm) at ff_cold. The second lies above the 1.93 V budget of the fast corners and within the specification's 1.98 V.
-- Under mismatch the wake reaches 184.0 ns in the request bench and 196.6 ns in three samples of the whole burst outside CI (revision 14914e1), within the 200 ns row and over the 180 ns budget.
-- After a 1 us supply ramp with BURST_EN high, the reference reaches 5% of its final current 95.6 ns after the ramp ends at ss_cold, 4.4 ns inside the 100 ns row. The logic rail takes 75 ns of that to bring en_bias up. A request or a re-enable starts the reference within 30.0 ns at every corner.
-- The loop's integrator sits 47.7 mV below its clamp with +3 dBm at ff_hot, the least headroom of any corner and drive.
-- The model reads 0.06 to 0.83 dB low at 0 dBm, where the loop settles, and its sweeps (`doc/notes/model-sweeps.md`) come from an earlier circuit.
+- In the burst at ff_cold the output first rises to about -1.6 dBm on the preset and then passes its final 13.36 dBm by about 0.55 dB before it settles (`doc/plots/burst.png`). The stress stays within 1.902 V.
+- The first cycles of a burst at the fast corners reach 1.902 V (wake_rf) and 1.939 V (wake_rf_hi, +3 dBm) at ff_cold. The second lies above the 1.93 V budget of the fast corners and within the specification's 1.98 V.
+- Under mismatch the wake reaches 185.2 ns in the request bench, and 196.6 ns in three samples of the whole burst outside CI on an earlier revision (14914e1), within the 200 ns row and over the 180 ns budget.
+- After a 1 us supply ramp with BURST_EN high, the reference reaches 5% of its final current 97.1 ns after the ramp ends at ss_cold, 2.9 ns inside the 100 ns row. The logic rail takes 75 ns of that to bring en_bias up. A request or a re-enable starts the reference within 29.6 ns at every corner.
+- The loop's integrator sits 46.6 mV below its clamp with +3 dBm at ff_hot, the least headroom of any corner and drive.
+- The model reads 0.31 to 0.83 dB low at 0 dBm, where the loop settles, and its sweeps (`doc/notes/model-sweeps.md`) come from an earlier circuit.
 - The burst and rail benches simulate the sequencer as synthesised by `rtl/synth.tcl`, not the routed netlist of the flow, whose clock tree and hold buffer are therefore not simulated at transistor level. BURST_EN reaches the clock gate's latch without a synchroniser, which static timing does not cover (`doc/notes/sequencer-flow.md`).

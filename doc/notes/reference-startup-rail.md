@@ -38,4 +38,4 @@ XMkick's gate `kick` was pulled up from EN_BIAS_L through a low-threshold nmos d
 
 At ss_cold the requests now take 26.3 to 30.0 ns. The long ramp takes 95.6 ns, of which the logic rail takes 75 ns: VDDL is 0.65 V when the ramp ends and en_bias rises when VDDL reaches about 1.06 V, and the reference then settles within 21 ns. That case therefore rests on the rail's power-up, whose own row allows 2 us.
 
-The MIM also pulls `kick` below VSS as EN_BIAS_L falls, to -0.25 V at ss_cold, and XMreset's |Vgd| then reads 1.870 V at ff_hot in the burst bench (ref_beta read 1.726 V before) and 1.758 V at tt in wake_rf, the worst of that bench at tt. In the CI run of e6dce4e it reads up to 1.896 V in a wake_rf mismatch sample at ff_hot. These lie within the 1.98 V rows and under the budgets of 1.90 V (tt and the slow corners), 1.93 V (fast corners, nominal) and 1.95 V (mismatch samples at ff_hot). The planted fault `startup_gate_off` still fails reference_startup (400 ns at ss_cold and ff_hot).
+The MIM also pulls `kick` below VSS as EN_BIAS_L falls, to -0.25 V at ss_cold, and XMreset's |Vgd| then reads 1.870 V at ff_hot in the burst bench (ref_beta read 1.726 V before) and 1.758 V at tt in wake_rf, the worst of that bench at tt. In the CI run of e6dce4e it read up to 1.896 V in a wake_rf mismatch sample at ff_hot, and in that of 2797f8c, after the release detectors' return switch, up to 1.906 V. The long ramp read 97.1 ns at ss_cold in the CI run of 2797f8c. These lie within the 1.98 V rows and under the budgets of 1.90 V (tt and the slow corners), 1.93 V (fast corners, nominal) and 1.95 V (mismatch samples at ff_hot). The planted fault `startup_gate_off` still fails reference_startup (400 ns at ss_cold and ff_hot).

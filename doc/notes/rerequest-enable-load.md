@@ -15,7 +15,7 @@ At ss_cold the whole IP woke late from a request raised one to four clock period
 | 3 | 56.92 ns | 9 ns before the 4th edge, while the sequencer still holds en_bias |
 | 4 | 76.92 ns | four clock periods after a fall 1 ns after an edge, so 1 ns after the 4th edge, as the sequencer releases en_bias |
 
-`python3 -m measure requests` times each request to the first cycle after which the output stays within 1 dB of the final power, which is the settled power of the last burst, and prints the longest as `wake_ns`. The own row rerequest_wake holds it to 200 ns at every corner. A run takes about 20 minutes of CPU.
+`python3 -m measure requests` times each request to the first cycle after which the output stays within 1 dB of the final power, which is the settled power of the last burst, and prints the longest as `wake_ns`. The own row rerequest_wake holds it to 200 ns at every corner. A run takes 943 to 1028 s of ngspice analysis time (CI run of 2797f8c).
 
 On the circuit before the fix (revision 22c8500) at ss_cold the four requests woke in 186.4, 207.6, 217.9 and 207.7 ns, and the row failed at 217.9 ns (run `base2_ss_cold`).
 
@@ -31,7 +31,7 @@ When en_drv fell, XMXP in `bias_replica` joined EN_BIAS_L to the release latch's
 
 ## Results
 
-Runs of `signoff sim signoff/burst_driver.toml BENCH` on the kept circuit:
+Runs of `signoff sim signoff/burst_driver.toml BENCH` on the kept circuit, before the CI run of 2797f8c, which gave the same figures for the rows it holds:
 
 | Bench | Corners and samples | Result |
 | --- | --- | --- |
@@ -44,3 +44,5 @@ Runs of `signoff sim signoff/burst_driver.toml BENCH` on the kept circuit:
 | wake_rf_hi | 8 samples at ff_cold | 2.155 V at worst (5 of 8 over 1.98 V); 2.146 V (5 of 8) on revision 22c8500 |
 
 With the switch the precharged X no longer falls under the input pair while en_drv is low, so with the drive running before the request the latch sets a few ns after en_drv rises instead of as it rises: the request bench's wakes at ff_cold grew by up to 1.1 ns and its highest device voltage, in the first cycles of a sample whose preset leaves more drive than its target, from 1.964 to 1.974 V. wake_rf and wake_rf_hi under mismatch at ff_cold rose by about 10 mV the same way; no row reads those three figures, and the wake_rf_hi figure is the listed miss of the soft start at ff_cold. In the wake X now sits at 0.2 to 0.5 V, where XMXP's current meets XRUP's into the low EN_DRV_L, and the quiet bench still reads at most 0.029 V on the release node.
+
+In that CI run the reference's start on the logic rail after the long supply ramp read 97.1 ns at ss_cold (95.6 ns in the CI run of e6dce4e), and the reference's reset switch up to 1.906 V in a wake_rf mismatch sample at ff_hot (1.896 V before); both lie within their rows.

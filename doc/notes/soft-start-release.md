@@ -100,4 +100,4 @@ The kept value lifts VP at ff_cold toward the level at which the drive vanishes,
 
 ## In the burst bench
 
-In the CI run of e6dce4e the burst at ff_cold first rises to about -1 dBm as the drive arrives on the preset, then, once the release has handed the integrator to the loop, passes its final 13.36 dBm by about 0.4 dB before it settles (`doc/plots/burst.png`). Its worst device reads 1.901 V. tt and ss_hot rise to their final power from below.
+In the CI run of 2797f8c the burst at ff_cold first rises to about -1.6 dBm as the drive arrives on the preset, then, once the release has handed the integrator to the loop, passes its final 13.36 dBm by about 0.55 dB before it settles (`doc/plots/burst.png`). Its worst device reads 1.902 V. tt and ss_hot rise to their final power from below.
