@@ -83,7 +83,7 @@ These items are open and on the pending list (`signoff/pending`), each with its 
 
 - The burst bench's sleep window is not settled at four corners, because the logic regulator rings for over a microsecond after a burst (own row sleep_settled, 7.7 to 10.8% between the halves; `doc/notes/logic-rail.md`). Its sleep current is printed only at ff_hot, where the window is settled (2.3%): 6.03 uA, within the specification's 10 uA and above the 5 uA budget.
 - The logic rail misses three of its own rows at the slow or fast corners (VDDL down to 1.213 V at ss_cold in a burst, 36.5 mV of droop at ss_cold, and 4.42 uA with the boundary at ff_cold).
-- Under mismatch at ff_cold, outside CI, about half of the samples start from a preset that leaves no drive. The drive releases them, and with 3 dB more drive their first cycles then pass the target: wake_rf_hi reads up to 2.155 V over 8 samples on revision 2797f8c (2.146 V before its detectors' return switch), while wake_rf stays within 1.975 V (`doc/notes/soft-start-release-mismatch.md`, `doc/notes/rerequest-enable-load.md`).
+- Under mismatch at ff_cold, outside CI, about half of the samples start from a preset that leaves no drive. The drive releases them, and with 3 dB more drive their first cycles then pass the target: wake_rf_hi reads up to 2.155 V over 8 samples on revision 2797f8c, while wake_rf stays within 1.975 V (`doc/notes/soft-start-release-mismatch.md`, `doc/notes/rerequest-enable-load.md`).
 - The burst bench takes 560 to 601 s of CPU a corner against 8 minutes, and CI took 43.3 minutes against 25.
 - The package's planted fault is not built, because no single slip of the decoupling fails a row (`doc/notes/package-decoupling.md`).
 - The power steps, the model's open-loop row, the request's metastability run and the drawing of the pre-driver, the bias and the reference are not built yet.
@@ -142,4 +142,4 @@ Wall time of one run of each bench in that CI run, with one ngspice thread a run
 | startup | 5 corners, and 5 more for a planted fault | 31 to 32 s |
 | quiet | 5 corners | 21 to 23 s |
 
-The spec check of `burst_driver` took 2051 s and its fault check 254 s, the pa_core configuration about 3 minutes with its two faults, and the whole of `.ci/run` 43 minutes 15 seconds of wall time, over the 25 minute aim. CI printed 258.6 minutes of user and 2.4 minutes of system CPU time for every process it started, 260.9 CPU-minutes in all. The runs of the spec check add up to 236 minutes of wall time: the five rerequest runs take 82 of them, the five burst runs 49, the 21 drive runs 24, the 24 request runs 22, the five startup_rail runs 18 and the 13 wake_rf runs 17.
+The spec check of `burst_driver` took 2051 s and its fault check 254 s, the pa_core configuration about 3 minutes with its two faults, and the whole of `.ci/run` 43 minutes 15 seconds of wall time, over the 25 minute aim. CI printed 258.6 minutes of user and 2.4 minutes of system CPU time for every process it started, 260.9 CPU-minutes in all. A second run of `.ci/run`, on a clean clone of c95589c, which changes only the documents, the order of the own rows and the measure's reading of enable edges, printed the same figures in every row to the digits of the tables above, in 43 minutes 15 seconds and 287.0 CPU-minutes. The runs of the spec check add up to 236 minutes of wall time: the five rerequest runs take 82 of them, the five burst runs 49, the 21 drive runs 24, the 24 request runs 22, the five startup_rail runs 18 and the 13 wake_rf runs 17.

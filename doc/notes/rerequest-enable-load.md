@@ -45,4 +45,4 @@ Runs of `signoff sim signoff/burst_driver.toml BENCH` on the kept circuit, befor
 
 With the switch the precharged X no longer falls under the input pair while en_drv is low, so with the drive running before the request the latch sets a few ns after en_drv rises instead of as it rises: the request bench's wakes at ff_cold grew by up to 1.1 ns and its highest device voltage, in the first cycles of a sample whose preset leaves more drive than its target, from 1.964 to 1.974 V. wake_rf and wake_rf_hi under mismatch at ff_cold rose by about 10 mV the same way; no row reads those three figures, and the wake_rf_hi figure is the listed miss of the soft start at ff_cold. In the wake X now sits at 0.2 to 0.5 V, where XMXP's current meets XRUP's into the low EN_DRV_L, and the quiet bench still reads at most 0.029 V on the release node.
 
-In that CI run the reference's start on the logic rail after the long supply ramp read 97.1 ns at ss_cold (95.6 ns in the CI run of e6dce4e), and the reference's reset switch up to 1.906 V in a wake_rf mismatch sample at ff_hot (1.896 V before); both lie within their rows.
+In that CI run the reference's start on the logic rail after the long supply ramp read 97.1 ns at ss_cold (95.6 ns in the CI run of e6dce4e), and the reference's reset switch up to 1.906 V in a wake_rf mismatch sample at ff_hot (1.896 V before); both lie within their rows. In the burst bench of that run the sequencer releases en_bias 19.5 to 21.9 ns after en_drv at every corner, one clock edge later, with the drive still running and EN_BIAS_L within 29 mV of VDDL between the two.
