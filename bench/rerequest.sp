@@ -14,9 +14,9 @@ Rclk clk_src clk 50
 
 * reset, then five bursts, each request at the 50% point of its edge. Each burst but the last lasts 260 ns.
 * The last lasts 515 ns, as the burst bench's, so that it settles at every corner and sets the final power
-* of every request. The first wakes from
-* sleep 1 ns after the edge at 38.46 ns, so it falls 11 ns after an edge. The sequencer clears en_drv
-* on the third edge after a fall and en_bias on the fourth, so the later requests come:
+* of every request. The first wakes from sleep 1 ns after the edge at 38.46 ns, so it falls 11 ns after an
+* edge. The sequencer clears en_drv on the third edge after a fall and en_bias on the fourth, so the later
+* requests come:
 *   A  1 ns after the 2nd edge after the fall (28.46 ns low), before en_drv falls
 *   B  1 ns after the 3rd edge (47.69 ns low), just after en_drv falls
 *   C  9 ns before the 4th edge (56.92 ns low), while en_bias is still held by the sequencer

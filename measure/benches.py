@@ -247,12 +247,17 @@ def wake_start(output, rise, end, period, final_dbm, load):
     return awake
 
 
-def settled_wake(output, rise, fall, period, options):
-    """Settled power of a burst from rise to fall, and the time from which every cycle stays within the wake band."""
+def settled_reading(output, rise, fall, period, options):
+    """Settled power of the read window that ends the guard time before a burst's enable falls."""
     end = fall - options.guard_ns * 1e-9
     if end - READ_CYCLES * period <= rise:
         raise MeasureError(f"the burst from {ns(rise)} to {ns(fall)} is too short to read")
-    reading = settled_power(output, end, period, options.load)
+    return settled_power(output, end, period, options.load)
+
+
+def settled_wake(output, rise, fall, period, options):
+    """Settled power of a burst from rise to fall, and the time from which every cycle stays within the wake band."""
+    reading = settled_reading(output, rise, fall, period, options)
     return reading, wake_start(output, rise, reading.stop, period, reading.pout_dbm, options.load)
 
 
@@ -320,7 +325,7 @@ def requests(options):
     # Every burst runs at the same drive, so the settled power of the last, long burst is the final power
     # of each earlier one, which may be too short to settle as closely.
     say(f"final power from the last burst, {ns(pulses[-1][0])} to {ns(pulses[-1][1])}")
-    final, _ = settled_wake(output, *pulses[-1], period, options)
+    final = settled_reading(output, *pulses[-1], period, options)
     wakes = []
     for index in range(1, len(pulses)):
         rise, fall = pulses[index]
